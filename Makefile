@@ -1,0 +1,42 @@
+# ligasdm
+SIGNOFF ?= signoff
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+TYPICAL := power dc supply startup sine
+CORES ?= $(shell nproc)
+
+.PHONY: all typical test unit signoff crossings clean
+
+all: typical
+
+# whole modulator at typical, one bench after another
+typical:
+	@for bench in $(TYPICAL); do \
+		echo "== $$bench at tt"; \
+		$(SIGNOFF) sim signoff/ligasdm.toml $$bench --corner tt --out build/signoff/typical-$$bench || exit 1; \
+	done
+
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		$(SIGNOFF) run $$config -j $(CORES) || exit 1; \
+	done
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+# block benches at the crossings of process, supply, temperature and passives
+CROSSINGS := $(shell sed -n 's/^name = "\([a-z]*_[0-9]*_[0-9]*c[_a-z]*\)"/\1/p' sizing/crossings.toml)
+CROSSING_BENCHES ?= core_delay levelshifter ota_gm
+
+crossings:
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo "$$corner $$bench"; done; done | \
+		xargs -P $(CORES) -n 2 sh -c '$(SIGNOFF) sim sizing/crossings.toml $$1 --corner $$0 --out build/crossings/$$0-$$1 | grep "^$$1 $$0:"'
+
+clean:
+	rm -rf build

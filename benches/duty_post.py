@@ -1,0 +1,164 @@
+"""Duty-cycle bench decode"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from measure import MeasureError, measure
+
+
+def progress(text):
+    print(f"duty_post: {text}", file=sys.stderr, flush=True)
+
+
+def read_windows(path):
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+
+    # Parse name = number lines
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        name, equals, text = line.partition("=")
+        name = name.strip()
+        if not equals or not name.isidentifier():
+            raise MeasureError(f"{path}:{number}: expected name = number, got {line.strip()!r}")
+        if name in values:
+            raise MeasureError(f"{path}:{number}: {name} given twice")
+        try:
+            value = float(text)
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: {text.strip()!r} is not a number") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}:{number}: {name} is not finite")
+        values[name] = value
+    return values
+
+
+def need(values, *names):
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"windows.txt lacks {', '.join(missing)}")
+    return [values[name] for name in names]
+
+
+def window_duty(folder, trace, threshold, start, stop, minimum):
+    summary, _ = measure(folder / f"{trace}.txt", threshold=threshold, start=start, stop=stop, minimum=minimum)
+    progress(f"{trace}: {summary.count} periods in {start * 1e6:.0f} to {stop * 1e6:.0f} us, "
+             f"duty {summary.duty:.5f}, {summary.frequency / 1e3:.2f} kHz")
+    return summary
+
+
+def dc(folder, values):
+    threshold, start, stop, minimum = need(values, "threshold", "start", "stop", "minimum")
+    negative = window_duty(folder, "dout_neg", threshold, start, stop, int(minimum))
+    zero = window_duty(folder, "dout_zero", threshold, start, stop, int(minimum))
+    positive = window_duty(folder, "dout_pos", threshold, start, stop, int(minimum))
+    print(f"f0_khz = {zero.frequency / 1e3:.4f}")
+    print(f"u_pos = {2 * positive.duty - 1:.5f}")
+    print(f"u_neg = {1 - 2 * negative.duty:.5f}")
+    print(f"u_zero = {2 * zero.duty - 1:.5f}")
+
+
+def supply(folder, values):
+    threshold, minimum, step = need(values, "threshold", "minimum", "step")
+    duties = {}
+    for name in ("low_zero", "low_step", "high_step", "high_zero"):
+        start, stop = need(values, f"{name}_start", f"{name}_stop")
+        duties[name] = window_duty(folder, "dout", threshold, start, stop, int(minimum)).duty
+
+    # Take the gain from both supplies in the same run
+    gain = 0.5 * ((duties["low_step"] - duties["low_zero"]) + (duties["high_step"] - duties["high_zero"])) / step
+    if gain <= 0:
+        raise MeasureError(f"duty gain {gain:g} per volt is not positive, so the input does not reach the output")
+    shift = (duties["high_zero"] - duties["low_zero"]) / gain
+    print(f"gain_per_v = {gain:.5f}")
+    print(f"shift_mv = {abs(shift) * 1e3:.4f}")
+    print(f"shift_signed_mv = {shift * 1e3:.4f}")
+
+
+def offset(folder, values):
+    threshold, minimum, step = need(values, "threshold", "minimum", "step")
+    zero_start, zero_stop, step_start, step_stop = need(values, "zero_start", "zero_stop", "step_start", "step_stop")
+    zero = window_duty(folder, "dout", threshold, zero_start, zero_stop, int(minimum)).duty
+    stepped = window_duty(folder, "dout", threshold, step_start, step_stop, int(minimum)).duty
+    gain = (stepped - zero) / step
+    if gain <= 0:
+        raise MeasureError(f"duty gain {gain:g} per volt is not positive, so the input does not reach the output")
+
+    # Input that brings the duty to one half
+    print(f"offset_mv = {-(zero - 0.5) / gain * 1e3:.4f}")
+
+
+def startup(folder, values):
+    threshold, settled_start, settled_stop, minimum = need(values, "threshold", "settled_start", "settled_stop", "minimum")
+    settled, _ = measure(folder / "dout.txt", threshold=threshold, start=settled_start, stop=settled_stop,
+                         minimum=int(minimum))
+    _, periods = measure(folder / "dout.txt", threshold=threshold, stop=settled_stop, minimum=2)
+    progress(f"settled: period {settled.period * 1e6:.3f} us, duty {settled.duty:.4f}")
+
+    # First two consecutive periods within 10 % of the settled period and 0.05 of its duty
+    good = (abs(periods.period / settled.period - 1) <= 0.1) & (abs(periods.duty - settled.duty) <= 0.05)
+    for index in range(len(good) - 1):
+        if good[index] and good[index + 1]:
+            print(f"two_periods_us = {periods.stop[index + 1] * 1e6:.3f}")
+            return
+    raise MeasureError("no two consecutive settled periods before the settled window")
+
+
+def read_supply(path):
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if table.shape[1] != 4 or len(table) < 2:
+        raise MeasureError(f"{path}: expected rows of time, i(vdda), time, i(vddd)")
+    if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) <= 0):
+        raise MeasureError(f"{path}: non-finite values or time that does not increase")
+    return table[:, 0], table[:, 1], table[:, 3]
+
+
+def average(time, value, start, stop):
+    keep = (time >= start) & (time <= stop)
+    inside = np.concatenate(([start], time[keep], [stop]))
+    samples = np.interp(inside, time, value)
+    return float(np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(inside)) / (stop - start))
+
+
+def power(folder, values):
+    threshold, start, stop, minimum, vdda, vddd = need(values, "threshold", "start", "stop", "minimum", "vdda", "vddd")
+    summary, periods = measure(folder / "dout.txt", threshold=threshold, start=start, stop=stop, minimum=int(minimum))
+    progress(f"{summary.count} whole periods, {summary.frequency / 1e3:.2f} kHz")
+
+    # Average each supply current over the same whole periods
+    time, analog, core = read_supply(folder / "supply.txt")
+    first, last = float(periods.start[0]), float(periods.stop[-1])
+    analog_nw = -vdda * average(time, analog, first, last) * 1e9
+    core_nw = -vddd * average(time, core, first, last) * 1e9
+    print(f"vdda_nw = {analog_nw:.4f}")
+    print(f"vddd_nw = {core_nw:.4f}")
+    print(f"total_nw = {analog_nw + core_nw:.4f}")
+
+
+BENCHES = {"power": power, "dc": dc, "supply": supply, "offset": offset, "startup": startup}
+
+if __name__ == "__main__":
+    try:
+        if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
+            raise MeasureError(f"usage: duty_post.py {{{','.join(BENCHES)}}}")
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise MeasureError("SIGNOFF_DIR is not set")
+        folder = Path(folder)
+        BENCHES[sys.argv[1]](folder, read_windows(folder / "windows.txt"))
+    except MeasureError as error:
+        progress(f"failed: {error}")
+        sys.exit(1)

@@ -1,0 +1,68 @@
+OTA transconductance
+.include ../ip/ota.spice
+.include ../ip/biasmirror.spice
+
+* oscillator trip point per corner
+* Node P rests where the oscillator's first nMOS trips, not at vdda/2, and it stays there when vdda steps.
+* The deck only sees the corner's supply, so the level is keyed on it.
+.param trip = {vdd < 0.38 ? 0.235 : (vdd > 0.42 ? 0.12 : 0.175)}
+
+* supplies
+vdda vdda 0 {vdd}
+
+* bias
+iref iref 0 5n
+rref iref 0 1g
+cref iref 0 0.2p
+xbias iref vbp vbn vdda 0 biasmirror
+
+* differential input around 0.2 V
+vcm cm 0 0.2
+vdiff diff 0 0
+eplus sourcep cm diff 0 0.5
+eminus sourcen cm diff 0 -0.5
+rinp sourcep inp 100k
+rinn sourcen inn 100k
+
+* output held at the trip point plus an offset
+vtrip rest 0 {trip}
+voffset shifted rest 0
+vout out shifted 0
+
+xota inp inn out vbp vdda 0 ota
+
+.control
+
+* sweep the differential input
+dc vdiff -0.08 0.08 0.0025
+let io = i(vout)
+let gm = deriv(io)
+meas dc io_pos find io at=0.075
+meas dc io_neg find io at=-0.075
+meas dc gm_zero find gm at=0
+let io_pos_na = io_pos * 1e9
+let io_neg_na = io_neg * 1e9
+let gm_ns = gm_zero * 1e9
+let u_pos = io_pos / 5e-9
+* u_neg is a magnitude, as in the depth rows
+let u_neg = -io_neg / 5e-9
+print io_pos_na io_neg_na gm_ns u_pos u_neg
+set gm_keep = $&gm_zero
+
+* sweep the output over the swing of P
+dc voffset -0.05 0.05 0.005
+let io_out = i(vout)
+meas dc io_low find io_out at=-0.04
+meas dc io_high find io_out at=0.04
+let go_ns = (io_low - io_high) / 0.08 * 1e9
+print go_ns
+
+* step the supply at zero input, out still at the trip point
+dc vdda 0.35 0.45 0.01
+let io_supply = i(vout)
+meas dc io_036 find io_supply at=0.36
+meas dc io_044 find io_supply at=0.44
+let supply_shift_mv = (io_044 - io_036) / $gm_keep * 1000
+print supply_shift_mv
+.endc
+.end

@@ -1,0 +1,75 @@
+OTA operating point
+.include ../ip/ota.spice
+.include ../ip/biasmirror.spice
+
+* oscillator trip point per corner
+* Node P rests where the oscillator's first nMOS trips, not at vdda/2, and it stays there when vdda steps.
+* The deck only sees the corner's supply, so the level is keyed on it.
+.param trip = {vdd < 0.38 ? 0.235 : (vdd > 0.42 ? 0.12 : 0.175)}
+
+* supplies ramped in 10 us
+vdda vdda 0 pwl(0 0 10u {vdd})
+
+* OTA supply current
+vsense vdda vdda_ota 0
+
+* bias
+iref iref 0 5n
+rref iref 0 1g
+cref iref 0 0.2p
+xbias iref vbp vbn vdda 0 biasmirror
+
+* inputs
+vcm cm 0 0.2
+rinp cm inp 100k
+rinn cm inn 100k
+
+* output held at the trip point
+vout out 0 {trip}
+
+xota inp inn out vbp vdda_ota 0 ota
+
+.tran 0.5u 600u
+.control
+run
+
+* operating point over the last 50 us
+let tail_vsd = (v(vdda) - v(xota.tail)) * 1000
+let pair_p_vsd = (v(xota.tail) - v(xota.loadp)) * 1000
+let pair_n_vsd = (v(xota.tail) - v(xota.loadn)) * 1000
+let load_p_vgs = v(xota.loadp) * 1000
+let load_n_vgs = v(xota.loadn) * 1000
+let diode_vsg = (v(vdda) - v(xota.mirrorn)) * 1000
+let feed_copy_vds = v(xota.mirrorn) * 1000
+let sink_diode_vgs = v(xota.sinkgate) * 1000
+let sink_copy_vds = v(out) * 1000
+let source_copy_vsd = (v(vdda) - v(out)) * 1000
+let return_copy_vsd = (v(vdda) - v(xota.sinkgate)) * 1000
+let io = i(vout) * 1e9
+let supply = i(vsense) * 1e9
+let power = i(vsense) * v(vdda) * 1e9
+meas tran tail_vsd_mv avg tail_vsd from=550u to=600u
+meas tran pair_p_vsd_mv avg pair_p_vsd from=550u to=600u
+meas tran pair_n_vsd_mv avg pair_n_vsd from=550u to=600u
+meas tran load_p_vgs_mv avg load_p_vgs from=550u to=600u
+meas tran load_n_vgs_mv avg load_n_vgs from=550u to=600u
+meas tran diode_vsg_mv avg diode_vsg from=550u to=600u
+meas tran feed_copy_vds_mv avg feed_copy_vds from=550u to=600u
+meas tran sink_diode_vgs_mv avg sink_diode_vgs from=550u to=600u
+meas tran sink_copy_vds_mv avg sink_copy_vds from=550u to=600u
+meas tran source_copy_vsd_mv avg source_copy_vsd from=550u to=600u
+meas tran return_copy_vsd_mv avg return_copy_vsd from=550u to=600u
+meas tran io_zero_na avg io from=550u to=600u
+meas tran supply_na avg supply from=550u to=600u
+meas tran power_nw avg power from=550u to=600u
+
+* time of the last |io| above IREF/2
+* A run in which |io| never reaches IREF/2 reports the end of the supply ramp.
+let io_high = abs(i(vout)) gt 2.5e-9
+let startup_us = vecmax(time * io_high) * 1e6
+if startup_us < 10
+  let startup_us = 10
+end
+print startup_us
+.endc
+.end

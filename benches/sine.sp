@@ -1,0 +1,23 @@
+Sine response at 50 mVpp
+.include ../ip/asdm.spice
+.include harness.spice
+
+* supplies, ramped in 10 us
+vdda vdda 0 pwl(0 0 10u {vdd})
+vddd vddd 0 pwl(0 0 10u {vddd})
+vff vff 0 {vddd}
+
+* 50 mVpp differential at 1 kHz, about 85 output periods to the cycle
+vin vin 0 sin(0 25m 1k)
+xmod vin vdda vddd vff dout harness
+
+.control
+tran 20n 1.15m
+wrdata dout.txt v(dout)
+let threshold = v(vff)[0]/2
+echo "threshold = $&threshold" > stimulus.txt
+echo "frequency = 1000" >> stimulus.txt
+echo "start = 150e-6" >> stimulus.txt
+echo "stop = 1150e-6" >> stimulus.txt
+.endc
+.end

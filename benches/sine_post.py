@@ -1,0 +1,103 @@
+"""Sine bench decode"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+# Put the project root on the path
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from measure import MeasureError, fit_sine, measure
+
+STIMULUS_KEYS = ("frequency", "start", "stop", "threshold")
+
+LONGEST_PERIOD = 17e-6
+
+
+def progress(text):
+    print(f"sine_post: {text}", file=sys.stderr, flush=True)
+
+
+def dbc(part, whole):
+    return -math.inf if part == 0 else 20 * math.log10(part / whole)
+
+
+def read_stimulus(path):
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+
+    # Parse name = number lines
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        name, equals, text = line.partition("=")
+        name = name.strip()
+        if not equals or name not in STIMULUS_KEYS:
+            raise MeasureError(f"{path}:{number}: expected one of {', '.join(STIMULUS_KEYS)} = number, got {line.strip()!r}")
+        if name in values:
+            raise MeasureError(f"{path}:{number}: {name} given twice")
+        try:
+            value = float(text)
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: {text.strip()!r} is not a number") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}:{number}: {name} is not finite")
+        values[name] = value
+
+    # Check the set and its ranges
+    missing = [name for name in STIMULUS_KEYS if name not in values]
+    if missing:
+        raise MeasureError(f"{path}: missing {', '.join(missing)}")
+    if values["frequency"] <= 0:
+        raise MeasureError(f"{path}: frequency must be positive")
+    if not 0 <= values["start"] < values["stop"]:
+        raise MeasureError(f"{path}: need 0 <= start < stop")
+    return values
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    folder = Path(folder)
+
+    stimulus = read_stimulus(folder / "stimulus.txt")
+    progress(
+        f"{stimulus['frequency']:g} Hz stimulus, window {stimulus['start']:g} s to {stimulus['stop']:g} s, "
+        f"threshold {stimulus['threshold']:g} V"
+    )
+
+    # Decode whole periods in the window
+    # Ask for half the periods that the longest specified period fits in, so a stalled loop fails.
+    minimum = int(0.5 * (stimulus["stop"] - stimulus["start"]) / LONGEST_PERIOD)
+    summary, periods = measure(
+        folder / "dout.txt",
+        threshold=stimulus["threshold"],
+        start=stimulus["start"],
+        stop=stimulus["stop"],
+        minimum=minimum,
+    )
+    progress(f"{summary.count} whole periods, mean period {summary.period * 1e6:.3f} us")
+
+    # Fit each duty at its own mid-time
+    fit = fit_sine(periods.mid, periods.duty, stimulus["frequency"], harmonics=True)
+    if fit.amplitude == 0 or fit.residual_rms == 0:
+        raise MeasureError("the duty has no sine or no residual, so SNDR is undefined")
+    progress(
+        f"amplitude {fit.amplitude:.5f} in duty, 2nd {dbc(fit.second, fit.amplitude):.1f} dBc, "
+        f"3rd {dbc(fit.third, fit.amplitude):.1f} dBc"
+    )
+
+    print(f"sndr_db = {fit.sndr_db:.3f}")
+    print(f"periods = {summary.count}")
+    print(f"duty_mean = {summary.duty:.6f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        progress(f"failed: {error}")
+        sys.exit(1)

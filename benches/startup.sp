@@ -1,0 +1,22 @@
+Start-up from a supply ramp
+.include ../ip/asdm.spice
+.include harness.spice
+
+* both supplies ramped from 0 in 10 us, starting at t = 0
+vdda vdda 0 pwl(0 0 10u {vdd})
+vddd vddd 0 pwl(0 0 10u {vddd})
+vff vff 0 {vddd}
+
+vzero vzero 0 0
+xmod vzero vdda vddd vff dout harness
+
+.control
+tran 20n 300u
+wrdata dout.txt v(dout)
+let threshold = v(vff)[0]/2
+echo "threshold = $&threshold" > windows.txt
+echo "settled_start = 220e-6" >> windows.txt
+echo "settled_stop = 300e-6" >> windows.txt
+echo "minimum = 4" >> windows.txt
+.endc
+.end

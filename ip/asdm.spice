@@ -1,0 +1,21 @@
+* Asynchronous sigma-delta modulator
+.include biasmirror.spice
+.include ota.spice
+.include core.spice
+.include levelshifter.spice
+
+.subckt asdm inp inn iref dout vdda vddd vss
+xbias iref vbp vbn vdda vss biasmirror
+xota inp inn p vbp vdda vss ota
+xcore p y yb vbp vbn vdda vss core
+xls y yb dout vbn vddd vss levelshifter
+
+* estimated wire loads
+* P runs from the OTA output across the array; the bias lines reach every block; y and yb cross to the
+* level shifter.
+xwp p vss cparasitic c=20f
+xwvbp vbp vss cparasitic c=30f
+xwvbn vbn vss cparasitic c=30f
+xwy y vss cparasitic c=10f
+xwyb yb vss cparasitic c=10f
+.ends asdm

@@ -1,0 +1,74 @@
+* Relaxation oscillator
+.subckt oscillator p k y yb vbp vbn vdda vss
+
+* INV1 first stage, starved from vbp and vbn
+* An nMOS trip device against an IREF pull-up, so the net current that moves n1 is IREF (exp(d/nUT) - 1)
+* for P a distance d past the trip point, and the delay follows IREF at every corner. An inverter whose
+* pMOS is driven from P loses 30 times its current at slow, and a starved one has a dead zone. The trip
+* point is VGS of the trip device at IREF (0.22, 0.17 and 0.11 V at slow, tt and fast), which keeps the
+* OTA output and the IREF source saturated over P's swing at slow.
+xmp1s n1 vbp vdda vdda sg13_lv_pmos w=10u l=1u ng=2
+xmn1 m1 p s1n vss sg13_lv_nmos w=1u l=10u
+* cascode, gate at vdda
+* The trip device's 40 um2 of gate couples P's hysteresis step into its drain. Without the cascode that step
+* lifted n1 by 50 mV against the regeneration and K chattered at every edge.
+xmn1c n1 vdda m1 vss sg13_lv_nmos w=0.3u l=0.5u
+* cap, a vbn stack four times as wide
+* It holds the crowbar current near 4 IREF while P is far above the trip point at power-up.
+xmn1sa s1n vbn s1n_1 vss sg13_lv_nmos w=4u l=10u
+xmn1sb s1n_1 vbn s1n_2 vss sg13_lv_nmos w=4u l=10u
+xmn1sc s1n_2 vbn s1n_3 vss sg13_lv_nmos w=4u l=10u
+xmn1sd s1n_3 vbn vss vss sg13_lv_nmos w=4u l=10u
+
+* INV1 second stage
+* The same structure again, with a small trip device so that n1 stays light. At slow a plain inverter
+* here took 1 us, because its pMOS has 0.2 V of drive while n1 passes the trip point.
+xmp2s n2 vbp vdda vdda sg13_lv_pmos w=10u l=1u ng=2
+xmn2 n2 n1 vss vss sg13_lv_nmos w=0.15u l=3u
+
+* INV1 third stage
+xmp3 n3 n2 vdda vdda sg13_lv_pmos w=1u l=0.13u
+xmn3 n3 n2 vss vss sg13_lv_nmos w=0.15u l=0.5u
+
+* K driver
+* W/L of 30 gives 0.5 uA of pull-up at slow, enough to move C3 in about 50 ns; nMOS at L = 0.5 um leaks
+* a few nA at fast where 0.13 um would leak tens.
+xmp4 k n3 vdda vdda sg13_lv_pmos w=4u l=0.13u
+xmn4 k n3 vss vss sg13_lv_nmos w=0.5u l=0.5u
+
+* INV2
+xmp5 yb k vdda vdda sg13_lv_pmos w=2u l=0.13u
+xmn5 yb k vss vss sg13_lv_nmos w=0.3u l=0.5u
+xmp6 y yb vdda vdda sg13_lv_pmos w=2u l=0.13u
+xmn6 y yb vss vss sg13_lv_nmos w=0.3u l=0.5u
+
+* switched source of 2 IREF
+* The source leg is switched, so P sees no dump node and no steering switch, and a pMOS at L = 2 um
+* holds little channel charge. With the constant sink below, P gets +IREF while y is low and -IREF while
+* y is high.
+xmpa p vbp as vdda sg13_lv_pmos w=20u l=2u ng=4
+
+* source-leg driver, gated by y
+* Node as is driven both ways. Left floating, it discharged its 12 fF into P after each turn-off, about
+* 2 fC, and because that charge comes once a period it varies with u squared and gave -44 dBc of second
+* harmonic. The pull-down holds as at vss, where the source is off with its VSG reversed.
+* The pull-up stack drops a few mV at slow, which the dummy stacks in the bias mirror match.
+xmpswa as y as_1 vdda sg13_lv_pmos w=4u l=0.5u
+xmpswb as_1 y vdda vdda sg13_lv_pmos w=4u l=0.5u
+* Two long nMOS in series keep the pull-down's leakage from as well under 1 % of 2 IREF at fast.
+xmnswa as y as_2 vss sg13_lv_nmos w=0.3u l=1u
+xmnswb as_2 y vss vss sg13_lv_nmos w=0.3u l=1u
+
+* constant sink of IREF
+* Never switched, because a 40 um nMOS holds about 5 fC of channel charge at IREF and would dump it into P
+* at every edge. It is the vbn stack of the bias mirror.
+xmnba p vbn snk_1 vss sg13_lv_nmos w=1u l=10u
+xmnbb snk_1 vbn snk_2 vss sg13_lv_nmos w=1u l=10u
+xmnbc snk_2 vbn snk_3 vss sg13_lv_nmos w=1u l=10u
+xmnbd snk_3 vbn vss vss sg13_lv_nmos w=1u l=10u
+* bias decoupling
+* Each turn-off of the switch lifts node as by 40 mV, which the source's 40 um2 of gate couples onto vbp.
+* The decaps hold both bias lines still; vbp's goes to vdda so that it follows a supply step.
+xdvbp vbp vdda cap_cmim w=14u l=14u
+xdvbn vbn vss cap_cmim w=10u l=10u
+.ends oscillator

@@ -1,0 +1,14 @@
+"""Modulator output measurement"""
+
+from .edges import (
+    DutySummary,
+    MeasureError,
+    Periods,
+    crossings,
+    measure,
+    read_wrdata,
+    select,
+    summarize,
+    whole_periods,
+)
+from .sine import SineFit, fit_sine, fit_sine_uniform

@@ -1,0 +1,142 @@
+"""Duty bench decode tests"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from signals import SWING, waveform, write_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+PERIOD = 11e-6
+
+
+def segments(plan, start=2.05e-6):
+    # Build rising and falling edges for runs of (duty, count) periods
+    rising, falling, time = [], [], start
+    for duty, count in plan:
+        for _ in range(count):
+            rising.append(time)
+            falling.append(time + duty * PERIOD)
+            time += PERIOD
+    rising.append(time)
+    return np.array(rising), np.array(falling)
+
+
+def write_trace(folder, name, plan):
+    time, value = waveform(*segments(plan))
+    write_wrdata(folder / f"{name}.txt", time, value)
+
+
+def write_windows(folder, values):
+    (folder / "windows.txt").write_text("".join(f"{name} = {value}\n" for name, value in values.items()))
+
+
+def run_post(folder, bench):
+    print(f"running duty_post.py {bench} in {folder}")
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "duty_post.py"), bench], cwd=ROOT,
+                          env=environment, capture_output=True, text=True)
+    figures = {match[1]: float(match[2]) for match in re.finditer(r"(?m)^(\w+) = (\S+)$", done.stdout)}
+    return done.returncode, figures, done.stderr
+
+
+def window(index, count):
+    return 2.05e-6 + index * PERIOD + 0.5e-6, 2.05e-6 + (index + count) * PERIOD + 0.5e-6
+
+
+@pytest.mark.parametrize("negative, positive", [(0.25, 0.77), (0.77, 0.25)])
+def test_dc_known_answer(tmp_path, negative, positive):
+    print(f"dc: duty {negative} at -75 mV and {positive} at +75 mV, 0.52 at zero")
+    write_trace(tmp_path, "dout_neg", [(negative, 12)])
+    write_trace(tmp_path, "dout_zero", [(0.52, 12)])
+    write_trace(tmp_path, "dout_pos", [(positive, 12)])
+    start, stop = window(1, 10)
+    write_windows(tmp_path, {"threshold": 0.6, "start": start, "stop": stop, "minimum": 8})
+    code, figures, errors = run_post(tmp_path, "dc")
+    assert code == 0, errors
+    assert figures["f0_khz"] == pytest.approx(1e-3 / PERIOD, rel=1e-4)
+    assert figures["u_pos"] == pytest.approx(2 * positive - 1, abs=1e-4)
+    assert figures["u_neg"] == pytest.approx(1 - 2 * negative, abs=1e-4)
+    assert figures["u_zero"] == pytest.approx(0.04, abs=1e-4)
+
+
+@pytest.mark.parametrize("high_zero, sign", [(0.505, 1), (0.495, -1)])
+def test_supply_shift_known_answer(tmp_path, high_zero, sign):
+    print(f"supply: duty 0.500 at 0.36 V and {high_zero} at 0.44 V, gain from a 25 mV step")
+    write_trace(tmp_path, "dout", [(0.50, 8), (0.55, 8), (0.55 + high_zero - 0.495, 8), (high_zero, 8)])
+    values = {"threshold": 0.6, "minimum": 5, "step": 25e-3}
+    for index, name in enumerate(("low_zero", "low_step", "high_step", "high_zero")):
+        values[f"{name}_start"], values[f"{name}_stop"] = window(8 * index + 1, 6)
+    write_windows(tmp_path, values)
+    code, figures, errors = run_post(tmp_path, "supply")
+    assert code == 0, errors
+    gain = (0.05 + 0.55 - 0.495) / 2 / 25e-3
+    assert figures["gain_per_v"] == pytest.approx(gain, rel=1e-3)
+    assert figures["shift_signed_mv"] == pytest.approx(sign * 0.005 / gain * 1e3, rel=1e-3)
+    assert figures["shift_mv"] == pytest.approx(abs(figures["shift_signed_mv"]))
+
+
+@pytest.mark.parametrize("zero, expected", [(0.49, 5.0), (0.51, -5.0)])
+def test_offset_known_answer(tmp_path, zero, expected):
+    print(f"offset: duty {zero} at zero and {zero + 0.05} at 25 mV")
+    write_trace(tmp_path, "dout", [(zero, 10), (zero + 0.05, 10)])
+    values = {"threshold": 0.6, "minimum": 5, "step": 25e-3}
+    values["zero_start"], values["zero_stop"] = window(1, 8)
+    values["step_start"], values["step_stop"] = window(11, 8)
+    write_windows(tmp_path, values)
+    code, figures, errors = run_post(tmp_path, "offset")
+    assert code == 0, errors
+    assert figures["offset_mv"] == pytest.approx(expected, rel=1e-3)
+
+
+def test_startup_finds_two_settled_periods(tmp_path):
+    print("startup: three wrong periods, then settled ones")
+    write_trace(tmp_path, "dout", [(0.2, 1), (0.8, 1), (0.3, 1), (0.5, 20)])
+    start, stop = window(15, 8)
+    write_windows(tmp_path, {"threshold": 0.6, "settled_start": start, "settled_stop": stop, "minimum": 4})
+    code, figures, errors = run_post(tmp_path, "startup")
+    assert code == 0, errors
+    assert figures["two_periods_us"] == pytest.approx((2.05e-6 + 5 * PERIOD) * 1e6, rel=1e-5)
+
+
+@pytest.mark.parametrize("analog, core", [(20e-9, 3e-9), (3e-9, 20e-9)])
+def test_power_known_answer(tmp_path, analog, core):
+    print(f"power: {analog * 1e9:g} nA at 0.4 V and {core * 1e9:g} nA at 1.2 V")
+    write_trace(tmp_path, "dout", [(0.5, 12)])
+    time = np.linspace(0, 150e-6, 3001)
+    ripple = 1 + 0.5 * np.sin(2 * np.pi * time / PERIOD)
+    write_wrdata(tmp_path / "supply.txt", time, -analog * ripple, -core * ripple)
+    start, stop = window(1, 10)
+    write_windows(tmp_path, {"threshold": 0.6, "start": start, "stop": stop, "minimum": 8, "vdda": 0.4, "vddd": 1.2})
+    code, figures, errors = run_post(tmp_path, "power")
+    assert code == 0, errors
+    assert figures["vdda_nw"] == pytest.approx(0.4 * analog * 1e9, rel=2e-3)
+    assert figures["vddd_nw"] == pytest.approx(1.2 * core * 1e9, rel=2e-3)
+    assert figures["total_nw"] == pytest.approx(figures["vdda_nw"] + figures["vddd_nw"])
+
+
+@pytest.mark.parametrize("case", ["no windows", "garbled", "missing key", "no gain", "flat output"])
+def test_bad_input_fails(tmp_path, case):
+    print(f"offset decode with {case}")
+    write_trace(tmp_path, "dout", [(0.5, 10), (0.5 if case == "no gain" else 0.55, 10)])
+    values = {"threshold": 0.6, "minimum": 5, "step": 25e-3}
+    values["zero_start"], values["zero_stop"] = window(1, 8)
+    values["step_start"], values["step_stop"] = window(11, 8)
+    if case == "missing key":
+        del values["step"]
+    if case == "flat output":
+        write_wrdata(tmp_path / "dout.txt", np.linspace(0, 3e-4, 50), np.full(50, 0.1))
+    if case != "no windows":
+        write_windows(tmp_path, values)
+    if case == "garbled":
+        with open(tmp_path / "windows.txt", "a") as file:
+            file.write("step_stop = 2e-4 volts\n")
+    code, figures, errors = run_post(tmp_path, "offset")
+    print(errors.strip())
+    assert code != 0
+    assert not figures

@@ -1,0 +1,87 @@
+# ligasdm
+
+ligasdm is an asynchronous sigma-delta modulator (ASDM), hard IP for a wearable biopotential SoC on IHP SG13G2. It turns a differential input of up to ±75 mV, at 0.2 V common mode, into a 1.2 V pulse train near 90 kHz whose duty cycle is (1 + u)/2, with u proportional to the input. A decimator in the 1.2 V core (not built yet) counts the high time of that train. The analog part runs from 0.36 to 0.44 V and takes a 5 nA bias current from a pin.
+
+It carries the published 0.25 V modulator of *Asynchronous sigma-delta modulator for biomedical applications in a 130 nm digital CMOS process* (doctoral thesis, in Portuguese; title in translation) to SG13G2. The integrator is a bulk-driven OTA working open loop into a capacitor array. A chain of inverters senses the array and switches the bottom plate of C3, which gives the hysteresis H = C3·VDDA/(C1+C2+C3) without a comparator.
+
+```
+ inp ──┐                      ┌── C1 ── vdda
+       ├── ota ── P ──────────┼── C2 ── vss                      caparray
+ inn ──┘          │           └── C3 ── K
+                  ├── INV1 (trip stages, K driver) ── K ── INV2 ── y, yb
+                  ├── source 2 IREF, switched by y                  oscillator
+                  └── sink IREF, always on
+ iref ── biasmirror ── vbp, vbn ── ota tail, source, sink, INV1 pull-ups, level-shifter limit
+ y, yb ── levelshifter (1.2 V) ── dout
+```
+
+## Blocks
+
+Each block is one hand-written SPICE subcircuit in `ip/`, on sg13_lv devices and cap_cmim, with the reason for each size beside the device. Devices stay inside the models' range (L of 0.13 to 10 µm, at most 10 µm a finger); longer devices are series stacks.
+
+| Block | File | Ports | Function |
+|---|---|---|---|
+| `ota` | `ip/ota.spice` | inp inn out vbp vdda vss | bulk-driven symmetrical OTA, tail 2 IREF, both output currents through matched mirror chains, MIM start-up aid |
+| `caparray` | `ip/caparray.spice` | p k vdda vss | C3 of one 4.7 µm MIM unit (34 fF), C1 = C2 of seven units each |
+| `oscillator` | `ip/oscillator.spice` | p k y yb vbp vbn vdda vss | INV1 (two IREF-referenced trip stages and a K driver), INV2, a 2 IREF source switched in its source leg, an IREF sink |
+| `core` | `ip/core.spice` | p y yb vbp vbn vdda vss | oscillator and caparray |
+| `biasmirror` | `ip/biasmirror.spice` | iref vbp vbn vdda vss | pMOS diode on the pin, a vbn branch, dummy switches that match the source's switch |
+| `levelshifter` | `ip/levelshifter.spice` | y yb dout vbn vddd vss | current-limited Wilson-mirror level shifter to 1.2 V with regenerative assist |
+| `asdm` | `ip/asdm.spice` | inp inn iref dout vdda vddd vss | top level, with estimated wire loads between blocks |
+
+## Ports of `asdm`
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| inp, inn | input | 0.2 V common mode | differential input, ±75 mV full scale |
+| iref | input | analog | bias current, 5 nA nominal, sunk from the pin |
+| dout | output | vddd | modulator output |
+| vdda | supply | 0.36 to 0.44 V | analog supply |
+| vddd | supply | 1.08 to 1.32 V | core supply, level shifter only |
+| vss | ground | | ground and substrate |
+
+## Results
+
+RESULTS_TABLE
+
+## Using the project
+
+Two commands do all the work on a fresh machine with the tools below:
+
+```
+make          # runs the whole modulator at typical, bench by bench, and prints its figures
+make test     # unit tests, then signoff run on each configuration in signoff/, then signoff/pending
+```
+
+The project needs:
+
+- `signoff`, the sign-off command, which runs the benches at every corner and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+- ngspice with the IHP SG13G2 kit under `$PDK_ROOT` (models compiled for ngspice).
+- Python 3 with NumPy and pytest (pytest is installed from PyPI by `.ci/run`).
+
+`make crossings` runs the core, OTA and level-shifter benches at 24 corners outside the locked ones (`sizing/crossings.toml`). `python3 sizing/gmid.py` and `python3 sizing/delay.py` print the gm/ID and inverter-delay tables from which the blocks were sized; their output is made at run time and not kept.
+
+## Benches
+
+Row benches drive each input through 100 kΩ with 1 pF, sink iref with a 5 nA source (ramped with the supplies) in parallel with 1 GΩ and 0.2 pF, ramp both supplies in 10 µs, and load dout with the kit's `sg13g2_dfrbp_1` on its own supply and 10 fF of wire (`benches/harness.spice`). Output edges are decoded by `measure/` through `benches/duty_post.py` and `benches/sine_post.py`; a missing edge, file or window fails the run.
+
+| Bench | What it runs | Figures |
+|---|---|---|
+| `power` | one modulator at zero input, supply currents over whole periods | total_nw, vdda_nw, vddd_nw |
+| `dc` | three modulators at -75, 0 and +75 mV | f0_khz, u_pos, u_neg, u_zero |
+| `supply` | vdda stepped from 0.36 to 0.44 V, with a 25 mV input step at each supply for the gain | shift_mv, gain_per_v |
+| `offset` | zero input, then 25 mV for the gain, 30 fixed-seed mismatch samples | offset_mv |
+| `startup` | both supplies ramped from 0 in 10 µs | two_periods_us |
+| `sine` | 50 mVpp differential at 1 kHz, one cycle after 150 µs, each period's duty at its mid-time | sndr_db |
+| `ota_op`, `ota_gm`, `ota_noise` | OTA operating point, Gm curve, `.noise` in 0.5 to 30 Hz | block figures, not rows |
+| `core_delay` | core with P loaded as by the OTA | trip point, tau1, tau2, H, f0, slopes |
+| `levelshifter` | level shifter driven by the oscillator's inverters | static current, energy per edge, skew |
+
+Every simulation uses `method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 cshunt=1e-16` (see `doc/failures.md`). The sine bench runs at 1 kHz rather than a lower frequency to keep its run within minutes; each cycle still holds about 85 output periods.
+
+RUN_TIMES
+
+## Documents
+
+- `doc/design_review.rst`: the findings of the plan's review, with the fix and the bench that covers each.
+- `doc/failures.md`: design failures met on the way, with cause and fix.
