@@ -32,7 +32,7 @@ signoff:
 
 # block benches at the crossings of process, supply, temperature and passives
 CROSSINGS := $(shell sed -n 's/^name = "\([a-z]*_[0-9]*_[0-9]*c[_a-z]*\)"/\1/p' sizing/crossings.toml)
-CROSSING_BENCHES ?= core_delay levelshifter ota_gm
+CROSSING_BENCHES ?= core_delay levelshifter
 
 crossings:
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo "$$corner $$bench"; done; done | \

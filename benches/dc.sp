@@ -18,14 +18,14 @@ xzero vzero vdda vddd vff dout_zero harness
 xpos vpos vdda vddd vff dout_pos harness
 
 .control
-tran 20n 250u
+tran 20n 300u
 wrdata dout_neg.txt v(dout_neg)
 wrdata dout_zero.txt v(dout_zero)
 wrdata dout_pos.txt v(dout_pos)
 let threshold = v(vff)[0]/2
 echo "threshold = $&threshold" > windows.txt
-echo "start = 130e-6" >> windows.txt
-echo "stop = 250e-6" >> windows.txt
+echo "start = 180e-6" >> windows.txt
+echo "stop = 300e-6" >> windows.txt
 echo "minimum = 6" >> windows.txt
 .endc
 .end

@@ -1,7 +1,6 @@
 Level shifter bench
 .include ../ip/biasmirror.spice
 .include ../ip/levelshifter.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * Two periods at 90 kHz; the second one is measured
 .param period=11.1111u

@@ -4,8 +4,9 @@ Input-referred shift for an analog supply step
 
 .param step = 25m
 
-* vdda at 0.36 V, stepped to 0.44 V in 10 us at 380 us; vddd follows the corner
-vdda vdda 0 pwl(0 0 10u 0.36 380u 0.36 390u 0.44)
+* vdda ramps to the corner's supply, moves to 0.36 V at 40 us and steps to 0.44 V in 10 us at 380 us;
+* vddd follows the corner
+vdda vdda 0 pwl(0 0 10u {vdd} 40u {vdd} 50u 0.36 380u 0.36 390u 0.44)
 vddd vddd 0 pwl(0 0 10u {vddd})
 vff vff 0 {vddd}
 

@@ -49,12 +49,6 @@ xmgi1 inner sense inner_assist_1 vss sg13_lv_nmos w=0.15u l=0.13u
 xmgi2 inner_assist_1 sense inner_assist vss sg13_lv_nmos w=0.15u l=0.13u
 xmhi inner_assist y vss vss sg13_lv_nmos w=0.5u l=0.5u
 
-* output feedback
-* Without it the rise stalled at slow with sense near 0.4 V, and dout took 70 ns to cross mid-rail. It also
-* holds inner low until y falls, which removes the head start that yb gives the fall.
-xmf1 inner dout feedback_1 vss sg13_lv_nmos w=0.15u l=0.13u
-xmf2 feedback_1 dout inner_assist vss sg13_lv_nmos w=0.15u l=0.13u
-
 * output inverter
 * The inner node settles one diode drop below vddd, so the pull-up is a long stacked pair that stays off there.
 xmp4 pull_up inner vddd vddd sg13_lv_pmos w=0.2u l=0.5u

@@ -59,6 +59,16 @@ xmpswb as_1 y vdda vdda sg13_lv_pmos w=4u l=0.5u
 xmnswa as y as_2 vss sg13_lv_nmos w=0.3u l=1u
 xmnswb as_2 y vss vss sg13_lv_nmos w=0.3u l=1u
 
+* charge cancellation on vbp
+* Node as swings the full supply, and the source's 40 um2 of gate coupled 3 mV steps onto vbp at each edge,
+* which moved every vbp copy by 10 % for microseconds. A dummy of the same device, with its channel node
+* driven the other way, returns the same charge to vbp at the same moment.
+xmpadum asb vbp asb vdda sg13_lv_pmos w=8u l=2u ng=2
+xmpdwa asb yb asb_1 vdda sg13_lv_pmos w=4u l=0.5u
+xmpdwb asb_1 yb vdda vdda sg13_lv_pmos w=4u l=0.5u
+xmndwa asb yb asb_2 vss sg13_lv_nmos w=0.3u l=1u
+xmndwb asb_2 yb vss vss sg13_lv_nmos w=0.3u l=1u
+
 * constant sink of IREF
 * Never switched, because a 40 um nMOS holds about 5 fC of channel charge at IREF and would dump it into P
 * at every edge. It is the vbn stack of the bias mirror.

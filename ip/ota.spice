@@ -2,8 +2,9 @@
 .subckt ota inp inn out vbp vdda vss
 
 * tail
-* Four 5 um / 2 um fingers of the bias mirror's vbp unit give 2 IREF, which sets gm near 32 nS at tt.
-xtail tail vbp vdda vdda sg13_lv_pmos w=20u l=2u ng=4
+* Five 5 um / 2 um fingers of the bias mirror's vbp unit give 2.5 IREF, which sets gm near 40 nS at tt.
+* At 2 IREF, u at 75 mV in the whole modulator was 0.39 at tt and 0.30 at fast, below the 0.35 limit.
+xtail tail vbp vdda vdda sg13_lv_pmos w=25u l=2u ng=5
 
 * input pair
 * Each device sits in its own n-well and its bulk is the input. W/L = 6 needs VSG of 0.26 V at 5 nA at slow,

@@ -80,9 +80,16 @@ def crossings(time, value, threshold):
         raise MeasureError("time and value must be one-dimensional arrays of equal length")
     if len(time) < 2:
         raise MeasureError("fewer than two samples")
-    if np.any(np.diff(time) <= 0):
-        index = int(np.argmax(np.diff(time) <= 0)) + 1
-        raise MeasureError(f"time does not increase at sample {index} (t = {time[index]:.9g} s)")
+    if np.any(np.diff(time) < 0):
+        index = int(np.argmax(np.diff(time) < 0)) + 1
+        raise MeasureError(f"time runs backwards at sample {index} (t = {time[index]:.9g} s)")
+
+    # Keep the last of samples written at one time
+    # ngspice prints times to a fixed number of digits, so its shortest steps repeat a time.
+    last = np.append(np.diff(time) > 0, True)
+    time, value = time[last], value[last]
+    if len(time) < 2:
+        raise MeasureError("fewer than two distinct sample times")
 
     # Locate state changes
     # A sample exactly at the threshold counts as low, so a signal resting on it adds no edges.

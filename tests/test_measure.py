@@ -165,7 +165,7 @@ def faulty_inputs(tmp_path, case):
         ("empty", "empty file"),
         ("garbled", "not a row of numbers"),
         ("flat", "never crosses"),
-        ("backwards", "does not increase"),
+        ("backwards", "runs backwards"),
     ],
 )
 def test_bad_input_raises(tmp_path, case, message):
@@ -174,6 +174,17 @@ def test_bad_input_raises(tmp_path, case, message):
     with pytest.raises(MeasureError, match=message) as caught:
         measure(path, swing=SWING)
     print(f"  {caught.value}")
+
+
+def test_repeated_times_are_merged(tmp_path):
+    print("\nrepeated sample times, as ngspice writes at its shortest steps, give the same duty")
+    rising, falling = square_wave(0.3, 10e-6, 5)
+    time, value = waveform(rising, falling)
+    repeat = np.repeat(np.arange(len(time)), np.where(np.arange(len(time)) % 7 == 3, 3, 1))
+    write_wrdata(tmp_path / "dout.txt", time[repeat], value[repeat])
+    summary, _ = measure(tmp_path / "dout.txt", swing=SWING)
+    print(f"  duty {summary.duty:.6f} from {len(repeat)} rows")
+    assert summary.duty == pytest.approx(0.3, rel=1e-4)
 
 
 def test_too_few_periods_raises():

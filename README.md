@@ -59,7 +59,7 @@ The project needs:
 - ngspice with the IHP SG13G2 kit under `$PDK_ROOT` (models compiled for ngspice).
 - Python 3 with NumPy and pytest (pytest is installed from PyPI by `.ci/run`).
 
-`make crossings` runs the core, OTA and level-shifter benches at 24 corners outside the locked ones (`sizing/crossings.toml`). `python3 sizing/gmid.py` and `python3 sizing/delay.py` print the gm/ID and inverter-delay tables from which the blocks were sized; their output is made at run time and not kept.
+`make crossings` runs the core and level-shifter benches at 24 corners outside the locked ones (`sizing/crossings.toml`). The OTA benches hold their output at the trip point that each locked corner gives, so they are run at the locked corners only. `python3 sizing/gmid.py` and `python3 sizing/delay.py` print the gm/ID and inverter-delay tables from which the blocks were sized; their output is made at run time and not kept.
 
 ## Benches
 
@@ -72,7 +72,7 @@ Row benches drive each input through 100 kΩ with 1 pF, sink iref with a 5 nA so
 | `supply` | vdda stepped from 0.36 to 0.44 V, with a 25 mV input step at each supply for the gain | shift_mv, gain_per_v |
 | `offset` | zero input, then 25 mV for the gain, 30 fixed-seed mismatch samples | offset_mv |
 | `startup` | both supplies ramped from 0 in 10 µs | two_periods_us |
-| `sine` | 50 mVpp differential at 1 kHz, one cycle after 150 µs, each period's duty at its mid-time | sndr_db |
+| `sine` | 50 mVpp differential at 1 kHz, one cycle from 250 µs, each period's duty at its mid-time | sndr_db |
 | `ota_op`, `ota_gm`, `ota_noise` | OTA operating point, Gm curve, `.noise` in 0.5 to 30 Hz | block figures, not rows |
 | `core_delay` | core with P loaded as by the OTA | trip point, tau1, tau2, H, f0, slopes |
 | `levelshifter` | level shifter driven by the oscillator's inverters | static current, energy per edge, skew |
