@@ -1,6 +1,5 @@
 """Duty-cycle bench decode"""
 
-import math
 import os
 import sys
 from pathlib import Path
@@ -9,36 +8,11 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure import MeasureError, measure
+from measure import MeasureError, measure, read_values
 
 
 def progress(text):
     print(f"duty_post: {text}", file=sys.stderr, flush=True)
-
-
-def read_windows(path):
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-
-    # Parse name = number lines
-    values = {}
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        if not line.strip():
-            continue
-        name, equals, text = line.partition("=")
-        name = name.strip()
-        if not equals or not name.isidentifier():
-            raise MeasureError(f"{path}:{number}: expected name = number, got {line.strip()!r}")
-        if name in values:
-            raise MeasureError(f"{path}:{number}: {name} given twice")
-        try:
-            value = float(text)
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: {text.strip()!r} is not a number") from None
-        if not math.isfinite(value):
-            raise MeasureError(f"{path}:{number}: {name} is not finite")
-        values[name] = value
-    return values
 
 
 def need(values, *names):
@@ -158,7 +132,7 @@ if __name__ == "__main__":
         if not folder:
             raise MeasureError("SIGNOFF_DIR is not set")
         folder = Path(folder)
-        BENCHES[sys.argv[1]](folder, read_windows(folder / "windows.txt"))
+        BENCHES[sys.argv[1]](folder, read_values(folder / "windows.txt"))
     except MeasureError as error:
         progress(f"failed: {error}")
         sys.exit(1)

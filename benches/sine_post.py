@@ -8,7 +8,7 @@ from pathlib import Path
 # Put the project root on the path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure import MeasureError, fit_sine, measure
+from measure import MeasureError, fit_sine, measure, read_values
 
 STIMULUS_KEYS = ("frequency", "start", "stop", "threshold")
 
@@ -24,27 +24,7 @@ def dbc(part, whole):
 
 
 def read_stimulus(path):
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-
-    # Parse name = number lines
-    values = {}
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        if not line.strip():
-            continue
-        name, equals, text = line.partition("=")
-        name = name.strip()
-        if not equals or name not in STIMULUS_KEYS:
-            raise MeasureError(f"{path}:{number}: expected one of {', '.join(STIMULUS_KEYS)} = number, got {line.strip()!r}")
-        if name in values:
-            raise MeasureError(f"{path}:{number}: {name} given twice")
-        try:
-            value = float(text)
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: {text.strip()!r} is not a number") from None
-        if not math.isfinite(value):
-            raise MeasureError(f"{path}:{number}: {name} is not finite")
-        values[name] = value
+    values = read_values(path, STIMULUS_KEYS)
 
     # Check the set and its ranges
     missing = [name for name in STIMULUS_KEYS if name not in values]

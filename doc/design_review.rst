@@ -65,5 +65,5 @@ The plan was read against the specification before design work began, by working
    * - S3
      - The crossings omit fast silicon at low supply with low capacitance, where 2 C3 VDDA / IREF is smallest and f0 can pass 120 kHz.
      - Major
-     - ``make crossings`` runs the core bench at ss and ff with both supply ends, both temperature ends and both passive extremes, and at sf and fs; its results are recorded in the README.
-     - ``make crossings`` (``sizing/crossings.toml``, row ``f0_core``).
+     - Still open. ``make crossings`` runs the core bench at ss and ff with both supply ends, both temperature ends and both passive extremes, and at sf and fs. The core alone gives 121.0 kHz at ff, 0.36 V, 70 C with best-case passives, and 68.7 to 107.3 kHz at the other 23 crossings, so the array must grow by a few percent without taking the slow corner under 60 kHz.
+     - ``make crossings`` (``sizing/crossings.toml``, row ``f0_core``); listed in ``signoff/pending``.

@@ -6,6 +6,7 @@ from .edges import (
     Periods,
     crossings,
     measure,
+    read_values,
     read_wrdata,
     select,
     summarize,

@@ -41,6 +41,34 @@ class DutySummary:
     u: float
 
 
+def read_values(path, names=None):
+    """Read name = number lines; names, when given, are the only ones allowed."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+
+    # Parse name = number lines
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        name, equals, text = line.partition("=")
+        name = name.strip()
+        if not equals or not name.isidentifier() or names is not None and name not in names:
+            expected = "name" if names is None else f"one of {', '.join(names)}"
+            raise MeasureError(f"{path}:{number}: expected {expected} = number, got {line.strip()!r}")
+        if name in values:
+            raise MeasureError(f"{path}:{number}: {name} given twice")
+        try:
+            value = float(text)
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: {text.strip()!r} is not a number") from None
+        if not np.isfinite(value):
+            raise MeasureError(f"{path}:{number}: {name} is not finite")
+        values[name] = value
+    return values
+
+
 def read_wrdata(path):
     path = Path(path)
     if not path.is_file():

@@ -2,15 +2,13 @@
 """Inverter delay tables for sg13_lv devices"""
 
 import argparse
-import os
-import subprocess
 import sys
-import tempfile
 
 import numpy as np
 
-CORNERS = ("tt", "ss", "ff", "sf", "fs")
-OSDI_FILES = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+import kit
+from kit import CORNERS, run_deck, simulation_folder
+
 INPUT_EDGE = 1e-9
 SLOW_RAMP = 10e-3 / 1e-6
 
@@ -78,20 +76,8 @@ def nmos_unit(name, drain, gate):
                    for index in range(4))
 
 
-def run_deck(folder, text, vectors):
-    deck_path = os.path.join(folder, "deck.sp")
-    data_path = os.path.join(folder, "deck.dat")
-    if os.path.exists(data_path):
-        os.remove(data_path)
-    with open(deck_path, "w") as deck:
-        deck.write(text)
-    result = subprocess.run(["ngspice", "-b", deck_path], cwd=folder, capture_output=True, text=True)
-    if result.returncode != 0 or not os.path.exists(data_path):
-        sys.stderr.write(result.stdout[-2000:] + result.stderr[-2000:])
-        raise RuntimeError("ngspice failed")
-    data = np.atleast_2d(np.loadtxt(data_path))
-    if data.shape[0] < 10:
-        raise RuntimeError("no simulation data")
+def run_vectors(folder, text, vectors):
+    data = run_deck(folder, text, "deck")
     # wrdata writes each vector as a time and value pair
     return data[:, 0], [data[:, 2 * index + 1] for index in range(len(vectors))]
 
@@ -119,7 +105,7 @@ def trip_point(arguments, folder, model_library, pmos, nmos, starving=None):
              f"dc vin 0 {arguments.vdd} 1m\n"
              "wrdata deck.dat v(out)\n"
              ".endc\n.end\n")
-    gate, (output,) = run_deck(folder, text, ["v(out)"])
+    gate, (output,) = run_vectors(folder, text, ["v(out)"])
     level = crossing(gate, output - gate, 0.0, rising=False)
     if level is None:
         raise RuntimeError("no trip point")
@@ -140,7 +126,7 @@ def loaded_delays(arguments, folder, model_library, pmos, nmos):
              f"tran 0.1n {2 * half_period + 20e-9} 0 {half_period / 200}\n"
              f"wrdata deck.dat {' '.join(vectors)}\n"
              ".endc\n.end\n")
-    time, signals = run_deck(folder, text, vectors)
+    time, signals = run_vectors(folder, text, vectors)
     half = arguments.vdd / 2
     input_rise = crossing(time, signals[0], half, rising=True)
     input_fall = crossing(time, signals[0], half, rising=False, after=half_period)
@@ -169,7 +155,7 @@ def starved_delays(arguments, folder, model_library, current_na):
              f"tran 10n {3e-6 + 2 * ramp_time} 0 {ramp_time / 2000}\n"
              "wrdata deck.dat v(in) v(out)\n"
              ".endc\n.end\n")
-    time, (gate, output) = run_deck(folder, text, ["v(in)", "v(out)"])
+    time, (gate, output) = run_vectors(folder, text, ["v(in)", "v(out)"])
     half = arguments.vdd / 2
     top = 1e-6 + ramp_time
     input_rise = crossing(time, gate, trip, rising=True)
@@ -187,27 +173,13 @@ def show(value, scale, width=11):
 
 def main():
     arguments = parse_arguments()
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        sys.exit("PDK_ROOT is not set")
-    ngspice_folder = os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "ngspice")
-    model_library = os.path.join(ngspice_folder, "models", "cornerMOSlv.lib")
-    osdi_folder = os.path.join(ngspice_folder, "osdi")
-    for path in [model_library] + [os.path.join(osdi_folder, name) for name in OSDI_FILES]:
-        if not os.path.exists(path):
-            sys.exit(f"missing {path}")
+    model_library, osdi_folder = kit.model_library()
 
     failures = 0
     print(f"corner {arguments.corner}, {arguments.temp:g} C, VDD {arguments.vdd:g} V, "
           f"input edge {INPUT_EDGE * 1e9:g} ns")
 
-    with tempfile.TemporaryDirectory(prefix="delay_") as folder:
-        # Load the kit's compiled models
-        with open(os.path.join(folder, ".spiceinit"), "w") as spiceinit:
-            spiceinit.write("set num_threads=1\n")
-            for name in OSDI_FILES:
-                spiceinit.write(f"osdi '{os.path.join(osdi_folder, name)}'\n")
-
+    with simulation_folder("delay_", osdi_folder) as folder:
         # Tabulate loaded inverters
         print(f"\n{'pMOS W/L':>10} {'nMOS W/L':>10} {'trip V':>7} {'load fF':>8} {'out rise ns':>11} {'out fall ns':>11}")
         for pmos, nmos in arguments.inverters:

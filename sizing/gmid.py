@@ -2,14 +2,13 @@
 """gm/ID tables for sg13_lv devices"""
 
 import argparse
-import os
-import subprocess
 import sys
-import tempfile
 
 import numpy as np
 
-CORNERS = ("tt", "ss", "ff", "sf", "fs")
+import kit
+from kit import CORNERS, run_deck, simulation_folder
+
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 CURRENTS_NA = (1.0, 2.0, 5.0, 10.0, 20.0, 50.0)
 VGS_STEP = 1e-3
@@ -83,19 +82,7 @@ def deck_text(arguments, model_library, device, width, length, data_file):
 
 
 def run_sweep(arguments, folder, model_library, device, width, length):
-    deck_path = os.path.join(folder, "sweep.sp")
-    data_path = os.path.join(folder, "sweep.dat")
-    if os.path.exists(data_path):
-        os.remove(data_path)
-    with open(deck_path, "w") as deck:
-        deck.write(deck_text(arguments, model_library, device, width, length, data_path))
-    result = subprocess.run(["ngspice", "-b", deck_path], cwd=folder, capture_output=True, text=True)
-    if result.returncode != 0 or not os.path.exists(data_path):
-        sys.stderr.write(result.stdout + result.stderr)
-        raise RuntimeError(f"ngspice failed for {device} {width}u/{length}u")
-    data = np.loadtxt(data_path)
-    if data.ndim != 2 or data.shape[0] < 10:
-        raise RuntimeError(f"no sweep data for {device} {width}u/{length}u")
+    data = run_deck(folder, deck_text(arguments, model_library, device, width, length, "sweep.dat"), "sweep")
     # Swept backwards for pMOS, so convert the gate voltage to VSG
     gate = data[:, 0] if device == "sg13_lv_nmos" else arguments.vdd - data[:, 0]
     return gate, data[:, 1]
@@ -119,28 +106,14 @@ def table_rows(gate, drain_current, width, length, stack):
 
 def main():
     arguments = parse_arguments()
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        sys.exit("PDK_ROOT is not set")
-    ngspice_folder = os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "ngspice")
-    model_library = os.path.join(ngspice_folder, "models", "cornerMOSlv.lib")
-    osdi_folder = os.path.join(ngspice_folder, "osdi")
-    for path in (model_library, os.path.join(osdi_folder, "psp103.osdi")):
-        if not os.path.exists(path):
-            sys.exit(f"missing {path}")
+    model_library, osdi_folder = kit.model_library()
 
     devices = DEVICES if arguments.device == "both" else (arguments.device,)
     failures = 0
     print(f"corner {arguments.corner}, {arguments.temp:g} C, VDD {arguments.vdd:g} V, "
           f"VDS {arguments.vdd / 2:g} V, ng {arguments.ng}, stack {arguments.stack}, forward VBS {arguments.vbs:g} V")
 
-    with tempfile.TemporaryDirectory(prefix="gmid_") as folder:
-        # Load the kit's compiled models
-        with open(os.path.join(folder, ".spiceinit"), "w") as spiceinit:
-            spiceinit.write("set num_threads=1\n")
-            for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
-                spiceinit.write(f"osdi '{os.path.join(osdi_folder, name)}'\n")
-
+    with simulation_folder("gmid_", osdi_folder) as folder:
         # Sweep every device and size
         for device in devices:
             print(f"\n{device}")

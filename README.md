@@ -42,7 +42,37 @@ Each block is one hand-written SPICE subcircuit in `ip/`, on sg13_lv devices and
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one `signoff run signoff/ligasdm.toml` on the schematic (no layout is drawn yet), with the kit's models at the three locked corners: tt (0.40 V, 27 C, vddd 1.20 V), slow (ss, 0.36 V, 0 C, worst-case passives, vddd 1.08 V) and fast (ff, 0.44 V, 70 C, best-case passives, vddd 1.32 V). "No value" means the bench did not give the figure, with the reason in `signoff/pending`.
+
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| power, total, nW | at most 60 | 34.9 | | | met |
+| power, stretch, nW | at most 30 | 34.9 | | | missed (stretch) |
+| f0, kHz | 60 to 120 | 88.5 | no value | no value | open |
+| depth at +75 mV | 0.35 to 0.65 | 0.560 | no value | no value | open |
+| depth at -75 mV | 0.35 to 0.65 | 0.537 | no value | no value | open |
+| supply shift, mV | at most 5 | 6.26 | no value | 4.53 | open |
+| offset sigma, mV | at most 5 | 7.0 from 27 of 30 samples | | | open |
+| start-up, us | at most 200 | 115 | 173 | no value | open |
+| sine SNDR at 50 mVpp, dB | at least 50 | 59.7 | 34.3 | 56.2 | met at tt, open at corners |
+
+The vdda and vddd shares of the power at tt are 30.7 nW and 4.2 nW. At slow, the ±75 mV modulators of the dc bench drift to duty cycles of 0.05 and 0.91, so the depth there is near 0.85 to 0.9. At fast, the dc bench ran to 250 us before ngspice stopped. The sine's harmonics at tt are -67.5 dBc (second) and -60.9 dBc (third). The behavioural model, the decimator and its flow, and the core's layout are not built yet, so their rows are open.
+
+Block figures, from `signoff sim` of the block benches (schematic):
+
+| Figure | slow | tt | fast | Bench |
+|---|---|---|---|---|
+| core f0 alone, kHz | 77.3 | 89.1 | 112.5 | `core_delay` |
+| INV1 trip point, mV | 243 | 174 | 121 | `core_delay` |
+| tau1 rise / fall, us | 0.55 / 2.11 | 1.21 / 1.76 | 0.77 / 1.21 | `core_delay` |
+| H (hysteresis step of P), mV | 16.5 | 19.3 | 22.7 | `core_delay` |
+| level shifter skew, ns | 89 | 6.5 | -8.6 | `levelshifter` |
+| level shifter static current, nA | 0.07 / 0.12 | 0.10 / 0.15 | 1.21 / 1.66 | `levelshifter` |
+| level shifter energy per edge (mean), fJ | 16.9 | 23.3 | 30.1 | `levelshifter` |
+
+`make crossings` ran the core bench alone at 24 crossings of process (ss, ff, sf, fs), supply (0.36, 0.44 V), temperature (0, 70 C) and passives (worst and best case). Its f0 lies between 68.7 kHz (ss, 0.36 V, 0 C, worst-case passives) and 107.3 kHz at 23 of them, and reaches 121.0 kHz at ff, 0.36 V, 70 C with best-case passives, which is listed as open. The INV1 trip point spans 119 to 242 mV over the crossings.
+
+The core figures at slow and fast and the tau1 values at tt in the table above come from runs before the final capacitor array (seven units each for C1 and C2 rather than eight) and before the vbp charge cancellation; the tt f0, trip point and H are from the final core.
 
 ## Using the project
 
@@ -79,7 +109,18 @@ Row benches drive each input through 100 kΩ with 1 pF, sink iref with a 5 nA so
 
 Every simulation uses `method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 cshunt=1e-16` (see `doc/failures.md`). The sine bench runs at 1 kHz rather than a lower frequency to keep its run within minutes; each cycle still holds about 85 output periods.
 
-RUN_TIMES
+Run times on this machine, one ngspice thread a run, with other runs sharing the 8 cores (from the same signoff run):
+
+| Bench | tt | slow | fast |
+|---|---|---|---|
+| `power` | 1 min | | |
+| `dc` | 9 min | 5 min (no value) | 10 min (stopped) |
+| `supply` | 4 min | 3 min (no value) | 4 min |
+| `startup` | 1.5 min | 1 min | 1 min (stopped) |
+| `sine` | 6 min | 4 min | 7 min |
+| `offset`, each of 30 samples | 2 min | | |
+
+A whole `signoff run` took about 18 minutes for the rows and about 10 more for the planted fault on 8 cores.
 
 ## Documents
 
