@@ -40,7 +40,7 @@ The plan was read against the specification before design work began, by working
    * - R6
      - An OTA sized only for offset has 58 uV rms of flicker noise in 0.5 to 30 Hz, which leaves 49 dB before the decimator's own residual.
      - Blocker
-     - The OTA has about 3600 um2 of gate. Its ``.noise`` estimate is still above the 30 uV budget (see the README), because the matched output mirrors add thermal noise.
+     - The OTA has about 3600 um2 of gate. Its ``.noise`` estimate (schematic, OTA alone) is 38 to 57 uV rms at slow, tt and fast, above the 30 uV budget, because the matched output mirrors add thermal noise; it is listed in ``signoff/pending``.
      - ``ota_noise`` block bench; ``sndr`` row with the model, not built yet.
    * - R7
      - Noise-sized mirror nodes of 1.5 to 5.6 pF, charged by 5 nA, take 60 to 290 us to settle, so two periods may not finish within 200 us.
@@ -60,10 +60,10 @@ The plan was read against the specification before design work began, by working
    * - S2
      - Charge left on P at each switching moves the duty by q f0 (1 - u squared), which gives second harmonic that the model omits, and SNDR falls to 49.7 dB with every row met.
      - Major
-     - Seen in simulation: about 2 fC per period from the source leg's floating node gave -44 dBc of second harmonic and 43.7 dB in the sine bench at tt. The source leg is now driven to vss while the source is off.
+     - Seen in the schematic sine bench: about 2 fC per period from the source leg's floating node gave -44 dBc of second harmonic and 43.7 dB at tt. The source leg is now driven to vss while the source is off, and a dummy returns its gate charge to vbp; the same bench then gave -67.5 dBc and 59.7 dB.
      - ``sine`` rows at every corner; the model, when built, will take the remaining charge from the core bench.
    * - S3
      - The crossings omit fast silicon at low supply with low capacitance, where 2 C3 VDDA / IREF is smallest and f0 can pass 120 kHz.
      - Major
-     - Still open. ``make crossings`` runs the core bench at ss and ff with both supply ends, both temperature ends and both passive extremes, and at sf and fs. The core alone gives 121.0 kHz at ff, 0.36 V, 70 C with best-case passives, and 68.7 to 107.3 kHz at the other 23 crossings, so the array must grow by a few percent without taking the slow corner under 60 kHz.
+     - Still open. ``make crossings`` runs the core bench at ss and ff with both supply ends, both temperature ends and both passive extremes, and at sf and fs. The core alone (schematic) gives 121.0 kHz at ff, 0.36 V, 70 C with best-case passives, and 68.7 to 107.3 kHz at the other 23 crossings, so the array must grow by a few percent without taking the slow corner under 60 kHz.
      - ``make crossings`` (``sizing/crossings.toml``, row ``f0_core``); listed in ``signoff/pending``.

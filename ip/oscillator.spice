@@ -2,16 +2,16 @@
 .subckt oscillator p k y yb vbp vbn vdda vss
 
 * INV1 first stage, starved from vbp and vbn
-* An nMOS trip device against an IREF pull-up, so the net current that moves n1 is IREF (exp(d/nUT) - 1)
-* for P a distance d past the trip point, and the delay follows IREF at every corner. An inverter whose
-* pMOS is driven from P loses 30 times its current at slow, and a starved one has a dead zone. The trip
-* point is VGS of the trip device at IREF (0.22, 0.17 and 0.11 V at slow, tt and fast), which keeps the
-* OTA output and the IREF source saturated over P's swing at slow.
+* An nMOS trip device against a pull-up of about 2 IREF copied from vbp, so the net current that moves n1
+* grows as exp(d/nUT) - 1 for P a distance d past the trip point, and the delay follows IREF at every
+* corner. An inverter whose pMOS is driven from P loses 30 times its current at slow, and a starved one
+* has a dead zone. The trip point is VGS of the trip device at the pull-up current (0.24, 0.17 and 0.12 V
+* at slow, tt and fast), which keeps the OTA output and the IREF source saturated over P's swing at slow.
 xmp1s n1 vbp vdda vdda sg13_lv_pmos w=10u l=1u ng=2
 xmn1 m1 p s1n vss sg13_lv_nmos w=1u l=10u
 * cascode, gate at vdda
-* The trip device's 40 um2 of gate couples P's hysteresis step into its drain. Without the cascode that step
-* lifted n1 by 50 mV against the regeneration and K chattered at every edge.
+* The trip device's gate couples P's hysteresis step into its drain. With a 40 um2 trip device and no
+* cascode, that step lifted n1 by 50 mV against the regeneration and K chattered at every edge.
 xmn1c n1 vdda m1 vss sg13_lv_nmos w=0.3u l=0.5u
 * cap, a vbn stack four times as wide
 * It holds the crowbar current near 4 IREF while P is far above the trip point at power-up.

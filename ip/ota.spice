@@ -2,13 +2,13 @@
 .subckt ota inp inn out vbp vdda vss
 
 * tail
-* Five 5 um / 2 um fingers of the bias mirror's vbp unit give 2.5 IREF, which sets gm near 40 nS at tt.
+* Five 5 um / 2 um fingers of the bias mirror's vbp unit give 2.5 IREF.
 * At 2 IREF, u at 75 mV in the whole modulator was 0.39 at tt and 0.30 at fast, below the 0.35 limit.
 xtail tail vbp vdda vdda sg13_lv_pmos w=25u l=2u ng=5
 
 * input pair
-* Each device sits in its own n-well and its bulk is the input. W/L = 6 needs VSG of 0.26 V at 5 nA at slow,
-* which leaves the tail 0.10 V. 600 um2 each for flicker noise.
+* Each device sits in its own n-well and its bulk is the input. W/L = 6 needed VSG of 0.26 V at slow with
+* the earlier 2 IREF tail, which left the tail 0.10 V. 600 um2 each for flicker noise.
 xpairp loadp vss tail inp sg13_lv_pmos w=60u l=10u ng=6
 xpairn loadn vss tail inn sg13_lv_pmos w=60u l=10u ng=6
 

@@ -70,7 +70,7 @@ Block figures, from `signoff sim` of the block benches (schematic):
 | level shifter static current, nA | 0.07 / 0.12 | 0.10 / 0.15 | 1.21 / 1.66 | `levelshifter` |
 | level shifter energy per edge (mean), fJ | 16.9 | 23.3 | 30.1 | `levelshifter` |
 
-`make crossings` ran the core bench alone at 24 crossings of process (ss, ff, sf, fs), supply (0.36, 0.44 V), temperature (0, 70 C) and passives (worst and best case). Its f0 lies between 68.7 kHz (ss, 0.36 V, 0 C, worst-case passives) and 107.3 kHz at 23 of them, and reaches 121.0 kHz at ff, 0.36 V, 70 C with best-case passives, which is listed as open. The INV1 trip point spans 119 to 242 mV over the crossings.
+`make crossings` ran the core bench alone (schematic) at 24 crossings of process (ss, ff, sf, fs), supply (0.36, 0.44 V), temperature (0, 70 C) and passives (worst and best case). Its f0 lies between 68.7 kHz (ss, 0.36 V, 0 C, worst-case passives) and 107.3 kHz at 23 of them, and reaches 121.0 kHz at ff, 0.36 V, 70 C with best-case passives, which is listed as open. The INV1 trip point spans 119 to 242 mV over the crossings.
 
 The core figures at slow and fast and the tau1 values at tt in the table above come from runs before the final capacitor array (seven units each for C1 and C2 rather than eight) and before the vbp charge cancellation; the tt f0, trip point and H are from the final core.
 
@@ -120,7 +120,7 @@ Run times on this machine, one ngspice thread a run, with other runs sharing the
 | `sine` | 6 min | 4 min | 7 min |
 | `offset`, each of 30 samples | 2 min | | |
 
-A whole `signoff run` took about 18 minutes for the rows and about 10 more for the planted fault on 8 cores.
+In `.ci/run` on a clean clone, the rows took 18 minutes and the planted fault 6 minutes on 8 cores, and the whole script 26 minutes.
 
 ## Documents
 
