@@ -22,6 +22,8 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Charge left on P by the source leg.** With the switch off, node as floated and the source discharged its 12 fF into P, about 2 fC per period. That charge arrives once a period, so it varies with u squared, and the sine bench at tt gave -44 dBc of second harmonic and 43.7 dB SNDR. Fix: a pull-down gated by y drives as to vss while the source is off.
 
+**Gate charge of the switched source on vbp.** Once node as swung the full supply, the source's 40 um2 of gate coupled a 3 mV step onto vbp at each edge, which recovered over microseconds and moved every vbp copy by about 10 %. The sine bench at tt gave 49.9 dB. Fix: a dummy of 0.4 times the source's size, whose channel node is driven the other way by yb, returns the charge; vbp's mean in the two phases then differs by 0.3 mV instead of 2.5 mV, and the second harmonic fell to -67.5 dBc.
+
 **Models out of range.** The first cuts used nMOS up to L = 120 um, but the kit's models hold for L of 0.13 to 10 um and W up to 10 um a finger. Fix: long devices are series stacks of L = 10 um devices, and the OTA was resized for the stacks, whose VGS differs from that of the single long device.
 
 **Operating point of four cores.** A `.dc` sweep over four cores in one deck hung in gmin stepping. Fix: the core bench finds the trip point on a 1 mV/us transient ramp.
@@ -36,12 +38,20 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Slow start-up.** Without help, |io| stayed above IREF/2 until 266 us at slow. Fix: MIM capacitors that lift the load gates and hold the mirror gates low during the supply ramp.
 
+**Depth at fast.** With a 2 IREF tail, u at 75 mV in the whole modulator was 0.30 at fast, under the 0.35 limit, because gm falls as 1/T. Attempt: a 2.5 IREF tail, which gave 0.40 and 0.38 at fast and 0.56 and 0.54 at tt, but the slow corner then saturates near 0.85 to 0.9. Depth at slow stays open.
+
+**Free-running frequency at the crossings.** With C1 = C2 of seven units, f0 at fast was 117.8 kHz. Attempt: eight units each. The crossings still give 121.0 kHz for the core alone at ff, 0.36 V, 70 C with best-case passives, so the array must grow a few percent more; that case stays open.
+
 ## Level shifter
 
 **Leakage from vddd at fast.** Single off nMOS leaked 3 to 10 nA with 1.32 V across them at 70 C, and the Wilson loop multiplied it. Fix: stacks of four on the inputs, stacked 0.13 um devices elsewhere, and a mirror ratio of 1.
 
 **Skew at slow.** The rise of dout started one inverter later than the fall, giving +33 to +200 ns of skew at slow. Fix: a mirror ratio of 1, feedback from dout that holds the inner node until y falls, and a narrower yb stack.
 
+**Feedback from dout.** A pair of nMOS gated by dout held the inner node after each rise. Together with the Wilson loop it formed a stiff regenerative loop at a slowly moving node, and ngspice stopped with "timestep too small" in about one run in three. A stress bench of the level shifter alone at slow stopped after 436 us with it and ran 1 ms without it. Fix: the pair is removed. The rise-minus-fall delay at slow grew to 89 ns, which stays open.
+
 ## Simulation
 
-**Timestep too small.** Whole-modulator transients stopped with "timestep too small" at level-shifter edges, and at power-up when the bench sank 5 nA from an unpowered pin (iref went to -1.3 V). The failures moved between nodes and between runs, and solver options alone did not remove them. Fix: the bench's IREF ramps with the supplies, vbp and vbn are decoupled at the oscillator, and every simulation uses `abstol=1e-14 chgtol=1e-16 cshunt=1e-16`, because the circuit's currents are nanoamps and its switched charges femtocoulombs. With those settings the three-modulator dc deck and the sine deck ran to the end.
+**Timestep too small.** Whole-modulator transients stopped with "timestep too small" at level-shifter edges, and at power-up when the bench sank 5 nA from an unpowered pin (iref went to -1.3 V). The failures moved between nodes and between runs, and solver options alone did not remove them. Fix: the bench's IREF ramps with the supplies, vbp and vbn are decoupled at the oscillator, and every simulation uses `abstol=1e-14 chgtol=1e-16 cshunt=1e-16`, because the circuit's currents are nanoamps and its switched charges femtocoulombs. With those settings and the dout feedback of the level shifter removed, most runs end, but 3 of 30 mismatch samples and one run each of startup and dc at fast still stop, which stays open.
+
+**Settling before the windows.** The OTA's mirror nodes settle with a time constant near 30 us. Decoded from 150 us after power-up, the sine's first periods were still moving and cost about 10 dB, and the supply bench's first windows read a shift of 122 mV. Fix: the sine's cycle starts at 250 us, the dc and offset windows start later, and each supply-bench window starts 70 us after an input step and 140 us after the supply step.
