@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure import MeasureError, measure, read_values
+from measure import MeasureError, measure, read_values, read_vectors
 
 
 def progress(text):
@@ -86,20 +86,6 @@ def startup(folder, values):
     raise MeasureError("no two consecutive settled periods before the settled window")
 
 
-def read_supply(path):
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasureError(f"{path}: {error}") from None
-    if table.shape[1] != 4 or len(table) < 2:
-        raise MeasureError(f"{path}: expected rows of time, i(vdda), time, i(vddd)")
-    if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) <= 0):
-        raise MeasureError(f"{path}: non-finite values or time that does not increase")
-    return table[:, 0], table[:, 1], table[:, 3]
-
-
 def average(time, value, start, stop):
     keep = (time >= start) & (time <= stop)
     inside = np.concatenate(([start], time[keep], [stop]))
@@ -113,7 +99,7 @@ def power(folder, values):
     progress(f"{summary.count} whole periods, {summary.frequency / 1e3:.2f} kHz")
 
     # Average each supply current over the same whole periods
-    time, analog, core = read_supply(folder / "supply.txt")
+    time, (analog, core) = read_vectors(folder / "supply.txt", count=2)
     first, last = float(periods.start[0]), float(periods.stop[-1])
     analog_nw = -vdda * average(time, analog, first, last) * 1e9
     core_nw = -vddd * average(time, core, first, last) * 1e9

@@ -7,6 +7,7 @@ from .edges import (
     crossings,
     measure,
     read_values,
+    read_vectors,
     read_wrdata,
     select,
     summarize,

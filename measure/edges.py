@@ -70,6 +70,12 @@ def read_values(path, names=None):
 
 
 def read_wrdata(path):
+    time, values = read_vectors(path)
+    return time, values[0]
+
+
+def read_vectors(path, count=None):
+    """Time and every vector of a wrdata file; count, when given, is how many vectors it must hold."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
@@ -91,14 +97,31 @@ def read_wrdata(path):
             width = len(row)
         elif len(row) != width:
             raise MeasureError(f"{path}:{number}: {len(row)} columns where earlier rows have {width}")
-        rows.append(row[:2])
+        if count is not None and len(row) != 2 * count:
+            raise MeasureError(f"{path}:{number}: {len(row)} columns where {count} vectors need {2 * count}")
+        rows.append(row)
     if not rows:
         raise MeasureError(f"{path}: empty file")
 
     table = np.array(rows)
     if not np.all(np.isfinite(table)):
         raise MeasureError(f"{path}: a time or value is not finite")
-    return table[:, 0], table[:, 1]
+    time, values = distinct_times(table[:, 0], *(table[:, column] for column in range(1, table.shape[1], 2)))
+    return time, values
+
+
+def distinct_times(time, *values):
+    """Keep the last of samples written at one time; time that runs backwards is an error."""
+    time = np.asarray(time, dtype=float)
+    if np.any(np.diff(time) < 0):
+        index = int(np.argmax(np.diff(time) < 0)) + 1
+        raise MeasureError(f"time runs backwards at sample {index} (t = {time[index]:.9g} s)")
+
+    # ngspice prints times to a fixed number of digits, so its shortest steps repeat a time.
+    last = np.append(np.diff(time) > 0, True)
+    if np.count_nonzero(last) < 2:
+        raise MeasureError("fewer than two distinct sample times")
+    return time[last], [np.asarray(value, dtype=float)[last] for value in values]
 
 
 def crossings(time, value, threshold):
@@ -108,16 +131,7 @@ def crossings(time, value, threshold):
         raise MeasureError("time and value must be one-dimensional arrays of equal length")
     if len(time) < 2:
         raise MeasureError("fewer than two samples")
-    if np.any(np.diff(time) < 0):
-        index = int(np.argmax(np.diff(time) < 0)) + 1
-        raise MeasureError(f"time runs backwards at sample {index} (t = {time[index]:.9g} s)")
-
-    # Keep the last of samples written at one time
-    # ngspice prints times to a fixed number of digits, so its shortest steps repeat a time.
-    last = np.append(np.diff(time) > 0, True)
-    time, value = time[last], value[last]
-    if len(time) < 2:
-        raise MeasureError("fewer than two distinct sample times")
+    time, (value,) = distinct_times(time, value)
 
     # Locate state changes
     # A sample exactly at the threshold counts as low, so a signal resting on it adds no edges.
