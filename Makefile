@@ -22,7 +22,7 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config -j $(CORES) || exit 1; \
@@ -32,7 +32,7 @@ signoff:
 
 # block benches at the crossings of process, supply, temperature and passives
 CROSSINGS := $(shell sed -n 's/^name = "\([a-z]*_[0-9]*_[0-9]*c[_a-z]*\)"/\1/p' sizing/crossings.toml)
-CROSSING_BENCHES ?= core_delay levelshifter
+CROSSING_BENCHES ?= core_delay levelshifter ota_gm ota_noise ipath_noise
 
 crossings:
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo "$$corner $$bench"; done; done | \
@@ -40,3 +40,8 @@ crossings:
 
 clean:
 	rm -rf build
+
+# core layout from the kit's PCells; signoff/core.toml reads build/layout/core.gds
+.PHONY: layout
+layout:
+	$(PYTHON) layout/core.py

@@ -76,6 +76,6 @@ let slope_up = (p_up_b-p_up_a)/(up_b-up_a)/1e3
 let slope_down = (p_down_a-p_down_b)/(down_b-down_a)/1e3
 let ia_over_ib = slope_up/slope_down
 print trip_mv f0_khz k_high_us k_low_us tau1_rise_us tau1_fall_us tau2_rise_ns tau2_fall_ns h_mv p_max p_min slope_up slope_down ia_over_ib
-wrdata core.txt v(p) v(xcore.k) v(y) v(vbp) v(vbn) v(xcore.xosc.as) v(xcore.xosc.asb)
+wrdata core.txt v(p) v(xcore.k) v(y) v(vbp) v(vbn) v(xcore.xosc.xsource.as) v(xcore.xosc.xsource.asb)
 .endc
 .end

@@ -9,23 +9,25 @@ vdda vdda 0 pwl(0 0 10u {vdd})
 vddd vddd 0 pwl(0 0 10u {vddd})
 vff vff 0 {vddd}
 
-* one modulator per input level
-vneg vneg 0 {-vdiff}
-vzero vzero 0 0
-vpos vpos 0 {vdiff}
-xneg vneg vdda vddd vff dout_neg harness
-xzero vzero vdda vddd vff dout_zero harness
-xpos vpos vdda vddd vff dout_pos harness
+* one modulator, the input stepped from 0 to +75 mV to -75 mV
+* Three modulators in one deck shared every time step of all three, so a single one stepped through the
+* levels runs several times faster. The OTA's mirror nodes settle io to 0.1 nA about 220 us after power-up
+* and within 150 us of an input step, so each window starts there; the post prints how far the duty moved
+* between the halves of each window.
+vin vin 0 pwl(0 0 330u 0 331u {vdiff} 570u {vdiff} 571u {-vdiff})
+xmod vin vdda vddd vff dout harness
 
 .control
-tran 20n 300u
-wrdata dout_neg.txt v(dout_neg)
-wrdata dout_zero.txt v(dout_zero)
-wrdata dout_pos.txt v(dout_pos)
+tran 20n 810u
+wrdata dout.txt v(dout)
 let threshold = v(vff)[0]/2
 echo "threshold = $&threshold" > windows.txt
-echo "start = 180e-6" >> windows.txt
-echo "stop = 300e-6" >> windows.txt
-echo "minimum = 6" >> windows.txt
+echo "minimum = 5" >> windows.txt
+echo "zero_start = 240e-6" >> windows.txt
+echo "zero_stop = 330e-6" >> windows.txt
+echo "pos_start = 480e-6" >> windows.txt
+echo "pos_stop = 570e-6" >> windows.txt
+echo "neg_start = 720e-6" >> windows.txt
+echo "neg_stop = 810e-6" >> windows.txt
 .endc
 .end

@@ -30,14 +30,25 @@ def window_duty(folder, trace, threshold, start, stop, minimum):
 
 
 def dc(folder, values):
-    threshold, start, stop, minimum = need(values, "threshold", "start", "stop", "minimum")
-    negative = window_duty(folder, "dout_neg", threshold, start, stop, int(minimum))
-    zero = window_duty(folder, "dout_zero", threshold, start, stop, int(minimum))
-    positive = window_duty(folder, "dout_pos", threshold, start, stop, int(minimum))
-    print(f"f0_khz = {zero.frequency / 1e3:.4f}")
-    print(f"u_pos = {2 * positive.duty - 1:.5f}")
-    print(f"u_neg = {1 - 2 * negative.duty:.5f}")
-    print(f"u_zero = {2 * zero.duty - 1:.5f}")
+    threshold, minimum = need(values, "threshold", "minimum")
+    summaries = {}
+    for name in ("zero", "pos", "neg"):
+        start, stop = need(values, f"{name}_start", f"{name}_stop")
+        summaries[name] = window_duty(folder, "dout", threshold, start, stop, int(minimum))
+
+    # Compare each window's halves to show the OTA had settled
+    drift = 0.0
+    for name in ("zero", "pos", "neg"):
+        start, stop = need(values, f"{name}_start", f"{name}_stop")
+        middle = 0.5 * (start + stop)
+        first, _ = measure(folder / "dout.txt", threshold=threshold, start=start, stop=middle, minimum=2)
+        second, _ = measure(folder / "dout.txt", threshold=threshold, start=middle, stop=stop, minimum=2)
+        drift = max(drift, abs(second.duty - first.duty))
+    print(f"f0_khz = {summaries['zero'].frequency / 1e3:.4f}")
+    print(f"u_pos = {2 * summaries['pos'].duty - 1:.5f}")
+    print(f"u_neg = {1 - 2 * summaries['neg'].duty:.5f}")
+    print(f"u_zero = {2 * summaries['zero'].duty - 1:.5f}")
+    print(f"drift = {drift:.5f}")
 
 
 def supply(folder, values):

@@ -40,13 +40,16 @@ let gm = deriv(io)
 meas dc io_pos find io at=0.075
 meas dc io_neg find io at=-0.075
 meas dc gm_zero find gm at=0
+meas dc io_zero find io at=0
 let io_pos_na = io_pos * 1e9
 let io_neg_na = io_neg * 1e9
 let gm_ns = gm_zero * 1e9
 let u_pos = io_pos / 5e-9
 * u_neg is a magnitude, as in the depth rows
 let u_neg = -io_neg / 5e-9
-print io_pos_na io_neg_na gm_ns u_pos u_neg
+let io_zero_na = io_zero * 1e9
+let offset_mv = -io_zero / gm_zero * 1000
+print io_pos_na io_neg_na gm_ns u_pos u_neg io_zero_na offset_mv
 set gm_keep = $&gm_zero
 
 * sweep the output over the swing of P

@@ -71,5 +71,10 @@ if startup_us < 10
   let startup_us = 10
 end
 print startup_us
+
+* time of the last io more than 0.1 nA from its final value
+let io_away = abs(i(vout) - io_zero_na * 1e-9) gt 1e-10
+let settle_us = vecmax(time * io_away) * 1e6
+print settle_us
 .endc
 .end

@@ -11,15 +11,15 @@ vzero vzero 0 0
 xmod vzero vdda vddd vff dout harness
 
 .control
-tran 20n 250u
+tran 20n 320u
 wrdata dout.txt v(dout)
 wrdata supply.txt i(vdda) i(vddd)
 let threshold = v(vff)[0]/2
 let vdda_level = v(vdda)[length(v(vdda))-1]
 let vddd_level = v(vddd)[length(v(vddd))-1]
 echo "threshold = $&threshold" > windows.txt
-echo "start = 130e-6" >> windows.txt
-echo "stop = 250e-6" >> windows.txt
+echo "start = 200e-6" >> windows.txt
+echo "stop = 320e-6" >> windows.txt
 echo "minimum = 6" >> windows.txt
 echo "vdda = $&vdda_level" >> windows.txt
 echo "vddd = $&vddd_level" >> windows.txt

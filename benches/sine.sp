@@ -8,18 +8,18 @@ vddd vddd 0 pwl(0 0 10u {vddd})
 vff vff 0 {vddd}
 
 * 50 mVpp differential at 1 kHz, about 85 output periods to the cycle
-* One whole cycle is decoded from 250 us, after the OTA's mirror nodes have settled from power-up; from
-* 150 us the first periods were still moving and cost 10 dB.
+* One whole cycle is decoded from 350 us, after the OTA's mirror nodes have settled from power-up. Any
+* drift left in the cycle is not sinusoidal and counts against the SNDR.
 vin vin 0 sin(0 25m 1k)
 xmod vin vdda vddd vff dout harness
 
 .control
-tran 20n 1.25m
+tran 20n 1.35m
 wrdata dout.txt v(dout)
 let threshold = v(vff)[0]/2
 echo "threshold = $&threshold" > stimulus.txt
 echo "frequency = 1000" >> stimulus.txt
-echo "start = 250e-6" >> stimulus.txt
-echo "stop = 1250e-6" >> stimulus.txt
+echo "start = 350e-6" >> stimulus.txt
+echo "stop = 1350e-6" >> stimulus.txt
 .endc
 .end

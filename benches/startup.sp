@@ -11,12 +11,12 @@ vzero vzero 0 0
 xmod vzero vdda vddd vff dout harness
 
 .control
-tran 20n 300u
+tran 20n 340u
 wrdata dout.txt v(dout)
 let threshold = v(vff)[0]/2
 echo "threshold = $&threshold" > windows.txt
-echo "settled_start = 220e-6" >> windows.txt
-echo "settled_stop = 300e-6" >> windows.txt
+echo "settled_start = 260e-6" >> windows.txt
+echo "settled_stop = 340e-6" >> windows.txt
 echo "minimum = 4" >> windows.txt
 .endc
 .end

@@ -10,10 +10,11 @@ xota inp inn p vbp vdda vss ota
 xcore p y yb vbp vbn vdda vss core
 xls y yb dout vbn vddd vss levelshifter
 
-* estimated wire loads
-* P runs from the OTA output across the array; the bias lines reach every block; y and yb cross to the
+* estimated wire loads between blocks
+* The core is drawn, so its own wiring comes with its extracted netlist. These are the routes outside it:
+* P from the OTA output to the core, the bias lines to the OTA and the level shifter, and y and yb to the
 * level shifter.
-xwp p vss cparasitic c=20f
+xwp p vss cparasitic c=10f
 xwvbp vbp vss cparasitic c=30f
 xwvbn vbn vss cparasitic c=30f
 xwy y vss cparasitic c=10f

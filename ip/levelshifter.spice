@@ -1,53 +1,36 @@
 * Level shifter
 .subckt levelshifter y yb dout vbn vddd vss
 
-* sense pull-down, limited to 2 IREF
-* Narrower than the inner stack, so it conducts only near the top of yb's slow rise at slow. That delays
-* the fall of dout by about as much as the slow rise of y delays its rise.
-xmns1 sense yb sense_1 vss sg13_lv_nmos w=0.3u l=0.5u
-xmns2 sense_1 yb sense_2 vss sg13_lv_nmos w=0.3u l=0.5u
-xmns3 sense_2 yb sense_3 vss sg13_lv_nmos w=0.3u l=0.5u
-xmns4 sense_3 yb sense_limit vss sg13_lv_nmos w=0.3u l=0.5u
-* The limiter must stay below the input stack. Placed above it, its channel charge loaded sense with
-* about 30 fF and each edge took microseconds. Below it, its drain charge pulls sense down at each edge.
-* two vbn units
-xmls1 sense_limit vbn sense_limit_1 vss sg13_lv_nmos w=2u l=10u ng=2
-xmls2 sense_limit_1 vbn sense_limit_2 vss sg13_lv_nmos w=2u l=10u ng=2
-xmls3 sense_limit_2 vbn sense_limit_3 vss sg13_lv_nmos w=2u l=10u ng=2
-xmls4 sense_limit_3 vbn vss vss sg13_lv_nmos w=2u l=10u ng=2
-
-* inner pull-down, limited to 2 IREF
-* Four 0.5/0.5 um devices leak 0.5 nA at fast with 1.32 V across them and pass 55 nA at slow.
-xmni1 inner y inner_1 vss sg13_lv_nmos w=0.5u l=0.5u
-xmni2 inner_1 y inner_2 vss sg13_lv_nmos w=0.5u l=0.5u
-xmni3 inner_2 y inner_3 vss sg13_lv_nmos w=0.5u l=0.5u
-xmni4 inner_3 y inner_limit vss sg13_lv_nmos w=0.5u l=0.5u
-* two vbn units
-xmli1 inner_limit vbn inner_limit_1 vss sg13_lv_nmos w=2u l=10u ng=2
-xmli2 inner_limit_1 vbn inner_limit_2 vss sg13_lv_nmos w=2u l=10u ng=2
-xmli3 inner_limit_2 vbn inner_limit_3 vss sg13_lv_nmos w=2u l=10u ng=2
-xmli4 inner_limit_3 vbn vss vss sg13_lv_nmos w=2u l=10u ng=2
+* holders, 2 IREF each
+* W/L of 0.05 is twice that of the bias mirror's vbn stack. Each holder's source is the other input, so it
+* passes 2 IREF only while that input is low and is off with VGS near -vdda otherwise. They are single
+* devices because a stack of 80 um2 on sense and inner stored charge that leaked back for microseconds
+* after each edge and cost 25 fJ at fast.
+xmls sense vbn y vss sg13_lv_nmos w=0.5u l=10u
+xmli inner vbn yb vss sg13_lv_nmos w=0.5u l=10u
 
 * Wilson mirror
-* The mirror multiplies the leakage of the off stack by 1 + r with the inner node high and by 1 + 1/r
-* with it low, so r = 1 keeps both states under 2 nA at fast. The skew at slow moves by about 40 ns for
-* r = 0.95, so xmp1 and xmp2 must be drawn alike.
-xmp2 diode diode vddd vddd sg13_lv_pmos w=0.3u l=0.3u
-xmp1 sense diode vddd vddd sg13_lv_pmos w=0.3u l=0.3u
-xmp3 inner sense diode vddd sg13_lv_pmos w=0.3u l=0.3u
+* The mirror multiplies the leakage on sense and inner by 1 + r, so r = 1. At 0.4 um the diode and xmp3
+* still charge inner quickly at ss, 0 C and 1.08 V; at 0.3 um the fall at vdda 0.44 V moved 8 ns with vddd.
+xmp2 diode diode vddd vddd sg13_lv_pmos w=0.4u l=0.3u
+xmp1 sense diode vddd vddd sg13_lv_pmos w=0.4u l=0.3u
+xmp3 inner sense diode vddd sg13_lv_pmos w=0.4u l=0.3u
 
-* sense assist
-* Pulls sense down once inner starts to rise. Two stacked 0.13 um devices leak 0.09 nA at fast where a
-* single one leaks 0.25 nA, because this kit's nMOS has its highest threshold at the shortest length.
-xmgs1 sense inner sense_assist_1 vss sg13_lv_nmos w=0.15u l=0.13u
-xmgs2 sense_assist_1 inner sense_assist vss sg13_lv_nmos w=0.15u l=0.13u
-* 0.5/0.5 um gives about 300 nA at slow and keeps the load on yb small
-xmhs sense_assist yb vss vss sg13_lv_nmos w=0.5u l=0.5u
+* input pair, gate on one input and source on the other
+* Each conducts only while its gate input is above its source input, so both edges are set by y itself
+* and the off device sits at VGS near -vdda, which leaks nothing at fast. L = 0.5 um gives the most current
+* per gate area at 0.25 V at slow, because this kit's nMOS has its highest threshold at the shortest
+* length. Wider devices load y and yb, whose edges take 150 to 250 ns at slow, and move the delays more
+* than they gain.
+xmdr inner y yb vss sg13_lv_nmos w=0.35u l=0.5u
+xmdf sense yb y vss sg13_lv_nmos w=0.35u l=0.5u
 
-* inner assist, same sizes
-xmgi1 inner sense inner_assist_1 vss sg13_lv_nmos w=0.15u l=0.13u
-xmgi2 inner_assist_1 sense inner_assist vss sg13_lv_nmos w=0.15u l=0.13u
-xmhi inner_assist y vss vss sg13_lv_nmos w=0.5u l=0.5u
+* inner release
+* Pulls inner down once sense passes its own threshold, which does not follow vddd. Without it the rise
+* waits for sense to reach vddd - 0.75 V, and the skew at slow moved 22 ns between vddd of 1.08 and
+* 1.32 V; with it, 3 ns. Minimum size keeps sense light. The source is on yb because a source on vss held
+* inner low against the backward current through xmdr and stopped the input inverters at slow.
+xmsi inner sense yb vss sg13_lv_nmos w=0.15u l=0.13u
 
 * output inverter
 * The inner node settles one diode drop below vddd, so the pull-up is a long stacked pair that stays off there.

@@ -51,18 +51,31 @@ def window(index, count):
 
 @pytest.mark.parametrize("negative, positive", [(0.25, 0.77), (0.77, 0.25)])
 def test_dc_known_answer(tmp_path, negative, positive):
-    print(f"dc: duty {negative} at -75 mV and {positive} at +75 mV, 0.52 at zero")
-    write_trace(tmp_path, "dout_neg", [(negative, 12)])
-    write_trace(tmp_path, "dout_zero", [(0.52, 12)])
-    write_trace(tmp_path, "dout_pos", [(positive, 12)])
-    start, stop = window(1, 10)
-    write_windows(tmp_path, {"threshold": 0.6, "start": start, "stop": stop, "minimum": 8})
+    print(f"dc: duty 0.52 at zero, then {positive} at +75 mV and {negative} at -75 mV")
+    write_trace(tmp_path, "dout", [(0.52, 12), (positive, 12), (negative, 12)])
+    values = {"threshold": 0.6, "minimum": 8}
+    for index, name in enumerate(("zero", "pos", "neg")):
+        values[f"{name}_start"], values[f"{name}_stop"] = window(12 * index + 1, 10)
+    write_windows(tmp_path, values)
     code, figures, errors = run_post(tmp_path, "dc")
     assert code == 0, errors
     assert figures["f0_khz"] == pytest.approx(1e-3 / PERIOD, rel=1e-4)
     assert figures["u_pos"] == pytest.approx(2 * positive - 1, abs=1e-4)
     assert figures["u_neg"] == pytest.approx(1 - 2 * negative, abs=1e-4)
     assert figures["u_zero"] == pytest.approx(0.04, abs=1e-4)
+    assert figures["drift"] == pytest.approx(0, abs=1e-4)
+
+
+def test_dc_drift_seen(tmp_path):
+    print("dc: duty moving from 0.50 to 0.54 inside the zero window")
+    write_trace(tmp_path, "dout", [(0.50, 6), (0.54, 6), (0.75, 12), (0.25, 12)])
+    values = {"threshold": 0.6, "minimum": 8}
+    for index, name in enumerate(("zero", "pos", "neg")):
+        values[f"{name}_start"], values[f"{name}_stop"] = window(12 * index + 1, 10)
+    write_windows(tmp_path, values)
+    code, figures, errors = run_post(tmp_path, "dc")
+    assert code == 0, errors
+    assert figures["drift"] == pytest.approx(0.04, abs=2e-3)
 
 
 @pytest.mark.parametrize("high_zero, sign", [(0.505, 1), (0.495, -1)])

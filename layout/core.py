@@ -1,0 +1,580 @@
+# Oscillator core layout
+import os
+import sys
+import tempfile
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+OUTPUT = ROOT / "build/layout/core.gds"
+
+# device sizes in um: kind, W, L, fingers, devices in series
+SIZES = {
+    "mp1s": ("pmos", 4, 1, 2, 1),
+    "mn1": ("nmos", 1, 10, 1, 1),
+    "mn1c": ("nmos", 0.3, 0.5, 1, 1),
+    "mn1s": ("nmos", 4, 10, 1, 4),
+    "mp2s": ("pmos", 4, 1, 2, 1),
+    "mn2": ("nmos", 0.15, 3, 1, 1),
+    "mp3": ("pmos", 2, 0.5, 1, 1),
+    "mn3": ("nmos", 0.3, 0.5, 1, 1),
+    "mp4": ("pmos", 8, 0.5, 1, 1),
+    "mn4": ("nmos", 0.5, 0.5, 1, 1),
+    "mp5": ("pmos", 4, 0.5, 1, 1),
+    "mn5": ("nmos", 0.3, 0.5, 1, 1),
+    "mp6": ("pmos", 4, 0.5, 1, 1),
+    "mn6": ("nmos", 0.3, 0.5, 1, 1),
+    "mpa": ("pmos", 40, 10, 8, 1),
+    "mpadum": ("pmos", 15, 10, 3, 1),
+    "mpsw": ("pmos", 10, 0.5, 1, 1),
+    "mpdw": ("pmos", 10, 0.5, 1, 1),
+    "mnsw": ("nmos", 0.3, 1, 1, 2),
+    "mndw": ("nmos", 0.3, 1, 1, 2),
+    "mnb": ("nmos", 3, 10, 1, 12),
+}
+
+# capacitor array: sides in um and units of C1, C2 and C3
+UNIT = 4.7
+C3_SIDE = 4.2
+C1_UNITS = 8
+C2_UNITS = 8
+C3_UNITS = 1
+
+# bias decoupling sides in um
+DECAP_VBP = 14
+DECAP_VBN = 10
+
+# nets: gate, even strips (or the first end of a series stack), odd strips (or its last end)
+NETS = {
+    "mp1s": ("vbp", "vdda", "n1"),
+    "mn1": ("p", "m1", "s1n"),
+    "mn1c": ("vdda", "n1", "m1"),
+    "mn1s": ("vbn", "s1n", "vss"),
+    "mp2s": ("vbp", "vdda", "n2"),
+    "mn2": ("n1", "n2", "vss"),
+    "mp3": ("n2", "n3", "vdda"),
+    "mn3": ("n2", "n3", "vss"),
+    "mp4": ("n3", "k", "vdda"),
+    "mn4": ("n3", "k", "vss"),
+    "mp5": ("k", "yb", "vdda"),
+    "mn5": ("k", "yb", "vss"),
+    "mp6": ("yb", "y", "vdda"),
+    "mn6": ("yb", "y", "vss"),
+    "mpa": ("vbp", "as", "p"),
+    "mpadum": ("vbp", "asb", "asb"),
+    "mpsw": ("y", "as", "vdda"),
+    "mpdw": ("yb", "asb", "vdda"),
+    "mnsw": ("y", "as", "vss"),
+    "mndw": ("yb", "asb", "vss"),
+    "mnb": ("vbn", "p", "vss"),
+}
+
+# placement, left to right: pMOS row above nMOS row; a pair shares one gate line
+SLOTS = [
+    ("mp1s", None), ("mp2s", None), (None, "mn2"), (None, "mn1c"), (None, "mn1"),
+    ("mp3", "mn3"), ("mp4", "mn4"), ("mp5", "mn5"), ("mp6", "mn6"), ("mpsw", "mnsw"), ("mpdw", "mndw"),
+    ("mpadum", None), ("mpa", None), (None, "mnb"),
+]
+PAIRS = [("mp3", "mn3"), ("mp4", "mn4"), ("mp5", "mn5"), ("mp6", "mn6"), ("mpsw", "mnsw"), ("mpdw", "mndw")]
+ROW_STACK = ["mn1s"]
+
+# Metal2 tracks of each channel, top first; "" keeps a track free beside p
+# INV1's inner nets take the tracks nearest the rows, because a few fF on them, at 2 IREF, add microseconds to INV1.
+# A free track keeps k off s1n and m1: k's full swing coupled 2.3 fF into the trip device's source, which
+# fought every falling edge of P and doubled INV1's fall delay at slow. n1 and n2 move in opposite
+# directions, so no track puts them side by side.
+TRACKS = {
+    "stack_sd": ["s1n"],
+    "stack_gate": ["vbn"],
+    "n_sd": ["n1", "n3", "n2", "", "s1n", "m1", "", "k", "yb", "y", "asb", "as", "", "p"],
+    "gate": ["vbp", "n2", "n3", "k", "yb", "y", "", "n1", "vdda", "p", "vbn"],
+    "p_sd": ["p", "", "as", "asb", "y", "yb", "k", "n3", "n1", "n2"],
+}
+PORTS = ["p", "y", "yb", "vbp", "vbn", "vdda", "vss"]
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "psd": (14, 0), "nwell": (31, 0),
+    "metal2": (10, 0), "via1": (19, 0), "metal3": (30, 0), "via2": (29, 0), "metal4": (50, 0), "via3": (49, 0),
+    "metal5": (67, 0), "via4": (66, 0), "topvia1": (125, 0), "topmetal1": (126, 0),
+    "metal3_pin": (30, 2), "metal3_text": (30, 25),
+}
+GRID = 0.005
+DEVICE_GAP = 2.0
+TRACK_PITCH = 0.65
+TRACK_WIDTH = 0.4
+COLUMN_PITCH = 1.0
+COLUMN_WIDTH = 0.4
+UNIT_GAP = 0.6
+UNIT_CHANNEL = 4.2
+ARRAY_LINES = ["vdda", "p", "vss", "k"]
+
+top = gdstk.Cell("core")
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def rect(layer, x0, y0, x1, y1):
+    number, datatype = LAYERS[layer]
+    top.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1))),
+                            layer=number, datatype=datatype))
+
+
+def square(layer, x, y, side):
+    rect(layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
+
+
+def via(x, y, lower, upper):
+    """Cuts and landing pads from metal number lower up to upper (0 is contact, 6 is TopMetal1)."""
+    for level in range(lower, upper):
+        if level == 0:
+            square("cont", x, y, 0.16)
+            square("metal1", x, y, 0.26)
+        elif level < 5:
+            square(f"via{level}", x, y, 0.19)
+            square(f"metal{level}", x, y, 0.31 if level == 1 else 0.39)
+            square(f"metal{level + 1}", x, y, 0.39)
+        else:
+            square("topvia1", x, y, 0.42)
+            square("metal5", x, y, 0.62)
+            square("topmetal1", x, y, 1.64)
+
+
+# Kit cells
+
+def kit_cells():
+    """Make every PCell variant once through KLayout, one at a time, and read them back with gdstk."""
+    klayout = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/python"
+    sys.path += [str(klayout), str(klayout / "pycell4klayout-api/source/python")]
+    import pya
+    import sg13g2_pycell_lib  # noqa: F401, registers the SG13_dev library
+
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    wanted = {}
+    for kind, width, length, fingers, _ in SIZES.values():
+        wanted[f"{kind}_w{width:g}_l{length:g}_ng{fingers}".replace(".", "p")] = (kind, {"w": f"{width:g}u", "l": f"{length:g}u", "ng": fingers})
+    for side in {UNIT, C3_SIDE, DECAP_VBP, DECAP_VBN}:
+        wanted[f"cmim_{side:g}".replace(".", "p")] = ("cmim", {"w": f"{side:g}u", "l": f"{side:g}u"})
+    names = {}
+    for name, (pcell, parameters) in wanted.items():
+        print(f"core.py: kit cell {name}")
+        variant = layout.create_cell(pcell, "SG13_dev", parameters)
+        static = layout.create_cell(name)
+        static.copy_tree(variant)
+        names[name] = static.cell_index()
+    keep = pya.Layout()
+    keep.dbu = 0.001
+    for name, index in names.items():
+        keep.create_cell(name).copy_tree(layout.cell(index))
+    options = pya.SaveLayoutOptions()
+    options.write_context_info = False
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "kit.gds"
+        keep.write(str(path), options)
+        return {cell.name: cell for cell in gdstk.read_gds(str(path)).cells}
+
+
+CELLS = kit_cells()
+
+
+def cell_of(kind, width, length, fingers):
+    return CELLS[f"{kind}_w{width:g}_l{length:g}_ng{fingers}".replace(".", "p")]
+
+
+def boxes(cell, layer):
+    number, datatype = LAYERS[layer]
+    found = {tuple(round(v, 3) for v in (*polygon.bounding_box()[0], *polygon.bounding_box()[1]))
+             for polygon in cell.get_polygons(layer=number, datatype=datatype)}
+    return sorted(found)
+
+
+# Devices
+
+class Device:
+    """A PCell, or a series stack of them sharing end diffusions, with its strips and gates in layout coordinates."""
+
+    def __init__(self, name):
+        self.name = name
+        self.kind, self.width, self.length, self.fingers, self.series = SIZES[name]
+        self.gate, self.even, self.odd = NETS[name]
+        self.cell = cell_of(self.kind, self.width, self.length, self.fingers)
+        active = boxes(self.cell, "activ")
+        self.active_low = min(box[1] for box in active)
+        self.active_high = max(box[3] for box in active)
+        strips = boxes(self.cell, "metal1")
+        self.step = strips[-1][0] - strips[0][0]
+        self.extent = max(box[2] for box in active) + self.step * (self.series - 1)
+        self.x = self.y = 0.0
+
+    def place(self, x, y):
+        self.x, self.y = snap(x), snap(y)
+        for copy in range(self.series):
+            top.add(gdstk.Reference(self.cell, (self.x + copy * self.step, self.y)))
+
+    def strips(self):
+        """(x, bottom, top, net) of each strip that is wired."""
+        found = [((box[0] + box[2]) / 2, box[1], box[3]) for box in boxes(self.cell, "metal1")]
+        if self.series > 1:
+            found = [found[0], (found[-1][0] + self.step * (self.series - 1), *found[-1][1:])]
+        return [(self.x + x, self.y + low, self.y + high, self.even if index % 2 == 0 else self.odd)
+                for index, (x, low, high) in enumerate(found)]
+
+    def gates(self):
+        """(left, right, bottom, top) of every finger."""
+        fingers = boxes(self.cell, "poly")
+        return [(self.x + box[0] + copy * self.step, self.x + box[2] + copy * self.step, self.y + box[1], self.y + box[3])
+                for copy in range(self.series) for box in fingers]
+
+
+class Channel:
+    """Horizontal Metal2 tracks, one a net, reached by Metal1 from the rows beside it."""
+
+    def __init__(self, name, nets):
+        self.name, self.nets = name, nets
+        self.bottom = 0.0
+        self.points = {net: [] for net in nets if net}
+        self.stubs = []
+
+    @property
+    def height(self):
+        return TRACK_PITCH * (len(self.nets) + 1)
+
+    def track(self, net):
+        return snap(self.bottom + TRACK_PITCH * (len(self.nets) - self.nets.index(net)))
+
+    def reach(self, net, x, start, width):
+        """Metal1 from start to this net's track at x, with Via1 there."""
+        end = self.track(net)
+        rect("metal1", x - width / 2, start, x + width / 2, end)
+        via(x, end, 1, 2)
+        self.points[net].append(x)
+        self.stubs.append((net, x - width / 2, x + width / 2, min(start, end), max(start, end)))
+
+    def draw(self):
+        for net, points in self.points.items():
+            if points:
+                rect("metal2", min(points) - 0.3, self.track(net) - TRACK_WIDTH / 2, max(points) + 0.3, self.track(net) + TRACK_WIDTH / 2)
+        for one, other in ((a, b) for a in self.stubs for b in self.stubs if a[0] < b[0]):
+            if one[1] < other[2] + 0.18 and other[1] < one[2] + 0.18 and one[3] < other[4] + 0.18 and other[3] < one[4] + 0.18:
+                raise SystemExit(f"core.py: in channel {self.name}, the Metal1 of {one[0]} and {other[0]} collide near x = {one[1]:.2f}")
+
+
+class Rail:
+    """A tap strip with Metal1 on top, the end of every strip of its net."""
+
+    def __init__(self, net, well):
+        self.net, self.well = net, well
+        self.y = 0.0
+        self.points = []
+
+    def draw(self, left, right):
+        rect("activ", left, self.y - 0.25, right, self.y + 0.25)
+        if not self.well:
+            rect("psd", left - 0.18, self.y - 0.43, right + 0.18, self.y + 0.43)
+        for index in range(int((right - left - 0.4) / 0.5) + 1):
+            square("cont", left + 0.2 + 0.5 * index, self.y, 0.16)
+        rect("metal1", left, self.y - 0.2, right, self.y + 0.2)
+
+
+def gate_line(device, channel, upward):
+    """Poly strap over the finger ends, a contact and Metal1 to the gate's track."""
+    fingers = device.gates()
+    left, right = min(f[0] for f in fingers), max(f[1] for f in fingers)
+    x = snap((fingers[0][0] + fingers[0][1]) / 2)
+    if upward:
+        end = max(f[3] for f in fingers)
+        rect("poly", min(left, x - 0.15), end, max(right, x + 0.15), end + 0.4)
+        middle = end + 0.2
+    else:
+        end = min(f[2] for f in fingers)
+        rect("poly", min(left, x - 0.15), end - 0.4, max(right, x + 0.15), end)
+        middle = end - 0.2
+    via(x, middle, 0, 1)
+    channel.reach(device.gate, x, middle, 0.26)
+
+
+def strip_lines(device, channel, rail, upward):
+    # Lengthen the inner strips of a narrow stack, which alone are under Metal1's minimum area.
+    found = [((box[0] + box[2]) / 2, box[1], box[3]) for box in boxes(device.cell, "metal1")]
+    for copy in range(1, device.series):
+        x, low, high = device.x + found[0][0] + copy * device.step, device.y + found[0][1], device.y + found[0][2]
+        if (high - low) * 0.16 < 0.1:
+            rect("metal1", x - 0.08, high if upward else low - 0.5, x + 0.08, high + 0.5 if upward else low)
+    for x, low, high, net in device.strips():
+        if net == rail.net:
+            rect("metal1", x - 0.08, high if upward else low, x + 0.08, rail.y)
+            rail.points.append(x)
+        else:
+            channel.reach(net, x, high if upward else low, 0.16)
+
+
+# Oscillator
+
+print("core.py: placing the oscillator")
+devices = {name: Device(name) for name in SIZES}
+
+# place the rows left to right
+origin = 10.0
+cursor = {"p": origin, "n": origin, "stack": origin}
+
+
+def gate_centre(device):
+    return sum(device.gates()[0][:2]) / 2 - device.x
+
+
+for upper, lower in SLOTS:
+    if upper and lower:
+        one, other = devices[upper], devices[lower]
+        if (upper, lower) in PAIRS:
+            centre = max(cursor["p"] + gate_centre(one), cursor["n"] + gate_centre(other))
+            one.x, other.x = centre - gate_centre(one), centre - gate_centre(other)
+        else:
+            one.x = other.x = max(cursor["p"], cursor["n"])
+        cursor["p"] = one.x + one.extent + DEVICE_GAP
+        cursor["n"] = other.x + other.extent + DEVICE_GAP
+    else:
+        row, device = ("p", devices[upper]) if upper else ("n", devices[lower])
+        device.x = cursor[row]
+        cursor[row] += device.extent + DEVICE_GAP
+for name in ROW_STACK:
+    devices[name].x = cursor["stack"]
+    cursor["stack"] += devices[name].extent + DEVICE_GAP
+width = max(cursor.values())
+
+# channels and rails, from the bottom up
+channels = {name: Channel(name, nets) for name, nets in TRACKS.items()}
+rails = {"stack": Rail("vss", False), "n": Rail("vss", False), "p": Rail("vdda", True)}
+rows = {"stack": [devices[n] for n in ROW_STACK], "n": [devices[n] for _, n in SLOTS if n], "p": [devices[n] for n, _ in SLOTS if n]}
+
+rails["stack"].y = 0.0
+channels["stack_sd"].bottom = 0.4
+y = channels["stack_sd"].bottom + channels["stack_sd"].height + 0.4
+top_edge = y + max(d.active_high - d.active_low for d in rows["stack"])
+for device in rows["stack"]:
+    device.place(device.x, top_edge - device.active_high)
+channels["stack_gate"].bottom = top_edge + 0.7
+rails["n"].y = snap(channels["stack_gate"].bottom + channels["stack_gate"].height + 0.7)
+channels["n_sd"].bottom = rails["n"].y + 0.4
+y = channels["n_sd"].bottom + channels["n_sd"].height + 0.4
+top_edge = y + max(d.active_high - d.active_low for d in rows["n"])
+for device in rows["n"]:
+    device.place(device.x, top_edge - device.active_high)
+channels["gate"].bottom = top_edge + 0.7
+bottom_edge = channels["gate"].bottom + channels["gate"].height + 0.7
+for device in rows["p"]:
+    device.place(device.x, bottom_edge - device.active_low)
+channels["p_sd"].bottom = bottom_edge + max(d.active_high - d.active_low for d in rows["p"]) + 0.4
+rails["p"].y = snap(channels["p_sd"].bottom + channels["p_sd"].height + 0.5)
+
+# gates and strips
+for device in rows["stack"]:
+    gate_line(device, channels["stack_gate"], True)
+    strip_lines(device, channels["stack_sd"], rails["stack"], False)
+for device in rows["n"]:
+    gate_line(device, channels["gate"], True)
+    strip_lines(device, channels["n_sd"], rails["n"], False)
+for device in rows["p"]:
+    gate_line(device, channels["gate"], False)
+    strip_lines(device, channels["p_sd"], rails["p"], True)
+
+# wells and taps
+right = width + 1.0
+for rail in rails.values():
+    rail.draw(1.0, right)
+rect("nwell", 0.5, bottom_edge - 1.0, right + 0.5, rails["p"].y + 0.8)
+
+
+# Capacitor array
+
+def centroid_plan(first, second, third):
+    """Rows of names ('c1', 'c2', 'c3', 'dummy') in a common-centroid grid with a ring of dummies."""
+    total = first + second + third
+    shapes = [(height * width, width - height, height, width) for height in range(1, total + 1) for width in range(height, height + 3)
+              if height * width >= total and (third % 2 == 0 or height % 2 and width % 2)]
+    _, _, height, width = min(shapes)
+    places = [(r, c) for r in range(height) for c in range(width)]
+
+    def distance(place):
+        dr, dc = place[0] - (height - 1) / 2, place[1] - (width - 1) / 2
+        return (round(dr * dr + dc * dc, 6), place)
+
+    pairs, seen = [], set()
+    for place in sorted(places, key=distance):
+        mirror = (height - 1 - place[0], width - 1 - place[1])
+        if place not in seen:
+            seen |= {place, mirror}
+            pairs.append([place] if mirror == place else [place, mirror])
+    plan = {}
+    centre = [pair for pair in pairs if len(pair) == 1]
+    pairs = [pair for pair in pairs if len(pair) == 2]
+    if third % 2:
+        plan[centre.pop()[0]] = "c3"
+    for _ in range(third // 2):
+        for place in pairs.pop(0):
+            plan[place] = "c3"
+    # alternate C1 and C2 pairs as A B B A outward
+    counts, turn = {"c1": first // 2, "c2": second // 2}, 0
+    while counts["c1"] or counts["c2"]:
+        name = ["c1", "c2", "c2", "c1"][turn % 4]
+        turn += 1
+        if counts[name]:
+            counts[name] -= 1
+            for place in pairs.pop(0):
+                plan[place] = name
+    if first % 2 or second % 2:
+        pair = pairs.pop(0)
+        plan[pair[0]], plan[pair[1]] = "c1", "c2"
+    grid = [["dummy"] * (width + 2) for _ in range(height + 2)]
+    for (r, c), name in plan.items():
+        grid[r + 1][c + 1] = name
+    return grid
+
+
+PLATES = {"c1": ("vdda", "p"), "c2": ("p", "vss"), "c3": ("k", "p"), "dummy": ("vss", "vss")}
+
+
+def mim_unit(cell, x, y, side, top_x, top_y, bottom_x, bottom_low):
+    """A cap_cmim with its Metal5 plate's lower left at (x, y); its top plate drops through TopVia1 at (top_x, top_y)."""
+    top.add(gdstk.Reference(cell, (snap(x + 0.6), snap(y + 0.6))))
+    rect("topmetal1", top_x - 0.82, top_y - 0.63, top_x + 0.82, y + 0.6 + side / 2)
+    via(top_x, top_y, 5, 6)
+    rect("metal5", bottom_x - 0.5, bottom_low, bottom_x + 0.5, y)
+
+
+print("core.py: placing the capacitor array")
+plan = centroid_plan(C1_UNITS, C2_UNITS, C3_UNITS)
+sides = {name: C3_SIDE if name == "c3" else UNIT for name in PLATES}
+plate = max(sides.values()) + 1.2
+pitch_x, pitch_y = plate + UNIT_GAP, plate + UNIT_CHANNEL
+spine = {net: snap(2.0 + 1.5 * index) for index, net in enumerate(["k", "vss", "p", "vdda"])}
+array_x = origin
+array_y = snap(rails["p"].y + 3.0)
+lines = []
+for r, names in enumerate(plan):
+    y0 = array_y + r * pitch_y
+    plate_y = y0 + UNIT_CHANNEL
+    line_y = {net: snap(plate_y - 0.7 - 1.0 * index) for index, net in enumerate(ARRAY_LINES)}
+
+    # run each line only as far as the last unit that needs it
+    reach = {}
+    for c, name in enumerate(names):
+        for net in PLATES[name]:
+            reach[net] = array_x + c * pitch_x + 2.5
+    for net, end in reach.items():
+        rect("metal4", spine[net] - 0.3, line_y[net] - 0.15, end, line_y[net] + 0.15)
+        lines.append((net, line_y[net]))
+
+    # each plate drops straight onto its own line
+    for c, name in enumerate(names):
+        offset = snap((plate - 1.2 - sides[name]) / 2)
+        x0, y0 = array_x + c * pitch_x + offset, plate_y + offset
+        top_net, bottom_net = PLATES[name]
+        top_x, top_y = x0 + 1.88, y0 - 0.52
+        cell = CELLS[f"cmim_{sides[name]:g}".replace(".", "p")]
+        mim_unit(cell, x0, y0, sides[name], top_x, top_y, x0 + 0.5, line_y[bottom_net] - 0.25)
+        rect("metal5", top_x - 0.31, line_y[top_net] - 0.25, top_x + 0.31, top_y)
+        via(top_x, line_y[top_net], 4, 5)
+        via(x0 + 0.5, line_y[bottom_net], 4, 5)
+array_top = array_y + len(plan) * pitch_y
+array_right = array_x + len(plan[0]) * pitch_x
+
+
+# Decoupling capacitors
+
+def decap(side, x, y, top_net, bottom_net):
+    """A decap whose plates drop onto Metal3 columns below its lower edge."""
+    cell = CELLS[f"cmim_{side:g}".replace(".", "p")]
+    plate_side = side + 1.2
+    top_x, top_y = x + 1.88, y - 0.52
+    mim_unit(cell, x, y, side, top_x, top_y, x + plate_side - 1.0, y - 1.6)
+    via(top_x, top_y, 3, 5)
+    via(x + plate_side - 1.0, y - 1.2, 3, 5)
+    return {top_net: (top_x, top_y), bottom_net: (x + plate_side - 1.0, y - 1.2)}
+
+
+print("core.py: placing the decaps")
+decap_y = snap(rails["p"].y + 4.5)
+ends = {}
+decap_x = snap(array_right + 3.0)
+for net, (x, yy) in decap(DECAP_VBP, decap_x, decap_y, "vbp", "vdda").items():
+    ends.setdefault(net, []).append((x, yy))
+decap_x = snap(decap_x + DECAP_VBP + 1.2 + 3.0)
+for net, (x, yy) in decap(DECAP_VBN, decap_x, decap_y, "vbn", "vss").items():
+    ends.setdefault(net, []).append((x, yy))
+
+
+# Metal3 columns
+
+print("core.py: wiring the columns")
+levels = {}
+for channel in channels.values():
+    for net, points in channel.points.items():
+        if points:
+            levels.setdefault(net, []).append(("track", channel, channel.track(net)))
+for rail in rails.values():
+    levels.setdefault(rail.net, []).append(("rail", rail, rail.y))
+
+columns = []
+for net, found in levels.items():
+    wanted = len(found) > 1 or net in spine or net in ends or net in PORTS
+    if not wanted:
+        continue
+    if net in spine:
+        columns.append((net, spine[net], array_top))
+    users = [x for kind, where, _ in found for x in (where.points if kind == "rail" else where.points[net])]
+    for x, yy in ends.get(net, []):
+        columns.append((net, x, yy))
+    if net not in spine and net not in ends:
+        columns.append((net, snap(sum(users) / len(users)), None))
+
+# move the free columns apart, keeping each near its users
+fixed = [x for net, x, end in columns if end is not None]
+free = sorted((x, net) for net, x, end in columns if end is None)
+taken = list(fixed)
+placed = []
+for x, net in free:
+    while any(abs(x - other) < COLUMN_PITCH for other in taken):
+        x = snap(x + COLUMN_PITCH / 2)
+    taken.append(x)
+    placed.append((net, x, None))
+columns = [c for c in columns if c[2] is not None] + placed
+labelled = set()
+
+for net, x, end in columns:
+    found = levels[net]
+    ys = [yy for _, _, yy in found] + ([end] if end is not None else [])
+    rect("metal3", x - COLUMN_WIDTH / 2, min(ys) - 0.2, x + COLUMN_WIDTH / 2, max(ys) + 0.2)
+    for kind, where, yy in found:
+        if kind == "rail":
+            via(x, yy, 1, 3)
+        else:
+            where.points[net].append(x)
+            via(x, yy, 2, 3)
+    if x == spine.get(net):
+        for line_net, yy in lines:
+            if line_net == net:
+                via(x, yy, 3, 4)
+    if net in PORTS and net not in labelled:
+        labelled.add(net)
+        yy = (min(ys) + max(ys)) / 2
+        rect("metal3_pin", x - COLUMN_WIDTH / 2, yy - 0.5, x + COLUMN_WIDTH / 2, yy + 0.5)
+        top.add(gdstk.Label(net, (snap(x), snap(yy)), layer=LAYERS["metal3_text"][0], texttype=LAYERS["metal3_text"][1]))
+
+for channel in channels.values():
+    channel.draw()
+
+missing = set(PORTS) - {label.text for label in top.labels}
+if missing:
+    raise SystemExit(f"core.py: no label for {sorted(missing)}")
+
+# write the GDS
+OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+library = gdstk.Library("core", unit=1e-6, precision=1e-9)
+library.add(top, *top.dependencies(True))
+library.write_gds(str(OUTPUT))
+(x0, y0), (x1, y1) = top.bounding_box()
+print(f"core.py: wrote {OUTPUT.relative_to(ROOT)}, {x1 - x0:.1f} x {y1 - y0:.1f} um")

@@ -28,6 +28,20 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Operating point of four cores.** A `.dc` sweep over four cores in one deck hung in gmin stepping. Fix: the core bench finds the trip point on a 1 mV/us transient ramp.
 
+**Switch flicker in the source leg.** With the current path sized for noise, the `ipath_noise` bench at slow put 3.2 pA rms of duty current in 0.5 to 30 Hz, and most of it came from the stacked 4 um / 0.5 um switches in the source leg and its dummies in the bias mirror, not from the source or the sink. At slow their gates have 0.36 V, so they dropped tens of mV, and their flicker then modulated the source's VSG. Fix: one 10 um / 0.5 um switch (and a dummy at the same current density), which drops well under a millivolt. The same bench at slow then gave 1.5 pA.
+
+**vbn diode of another width.** The first noise-sized vbn branch ran 2 IREF into a single stack of 6 um wide devices, to be copied by the sink's 3 um stack at half the current. The sink got 3.4 nA instead of 5 nA at slow (`ipath_noise`), because the narrower devices have a higher threshold. Fix: the vbn diode is two copies of the sink's own stack.
+
+**Reference diode below saturation at fast.** With W/L = 5 the vbp diode sat at VSG = 0.093 V at fast, under 4 UT, so every copy with more VSD gave about 11 % more than IREF (the sink read 5.55 nA). Fix: fingers of 5 um / 10 um, W/L = 2, which put VSG at 0.13 V there.
+
+**Bias line slewing at power-up.** The noise-sized vbp line carries about 4 pF of gate. At power-up it followed the vdda ramp, and IREF then slewed it at 1.2 mV/us, so at slow the modulator did not start until about 250 us. Fix: a start-up kick in the bias mirror that pulls vbp down until a small vbp copy has charged a capacitor. vbp is then within 1 mV of its final value by 100 us at every corner.
+
+**Kick device leakage.** The kick device first had its source at vss. At fast it leaked 1.2 nA from vbp, which raised every copy by 25 % (`ipath_noise` read 13.5 nA for a 10 nA source). Fix: its source is a node that goes to vdda when the kick ends, so its gate sits 0.3 V below both channel ends.
+
+**INV1 delays against f0 at slow.** Schematic f0 at slow was 62.9 kHz, and the ff, 0.36 V, 70 C best-case crossing was 119.7 kHz, because INV1's fall delay at slow (1.8 to 2.4 us) is twice that at fast. Attempts: shorter pull-ups (4 um / 0.3 um) gave 65.0 and 115.4 kHz at slow and fast; a stronger second-stage trip device changed nothing at slow; a trip device and pull-up of twice the width moved the trip point at fast to 77 mV, where the sink lost its headroom and IA/IB became 1.21. Fix: pull-ups of 4 um / 1 um, a C3 of one 5.1 um unit, and the rest of the period left to the delays. Schematic f0 is then 65.1, 90.2 and 101.5 kHz at slow, tt and fast (`core_delay`).
+
+**Wiring on INV1's inner nets.** The first extracted core ran at about 47 kHz at slow and 71.7 kHz at tt (`core_delay` on the extracted core). A track of k ran beside s1n, the trip device's source, with 2.3 fF between them, so each edge of K pushed the trip device's VGS against the transition; n1 and n2, which move in opposite directions, also shared 1.3 fF. Doubling INV1's currents (fingers matched) left the extracted core at 49.6 kHz at slow. Fix: a free track between k and s1n, and no track with n1 beside n2. The couplings are then 0.35 and 0.2 fF.
+
 ## OTA
 
 **Pair out of saturation.** Loads of 3 um / 150 um left the pair 33 mV at fast and gm at 17.7 nS, because the pair's VSG falls more between corners than a narrow long nMOS load's VGS. Fix: wider loads whose VGS falls further.
@@ -42,6 +56,24 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Free-running frequency at the crossings.** With C1 = C2 of seven units, f0 at fast was 117.8 kHz. Attempt: eight units each. The crossings still give 121.0 kHz for the core alone at ff, 0.36 V, 70 C with best-case passives, so the array must grow a few percent more; that case stays open.
 
+**Pair bias loop with a zero-current state.** The first cut of the pair-gate replica took its current through nMOS copies of the loads, which made a positive loop with a state in which no current flows. At slow the operating point fell into it, with the tail off and u at 0.016. Fix: the replica's sink is a copy of its own vbp finger through an nMOS diode.
+
+**Replica in one wide finger.** A single 30 um replica finger, beyond the 10 um per finger that the models cover, gave a source-bulk voltage that did not change monotonically with width. Fix: fingers of 10 um or less.
+
+**Half-width sink copy.** Halving the sink copy to 3 um wide shifted its threshold against the 6 um diode and left +1.5 nA at zero input. Fix: half the current by doubling the stack's length at the same width.
+
+**Stacked pMOS copies.** A half-size source copy built as a 220 um / 20 um stack left 0.15 nA at zero input at fast, and 1.26 nA with stacked diodes. Fix: pMOS ratios are set by finger count at one length.
+
+**Loads below saturation at fast.** Loads at 1.3 UT of VDS at fast sent 1.4 times the bias current, but not the signal, into the output mirrors, and the noise at fast was 35 uV. Fix: loads at W/L = 1/12, near 2.5 UT at fast.
+
+**Sink diode VGS at fast.** With out only 4 UT above vss at fast, io at zero input follows the sink diode's VGS: +0.08 nA with VGS at the trip point and -0.14 nA 20 mV below it. Fix: W/L = 1/19, with VGS 14 mV under out.
+
+**Mirror gates following the supply ramp.** With the MIM start-up capacitors removed, the pMOS diode gates (about 10 pF each to vdda) followed the ramp up, and the sink gate then charged from the return copy alone. io stayed above IREF/2 until 279 us at slow (`ota_op`), and the whole modulator at slow ran at a duty near 0.97 from 120 to 270 us. Fix: a kick that pulls both diode gates down at power-up, released by a small vbp copy as in the bias mirror. `ota_op` then gave 83 to 137 us.
+
+**Settling against noise area.** With 2200 um2 pMOS diodes and 1200 um2 loads and feeds, the mirror nodes carried about 10 pF each, and io settled to within 0.1 nA of its final value only 270 to 280 us after power-up. Every row bench then needed windows after 300 us. Attempt: half the mirror area gave 175 to 182 us but 33.3 uV of noise at fast. Fix: 0.7 times the area (W and L times 0.84), which gives 216 to 223 us and 26.9, 27.1 and 31.4 uV at slow, tt and fast (`ota_op`, `ota_noise`).
+
+**Output conductance at fast.** The sink copy runs at 2.7 to 5.4 UT of VDS over P's swing at fast, so go there is 8 nS against a 3 nS aim. There is no room for a cascode with out at 0.12 V. It stays open; at fast P's mean sits within a few mV of the trip point, so it costs under 0.03 nA of io.
+
 ## Level shifter
 
 **Leakage from vddd at fast.** Single off nMOS leaked 3 to 10 nA with 1.32 V across them at 70 C, and the Wilson loop multiplied it. Fix: stacks of four on the inputs, stacked 0.13 um devices elsewhere, and a mirror ratio of 1.
@@ -50,8 +82,26 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Feedback from dout.** A pair of nMOS gated by dout held the inner node after each rise. Together with the Wilson loop it formed a stiff regenerative loop at a slowly moving node, and ngspice stopped with "timestep too small" in about one run in three. A stress bench of the level shifter alone at slow stopped after 436 us with it and ran 1 ms without it. Fix: the pair is removed. The rise-minus-fall delay at slow grew to 89 ns, which stays open.
 
+**Skew from the limited Wilson path.** With every pull-down limited to 2 IREF, sense and inner slewed about 0.4 V at 10 to 20 nA, and each edge took 300 to 400 ns at slow; skew there was 109 ns once the vbn stack had twelve devices. Fix: an unlimited input pair, each device with its gate on one input and its source on the other. The Wilson mirror cuts its own current after each edge, so the pair draws no static current, and vbn-limited holders bound the current only while both inputs are low.
+
+**Input inverters stopped by a backward current.** When yb rose while y was still high, the input device on inner conducted backwards from yb into inner, which an assist held at ground, so at slow the input inverters could not lift yb. Fix: no device connects inner to vss; the release device and the holder on inner return to yb.
+
+**Charge stored in long holders.** Four-device 80 um2 vbn stacks tied to sense and inner charged their inner nodes for microseconds after each edge, and the energy per edge at fast rose from 25 to 50 fJ. Fix: single 0.5 um / 10 um holders.
+
+**Rise delay that followed vddd.** The Wilson mirror releases inner only when sense reaches about vddd - 0.75 V, so at slow the skew moved 22 ns between vddd of 1.08 and 1.32 V. Fix: a minimum nMOS gated by sense, with its source on yb, releases inner at its own threshold; the move is now about 3 ns.
+
+**Wide input devices.** Widening the input device on sense to 2 um moved its trigger earlier but slowed yb, and the fall delay at slow grew from 113 to 146 ns. Fix: input devices of 0.35 um / 0.5 um.
+
 ## Simulation
 
 **Timestep too small.** Whole-modulator transients stopped with "timestep too small" at level-shifter edges, and at power-up when the bench sank 5 nA from an unpowered pin (iref went to -1.3 V). The failures moved between nodes and between runs, and solver options alone did not remove them. Fix: the bench's IREF ramps with the supplies, vbp and vbn are decoupled at the oscillator, and every simulation uses `abstol=1e-14 chgtol=1e-16 cshunt=1e-16`, because the circuit's currents are nanoamps and its switched charges femtocoulombs. With those settings and the dout feedback of the level shifter removed, most runs end, but 3 of 30 mismatch samples and one run each of startup and dc at fast still stop, which stays open.
 
 **Settling before the windows.** The OTA's mirror nodes settle with a time constant near 30 us. Decoded from 150 us after power-up, the sine's first periods were still moving and cost about 10 dB, and the supply bench's first windows read a shift of 122 mV. Fix: the sine's cycle starts at 250 us, the dc and offset windows start later, and each supply-bench window starts 70 us after an input step and 140 us after the supply step.
+
+**Timestep too small at the OTA input.** After the redesign, the dc bench at fast stopped at 242 us (three modulators) and a single modulator stepped through the levels stopped at 537 us, each with "trouble with node inp" at an output edge. The stop was deterministic: with `maxord=2` it came at the same time step. With `trtol=1`, a tighter truncation-error control than the default of 7, the same deck ran to its end, at the cost of about 45 % more time steps. Fix: every simulation uses `trtol=1`; no tolerance was loosened.
+
+**Whole-modulator benches too slow for CI.** The dc bench ran three modulators in one deck, so every device took every time step of all three, and it took 9 to 10 minutes a corner. Fix: one modulator, stepped from 0 to +75 mV to -75 mV, with each window placed after the OTA has settled; the post prints the duty's move between the halves of each window (`drift`).
+
+**Layout: cuts and notches.** The first draws failed the kit's deck three ways. Pairs aligned on the finger's left edge put two Via1 cuts partly on top of each other where pMOS and nMOS differ in L; they are now aligned on the gate centre. The inner strip of a 0.3 um two-device stack was a lone 0.048 um2 piece of Metal1; inner strips under the minimum area are lengthened. A Via1 pad and a Via2 pad sat 0.01 um apart on a 0.3 um track; tracks are now 0.4 um at a 0.65 um pitch.
+
+**Layout: k against p.** On the first draw every Metal5 bottom tab of the array ran down across the k line, and the k and p columns were side by side, so k coupled 12.6 fF into p, about a third of C3. Each tab now stops at its own line, each row's lines run only to the last unit that uses them, and the spine order is k, vss, p, vdda, which leaves 2.2 fF.
