@@ -54,12 +54,12 @@ def dc(folder, values):
 def supply(folder, values):
     threshold, minimum, step = need(values, "threshold", "minimum", "step")
     duties = {}
-    for name in ("low_zero", "low_step", "high_step", "high_zero"):
+    for name in ("low_zero", "high_zero", "high_step"):
         start, stop = need(values, f"{name}_start", f"{name}_stop")
         duties[name] = window_duty(folder, "dout", threshold, start, stop, int(minimum)).duty
 
-    # Take the gain from both supplies in the same run
-    gain = 0.5 * ((duties["low_step"] - duties["low_zero"]) + (duties["high_step"] - duties["high_zero"])) / step
+    # Take the gain at the high supply in the same run
+    gain = (duties["high_step"] - duties["high_zero"]) / step
     if gain <= 0:
         raise MeasureError(f"duty gain {gain:g} per volt is not positive, so the input does not reach the output")
     shift = (duties["high_zero"] - duties["low_zero"]) / gain

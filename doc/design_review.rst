@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification before design work began, by working concrete cases through it. Each finding below showed a failing case. This table keeps what was found, what was changed, and which bench or test now covers it. A later part that is not built yet is named as such, and its case stands in ``signoff/pending``.
+The plan was read against the specification before design work began, by working concrete cases through it. Each finding below showed a failing case. This table keeps what was found, what was changed, and which bench or test now covers it. A later part that is not built yet is named as such, and its case stands in ``signoff/pending``. Rows F1 to F9 come from the review of the first circuit.
 
 .. list-table::
    :header-rows: 1
@@ -40,13 +40,13 @@ The plan was read against the specification before design work began, by working
    * - R6
      - An OTA sized only for offset has 58 uV rms of flicker noise in 0.5 to 30 Hz, which leaves 49 dB before the decimator's own residual.
      - Blocker
-     - The OTA has about 3600 um2 of gate. Its ``.noise`` estimate (schematic, OTA alone) is 38 to 57 uV rms at slow, tt and fast, above the 30 uV budget, because the matched output mirrors add thermal noise; it is listed in ``signoff/pending``.
-     - ``ota_noise`` block bench; ``sndr`` row with the model, not built yet.
+     - The OTA has about 14 000 um2 of gate, and its output copies run at half the pair's current, which lowers the pair side's share of the white noise. Its ``.noise`` estimate (schematic, OTA alone) is 26.9, 27.1 and 31.4 uV rms at slow, tt and fast (see F2).
+     - ``ota_noise`` block bench at every corner; ``sndr`` row with the model, not built yet.
    * - R7
      - Noise-sized mirror nodes of 1.5 to 5.6 pF, charged by 5 nA, take 60 to 290 us to settle, so two periods may not finish within 200 us.
      - Major
-     - MIM capacitors lift the OTA's load gates and hold its mirror gates low during the supply ramp; they draw no static current.
-     - ``startup`` row at every corner; ``ota_op`` prints the time at which io settles.
+     - The bias mirror and the OTA each have a start-up kick with no static current: at power-up a capacitor holds a node low while nMOS pull vbp and the OTA's pMOS diode gates down, and a small vbp copy ends the kick once the bias is up. ``ota_op`` gives |io| under IREF/2 by 103 to 107 us and within 0.1 nA of its final value by 216 to 223 us.
+     - ``startup`` row at every corner; ``ota_op`` prints ``startup_us`` and ``settle_us``.
    * - R8
      - The period varies with u squared, so decoding the duty on a uniform time base gives about -50 dB of third harmonic.
      - Minor
@@ -55,8 +55,8 @@ The plan was read against the specification before design work began, by working
    * - S1
      - The noise of the IREF source, sink and vbn branch is missing from the noise budget and from the model; four such devices of 53 um2 add about 30 uV rms in band, and SNDR falls to 49.9 dB.
      - Major
-     - Still open. In this design the switched source carries 2 IREF, so its noise counts twice. It will be estimated from ``.noise`` at each corner and entered in the model, which is not built yet.
-     - Listed in ``signoff/pending``.
+     - The current path is sized for noise (see F1). Its ``.noise`` estimate, input-referred through the OTA's gm at the same corner, is 21.9, 21.2 and 22.7 uV rms at slow, tt and fast. The model, which is not built yet, will take it from the same bench.
+     - ``ipath_noise`` block bench at every corner and crossing.
    * - S2
      - Charge left on P at each switching moves the duty by q f0 (1 - u squared), which gives second harmonic that the model omits, and SNDR falls to 49.7 dB with every row met.
      - Major
@@ -65,5 +65,50 @@ The plan was read against the specification before design work began, by working
    * - S3
      - The crossings omit fast silicon at low supply with low capacitance, where 2 C3 VDDA / IREF is smallest and f0 can pass 120 kHz.
      - Major
-     - Still open. ``make crossings`` runs the core bench at ss and ff with both supply ends, both temperature ends and both passive extremes, and at sf and fs. The core alone (schematic) gives 121.0 kHz at ff, 0.36 V, 70 C with best-case passives, and 68.7 to 107.3 kHz at the other 23 crossings, so the array must grow by a few percent without taking the slow corner under 60 kHz.
-     - ``make crossings`` (``sizing/crossings.toml``, row ``f0_core``); listed in ``signoff/pending``.
+     - The pMOS of INV1's last stage, the K driver and INV2 are 0.5 um long, where this kit's pMOS passes about the same current per um at ss and ff, and C3 was then chosen on the extracted core (see F8).
+     - ``make crossings`` (``sizing/crossings.toml``, row ``f0_core``, on the extracted core).
+   * - F1
+     - A ``.noise`` run of the current path at tt gives 4.4 pA rms of duty current in 0.5 to 30 Hz, 55 uV at the input, nearly all flicker of the 40 um2 source, sink and vbn branch.
+     - Blocker
+     - The source is eight 5 um / 10 um fingers (400 um2); the vbn branch carries 2 IREF in eight fingers into two copies of the sink's twelve-device 360 um2 stack; the source's switch is one wide device, because stacked small switches dropped tens of mV at slow and their flicker then dominated. The estimate is 21.9, 21.2 and 22.7 uV at slow, tt and fast. The source's channel charge stays off P (L = 10 um at 2 IREF holds about 2 fC), and the dummy on vbp scales with it.
+     - ``ipath_noise`` block bench at every corner and crossing (an estimate from ``.noise``).
+   * - F2
+     - The OTA's ``.noise`` is 38 to 57 uV against about 30, spread evenly over the devices, and the white floor alone nearly fills the budget.
+     - Blocker
+     - The tail is 4.25 IREF and the output copies take half the mirror current, so the pair side's white noise falls by the square root of two at the same depth; mirror areas are set for noise and settling together. The estimate is 26.9, 27.1 and 31.4 uV at slow, tt and fast, and with the current path 34.7, 34.4 and 38.7 uV in all. The OTA draws 23.9 nW at tt.
+     - ``ota_noise`` at every corner, with a list by device group.
+   * - F3
+     - The OTA's u at ±75 mV is 0.76 at slow and 0.49 at fast, a spread of 1.55, and the slow corner also showed an offset of -0.11 in u.
+     - Blocker
+     - A replica loop lifts the pair gates so that the pair's source-bulk voltage moves less over corners, and the tail is centred. ``ota_gm`` gives u of 0.51, 0.50 and 0.44 at slow, tt and fast. The slow offset came from the source switch's drop at slow, which the new switch and its dummies remove (``ipath_noise`` gives a source-to-sink ratio of 2.000 at slow).
+     - ``ota_gm`` at every corner and crossing; ``dc`` rows.
+   * - F4
+     - dc and startup at fast, and 3 of 30 offset samples, stopped with "timestep too small".
+     - Major
+     - The stop was deterministic and named the OTA's input node at an output edge; with ``trtol=1`` (a tighter truncation-error control than the default) the same deck runs through. Every simulation now uses it; no tolerance was loosened. The level shifter's regenerative assist is gone (see F9), and a 1.1 ms stress bench of it completes at every corner.
+     - Every row bench at every corner; ``levelshifter_stress``.
+   * - F5
+     - Mirror nodes settling over 30 us made the dc bench take 9 to 10 minutes a corner, and CI 26 minutes before the drawn core.
+     - Major
+     - The dc bench runs one modulator stepped through the three levels rather than three modulators in one deck, the OTA's mirror areas were traded against settling, and both bias and OTA have start-up kicks. The windows are placed after the settling that ``ota_op`` measures.
+     - CI time, given in the README.
+   * - F6
+     - The supply shift is 6.26 mV at tt, because the VSD of every pMOS copy feeding P moves with vdda while its diode's does not.
+     - Major
+     - The source and the vbn branch are the same 10 um long fingers at the same current density, so a supply step moves both alike; in the OTA the source and return copies see nearly equal VSD. ``ota_gm`` gives 0.08, 0.006 and 0.19 mV for the OTA alone.
+     - ``supply`` row at every corner; ``ota_gm`` prints the OTA's part.
+   * - F7
+     - Offset sigma is 7.0 mV from 27 samples.
+     - Major
+     - The current path is 400 to 720 um2 a device and the OTA's sink mirror 740 to 1480 um2; ``ota_gm`` with 30 samples gave 1.24 mV for the OTA alone before its mirrors were scaled to 0.7 of their area.
+     - ``offset`` row, 30 samples.
+   * - F8
+     - The core alone ran at 121.0 kHz at ff, 0.36 V, 70 C with best-case passives.
+     - Major
+     - The delay of INV1 and INV2 varied by a factor of 20 between ss and ff because their pMOS were 0.13 um long; at 0.5 um the extracted core gives 69.7, 82.8 and 92.7 kHz at slow, tt and fast, and 105.6 kHz at that crossing.
+     - ``core_f0`` row of ``signoff/core.toml``; ``make crossings``.
+   * - F9
+     - The level shifter's rise-minus-fall delay is 89 ns at slow.
+     - Minor
+     - An input pair with each gate on one input and its source on the other sets both edges by y, and vbn-limited holders bound the current only while both inputs are low. The ``levelshifter`` bench gives 4.2, 4.3 and 2.8 ns at slow, tt and fast, and at most 11.4 ns over the crossings.
+     - ``levelshifter`` block bench at every corner and crossing.

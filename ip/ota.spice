@@ -2,10 +2,10 @@
 .subckt ota inp inn out vbp vdda vss
 
 * tail
-* Seventeen of the bias mirror's 5 um / 10 um vbp fingers, IREF/4 each: 4 IREF for the pair and IREF/4 for
-* the replica. With the output copies at half of the mirror current this centres u at 0.52, 0.50 and 0.45 at
-* slow, tt and fast.
-xtail tail vbp vdda vdda sg13_lv_pmos w=85u l=10u ng=17
+* Nineteen of the bias mirror's 5 um / 10 um vbp fingers, IREF/4 each: 4.5 IREF for the pair and IREF/4
+* for the replica. With the output copies at half of the mirror current this puts the whole modulator's u
+* at 75 mV near 0.55, 0.52 and 0.41 at slow, tt and fast; with seventeen, u_neg at fast was 0.354.
+xtail tail vbp vdda vdda sg13_lv_pmos w=95u l=10u ng=19
 
 * input pair
 * Each device sits in its own n-well and its bulk is the input. W/L = 20 keeps VSG low enough at slow that

@@ -49,16 +49,22 @@ def window(index, count):
     return 2.05e-6 + index * PERIOD + 0.5e-6, 2.05e-6 + (index + count) * PERIOD + 0.5e-6
 
 
-@pytest.mark.parametrize("negative, positive", [(0.25, 0.77), (0.77, 0.25)])
-def test_dc_known_answer(tmp_path, negative, positive):
-    print(f"dc: duty 0.52 at zero, then {positive} at +75 mV and {negative} at -75 mV")
-    write_trace(tmp_path, "dout", [(0.52, 12), (positive, 12), (negative, 12)])
+def run_dc(folder, plan):
+    # Decode a zero, +75 mV and -75 mV run of twelve periods each
+    write_trace(folder, "dout", plan)
     values = {"threshold": 0.6, "minimum": 8}
     for index, name in enumerate(("zero", "pos", "neg")):
         values[f"{name}_start"], values[f"{name}_stop"] = window(12 * index + 1, 10)
-    write_windows(tmp_path, values)
-    code, figures, errors = run_post(tmp_path, "dc")
+    write_windows(folder, values)
+    code, figures, errors = run_post(folder, "dc")
     assert code == 0, errors
+    return figures
+
+
+@pytest.mark.parametrize("negative, positive", [(0.25, 0.77), (0.77, 0.25)])
+def test_dc_known_answer(tmp_path, negative, positive):
+    print(f"dc: duty 0.52 at zero, then {positive} at +75 mV and {negative} at -75 mV")
+    figures = run_dc(tmp_path, [(0.52, 12), (positive, 12), (negative, 12)])
     assert figures["f0_khz"] == pytest.approx(1e-3 / PERIOD, rel=1e-4)
     assert figures["u_pos"] == pytest.approx(2 * positive - 1, abs=1e-4)
     assert figures["u_neg"] == pytest.approx(1 - 2 * negative, abs=1e-4)
@@ -68,27 +74,21 @@ def test_dc_known_answer(tmp_path, negative, positive):
 
 def test_dc_drift_seen(tmp_path):
     print("dc: duty moving from 0.50 to 0.54 inside the zero window")
-    write_trace(tmp_path, "dout", [(0.50, 6), (0.54, 6), (0.75, 12), (0.25, 12)])
-    values = {"threshold": 0.6, "minimum": 8}
-    for index, name in enumerate(("zero", "pos", "neg")):
-        values[f"{name}_start"], values[f"{name}_stop"] = window(12 * index + 1, 10)
-    write_windows(tmp_path, values)
-    code, figures, errors = run_post(tmp_path, "dc")
-    assert code == 0, errors
+    figures = run_dc(tmp_path, [(0.50, 6), (0.54, 6), (0.75, 12), (0.25, 12)])
     assert figures["drift"] == pytest.approx(0.04, abs=2e-3)
 
 
 @pytest.mark.parametrize("high_zero, sign", [(0.505, 1), (0.495, -1)])
 def test_supply_shift_known_answer(tmp_path, high_zero, sign):
-    print(f"supply: duty 0.500 at 0.36 V and {high_zero} at 0.44 V, gain from a 25 mV step")
-    write_trace(tmp_path, "dout", [(0.50, 8), (0.55, 8), (0.55 + high_zero - 0.495, 8), (high_zero, 8)])
+    print(f"supply: duty 0.500 at 0.36 V and {high_zero} at 0.44 V, gain from a 25 mV step at 0.44 V")
+    write_trace(tmp_path, "dout", [(0.50, 8), (high_zero, 8), (high_zero + 0.06, 8)])
     values = {"threshold": 0.6, "minimum": 5, "step": 25e-3}
-    for index, name in enumerate(("low_zero", "low_step", "high_step", "high_zero")):
+    for index, name in enumerate(("low_zero", "high_zero", "high_step")):
         values[f"{name}_start"], values[f"{name}_stop"] = window(8 * index + 1, 6)
     write_windows(tmp_path, values)
     code, figures, errors = run_post(tmp_path, "supply")
     assert code == 0, errors
-    gain = (0.05 + 0.55 - 0.495) / 2 / 25e-3
+    gain = 0.06 / 25e-3
     assert figures["gain_per_v"] == pytest.approx(gain, rel=1e-3)
     assert figures["shift_signed_mv"] == pytest.approx(sign * 0.005 / gain * 1e3, rel=1e-3)
     assert figures["shift_mv"] == pytest.approx(abs(figures["shift_signed_mv"]))

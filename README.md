@@ -11,23 +11,23 @@ It carries the published 0.25 V modulator of *Asynchronous sigma-delta modulator
                   ├── INV1 (trip stages, K driver) ── K ── INV2 ── y, yb
                   ├── source 2 IREF, switched by y                  oscillator
                   └── sink IREF, always on
- iref ── biasmirror ── vbp, vbn ── ota tail, source, sink, INV1 pull-ups, level-shifter limit
+ iref ── biasmirror ── vbp, vbn ── ota tail, source, sink, INV1 pull-ups, level-shifter holders
  y, yb ── levelshifter (1.2 V) ── dout
 ```
 
 ## Blocks
 
-Each block is one hand-written SPICE subcircuit in `ip/`, on sg13_lv devices and cap_cmim, with the reason for each size beside the device. Devices stay inside the models' range (L of 0.13 to 10 µm, at most 10 µm a finger); longer devices are series stacks.
+Each block is one hand-written SPICE subcircuit in `ip/`, on sg13_lv devices and cap_cmim, with the reason for each size beside the device. Devices stay inside the models' range (L of 0.13 to 10 µm, at most 10 µm a finger); longer devices are series stacks. The core (oscillator and capacitor array) is drawn by `layout/core.py`, and every row simulates its extracted netlist inside the modulator.
 
 | Block | File | Ports | Function |
 |---|---|---|---|
-| `ota` | `ip/ota.spice` | inp inn out vbp vdda vss | bulk-driven symmetrical OTA, tail 2 IREF, both output currents through matched mirror chains, MIM start-up aid |
-| `caparray` | `ip/caparray.spice` | p k vdda vss | C3 of one 4.7 µm MIM unit (34 fF), C1 = C2 of seven units each |
-| `oscillator` | `ip/oscillator.spice` | p k y yb vbp vbn vdda vss | INV1 (two IREF-referenced trip stages and a K driver), INV2, a 2 IREF source switched in its source leg, an IREF sink |
-| `core` | `ip/core.spice` | p y yb vbp vbn vdda vss | oscillator and caparray |
-| `biasmirror` | `ip/biasmirror.spice` | iref vbp vbn vdda vss | pMOS diode on the pin, a vbn branch, dummy switches that match the source's switch |
-| `levelshifter` | `ip/levelshifter.spice` | y yb dout vbn vddd vss | current-limited Wilson-mirror level shifter to 1.2 V with regenerative assist |
-| `asdm` | `ip/asdm.spice` | inp inn iref dout vdda vddd vss | top level, with estimated wire loads between blocks |
+| `ota` | `ip/ota.spice` | inp inn out vbp vdda vss | bulk-driven symmetrical OTA, tail 4.75 IREF, a replica loop that biases the pair gates, output copies at half the mirror current through matched chains, start-up kick |
+| `caparray` | `ip/caparray.spice` | p k vdda vss | C3 of one 4.2 µm MIM unit (about 25 fF), C1 = C2 of eight 4.7 µm units each |
+| `oscillator` | `ip/oscillator.spice` | p k y yb vbp vbn vdda vss | INV1 (two IREF-referenced trip stages and a K driver), INV2, a 2 IREF source switched in its source leg (`isource`), an IREF sink (`isink`) |
+| `core` | `ip/core.spice` | p y yb vbp vbn vdda vss | oscillator and caparray; drawn in `layout/core.py` |
+| `biasmirror` | `ip/biasmirror.spice` | iref vbp vbn vdda vss | pMOS diode on the pin, a 2 IREF vbn branch, dummy switches that match the source's switch, start-up kick |
+| `levelshifter` | `ip/levelshifter.spice` | y yb dout vbn vddd vss | Wilson-mirror level shifter to 1.2 V with a cross-driven input pair and vbn-limited holders |
+| `asdm` | `ip/asdm.spice` | inp inn iref dout vdda vddd vss | top level, with estimated wire loads on the routes between blocks |
 
 ## Ports of `asdm`
 
