@@ -3,9 +3,6 @@ Current path noise estimate
 .include ../ip/oscillator.spice
 .include ../ip/ota.spice
 
-* oscillator trip point per corner
-* The deck only sees the corner's supply, so the level is keyed on it.
-.param trip = {vdd < 0.38 ? 0.235 : (vdd > 0.42 ? 0.12 : 0.175)}
 
 * supplies
 vdda vdda 0 {vdd}
@@ -16,8 +13,14 @@ rref iref 0 1g
 cref iref 0 0.2p
 xbias iref vbp vbn vdda 0 biasmirror
 
+* INV1's first stage held at a swept P, for the trip point
+* Node P rests where the oscillator's first nMOS trips, not at vdda/2. The whole oscillator, swept in DC,
+* lost its operating point at the trip point at some crossings.
+vheld held 0 0.2
+xheld held nheld vbp vbn vdda 0 tripstage
+
 * source held on and sink, drains held at the trip point
-vtrip rest 0 {trip}
+vtrip rest 0 0.2
 xsource src 0 vdda vbp vdda 0 isource
 vsource src rest 0
 xsink snk vbn 0 isink
@@ -39,6 +42,15 @@ xota inp inn out vbp vdda 0 ota
 
 .control
 
+* find this corner's trip point and hold P's node there
+dc vheld 0.05 0.3 0.001
+meas dc trip_v when v(nheld)=v(vdda)/2 fall=1
+let trip_mv = trip_v * 1000
+print trip_mv
+alter vtrip dc = trip_v
+* park the held stage away from its trip point
+alter vheld dc = 0.05
+
 * OTA gm at zero input
 dc vdiff -0.01 0.01 0.0025
 let gm = deriv(i(vout))
@@ -54,7 +66,8 @@ print source_na sink_na ratio
 
 * noise of the duty current from 0.1 Hz to 10 kHz
 noise v(duty) iref dec 50 0.1 10k
-setplot noise1
+* the spectra, one plot before the integrated noise
+setplot previous
 let current = onoise_spectrum / 1e9
 let band = (frequency ge 0.5) and (frequency le 30)
 let band_power = current * current * band

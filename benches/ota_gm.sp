@@ -1,11 +1,7 @@
 OTA transconductance
 .include ../ip/ota.spice
 .include ../ip/biasmirror.spice
-
-* oscillator trip point per corner
-* Node P rests where the oscillator's first nMOS trips, not at vdda/2, and it stays there when vdda steps.
-* The deck only sees the corner's supply, so the level is keyed on it.
-.param trip = {vdd < 0.38 ? 0.235 : (vdd > 0.42 ? 0.12 : 0.175)}
+.include ../ip/oscillator.spice
 
 * supplies
 vdda vdda 0 {vdd}
@@ -24,14 +20,28 @@ eminus sourcen cm diff 0 -0.5
 rinp sourcep inp 100k
 rinn sourcen inn 100k
 
+* oscillator held at a swept P, for the trip point
+* Node P rests where the oscillator's first nMOS trips, not at vdda/2, and it stays there when vdda steps.
+vheld held 0 0.2
+xheld held nheld vbp vbn vdda 0 tripstage
+
 * output held at the trip point plus an offset
-vtrip rest 0 {trip}
+vtrip rest 0 0.2
 voffset shifted rest 0
 vout out shifted 0
 
 xota inp inn out vbp vdda 0 ota
 
 .control
+
+* find this corner's trip point and hold the output there
+dc vheld 0.05 0.3 0.001
+meas dc trip_v when v(nheld)=v(vdda)/2 fall=1
+let trip_mv = trip_v * 1000
+print trip_mv
+alter vtrip dc = trip_v
+* park the held stage away from its trip point
+alter vheld dc = 0.05
 
 * sweep the differential input
 dc vdiff -0.08 0.08 0.0025

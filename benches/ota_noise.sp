@@ -1,10 +1,8 @@
 OTA input noise estimate
 .include ../ip/ota.spice
 .include ../ip/biasmirror.spice
+.include ../ip/oscillator.spice
 
-* oscillator trip point per corner
-* The deck only sees the corner's supply, so the level is keyed on it.
-.param trip = {vdd < 0.38 ? 0.235 : (vdd > 0.42 ? 0.12 : 0.175)}
 
 * supplies
 vdda vdda 0 {vdd}
@@ -23,7 +21,13 @@ rinn sourcen inn 100k
 
 * output held at the trip point through an inductor
 * A noiseless load scales signal and noise alike, so the inductor only sets the DC point.
-vtrip rest 0 {trip}
+* INV1's first stage held at a swept P, for the trip point
+* Node P rests where the oscillator's first nMOS trips, not at vdda/2. The whole oscillator, swept in DC,
+* lost its operating point at the trip point at some crossings.
+vheld held 0 0.2
+xheld held nheld vbp vbn vdda 0 tripstage
+
+vtrip rest 0 0.2
 lhold out rest 1e9
 carray out 0 0.7p
 
@@ -31,9 +35,19 @@ xota inp inn out vbp vdda 0 ota
 
 .control
 
+* find this corner's trip point and hold P's node there
+dc vheld 0.05 0.3 0.001
+meas dc trip_v when v(nheld)=v(vdda)/2 fall=1
+let trip_mv = trip_v * 1000
+print trip_mv
+alter vtrip dc = trip_v
+* park the held stage away from its trip point
+alter vheld dc = 0.05
+
 * input-referred noise from 0.1 Hz to 10 kHz
 noise v(out) vplus dec 50 0.1 10k
-setplot noise1
+* the spectra, one plot before the integrated noise
+setplot previous
 let density = inoise_spectrum
 let band = (frequency ge 0.5) and (frequency le 30)
 let band_power = density * density * band
@@ -60,7 +74,7 @@ print estimate_density_1hz_uv estimate_floor_uv estimate_thermal_rms_uv estimate
 * per-device noise in 0.5 to 30 Hz, input-referred
 * ngspice keeps each device's density referred to the output, so each one is divided by the gain here.
 noise v(out) vplus dec 20 0.5 30 1
-setplot noise3
+setplot previous
 let gain2 = (inoise_spectrum / onoise_spectrum)^2
 let last = length(frequency) - 1
 

@@ -1,11 +1,8 @@
 OTA operating point
 .include ../ip/ota.spice
 .include ../ip/biasmirror.spice
+.include ../ip/oscillator.spice
 
-* oscillator trip point per corner
-* Node P rests where the oscillator's first nMOS trips, not at vdda/2, and it stays there when vdda steps.
-* The deck only sees the corner's supply, so the level is keyed on it.
-.param trip = {vdd < 0.38 ? 0.235 : (vdd > 0.42 ? 0.12 : 0.175)}
 
 * supplies ramped in 10 us
 vdda vdda 0 pwl(0 0 10u {vdd})
@@ -24,13 +21,32 @@ vcm cm 0 0.2
 rinp cm inp 100k
 rinn cm inn 100k
 
+* INV1's first stage held at a swept P, for the trip point, on its own supply and bias
+* Node P rests where the oscillator's first nMOS trips, not at vdda/2. The bench's own vdda starts at 0 V,
+* so the held stage has a steady copy of the supply and the bias mirror.
+vheldsupply heldsupply 0 {vdd}
+iheld heldref 0 5n
+xheldbias heldref heldvbp heldvbn heldsupply 0 biasmirror
+vheld held 0 0.2
+xheld held nheld heldvbp heldvbn heldsupply 0 tripstage
+
 * output held at the trip point
-vout out 0 {trip}
+vout out 0 0.2
 
 xota inp inn out vbp vdda_ota 0 ota
 
 .tran 0.5u 600u
 .control
+
+* find this corner's trip point and hold P's node there
+dc vheld 0.05 0.3 0.001
+meas dc trip_v when v(nheld)=v(heldsupply)/2 fall=1
+let trip_mv = trip_v * 1000
+print trip_mv
+alter vout dc = trip_v
+* park the held stage away from its trip point
+alter vheld dc = 0.05
+
 run
 
 * operating point over the last 50 us

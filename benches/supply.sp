@@ -23,7 +23,7 @@ tran 20n 850u
 wrdata dout.txt v(dout)
 let threshold = v(vff)[0]/2
 echo "threshold = $&threshold" > windows.txt
-echo "minimum = 5" >> windows.txt
+echo "minimum = 4" >> windows.txt
 echo "step = 25e-3" >> windows.txt
 echo "low_zero_start = 270e-6" >> windows.txt
 echo "low_zero_stop = 350e-6" >> windows.txt

@@ -40,12 +40,12 @@ The plan was read against the specification before design work began, by working
    * - R6
      - An OTA sized only for offset has 58 uV rms of flicker noise in 0.5 to 30 Hz, which leaves 49 dB before the decimator's own residual.
      - Blocker
-     - The OTA has about 14 000 um2 of gate, and its output copies run at half the pair's current, which lowers the pair side's share of the white noise. Its ``.noise`` estimate (schematic, OTA alone) is 26.9, 27.1 and 31.4 uV rms at slow, tt and fast (see F2).
+     - The OTA has about 14 000 um2 of gate, and its output copies run at half the pair's current, which lowers the pair side's share of the white noise. Its ``.noise`` estimate (schematic, OTA alone) is 26.0, 25.9 and 29.5 uV rms at slow, tt and fast (see F2).
      - ``ota_noise`` block bench at every corner; ``sndr`` row with the model, not built yet.
    * - R7
      - Noise-sized mirror nodes of 1.5 to 5.6 pF, charged by 5 nA, take 60 to 290 us to settle, so two periods may not finish within 200 us.
      - Major
-     - The bias mirror and the OTA each have a start-up kick with no static current: at power-up a capacitor holds a node low while nMOS pull vbp and the OTA's pMOS diode gates down, and a small vbp copy ends the kick once the bias is up. ``ota_op`` gives |io| under IREF/2 by 103 to 107 us and within 0.1 nA of its final value by 216 to 223 us.
+     - The bias mirror and the OTA each have a start-up kick with no static current: at power-up a capacitor holds a node low while nMOS pull vbp and the OTA's pMOS diode gates down, and a small vbp copy ends the kick once the bias is up. ``ota_op`` gives |io| under IREF/2 by 103 to 108 us and within 0.1 nA of its final value by 212 to 223 us.
      - ``startup`` row at every corner; ``ota_op`` prints ``startup_us`` and ``settle_us``.
    * - R8
      - The period varies with u squared, so decoding the duty on a uniform time base gives about -50 dB of third harmonic.
@@ -55,7 +55,7 @@ The plan was read against the specification before design work began, by working
    * - S1
      - The noise of the IREF source, sink and vbn branch is missing from the noise budget and from the model; four such devices of 53 um2 add about 30 uV rms in band, and SNDR falls to 49.9 dB.
      - Major
-     - The current path is sized for noise (see F1). Its ``.noise`` estimate, input-referred through the OTA's gm at the same corner, is 21.9, 21.2 and 22.7 uV rms at slow, tt and fast. The model, which is not built yet, will take it from the same bench.
+     - The current path is sized for noise (see F1). Its ``.noise`` estimate, input-referred through the OTA's gm at the same corner, is 19.6, 18.6 and 19.8 uV rms at slow, tt and fast. The model, which is not built yet, will take it from the same bench.
      - ``ipath_noise`` block bench at every corner and crossing.
    * - S2
      - Charge left on P at each switching moves the duty by q f0 (1 - u squared), which gives second harmonic that the model omits, and SNDR falls to 49.7 dB with every row met.
@@ -70,17 +70,17 @@ The plan was read against the specification before design work began, by working
    * - F1
      - A ``.noise`` run of the current path at tt gives 4.4 pA rms of duty current in 0.5 to 30 Hz, 55 uV at the input, nearly all flicker of the 40 um2 source, sink and vbn branch.
      - Blocker
-     - The source is eight 5 um / 10 um fingers (400 um2); the vbn branch carries 2 IREF in eight fingers into two copies of the sink's twelve-device 360 um2 stack; the source's switch is one wide device, because stacked small switches dropped tens of mV at slow and their flicker then dominated. The estimate is 21.9, 21.2 and 22.7 uV at slow, tt and fast. The source's channel charge stays off P (L = 10 um at 2 IREF holds about 2 fC), and the dummy on vbp scales with it.
+     - The source is eight 5 um / 10 um fingers (400 um2); the vbn branch carries 2 IREF in eight fingers into two copies of the sink's twelve-device 360 um2 stack; the source's switch is one wide device, because stacked small switches dropped tens of mV at slow and their flicker then dominated. The estimate is 19.6, 18.6 and 19.8 uV at slow, tt and fast. The source's channel charge stays off P (L = 10 um at 2 IREF holds about 2 fC), and the dummy on vbp scales with it.
      - ``ipath_noise`` block bench at every corner and crossing (an estimate from ``.noise``).
    * - F2
      - The OTA's ``.noise`` is 38 to 57 uV against about 30, spread evenly over the devices, and the white floor alone nearly fills the budget.
      - Blocker
-     - The tail is 4.25 IREF and the output copies take half the mirror current, so the pair side's white noise falls by the square root of two at the same depth; mirror areas are set for noise and settling together. The estimate is 26.9, 27.1 and 31.4 uV at slow, tt and fast, and with the current path 34.7, 34.4 and 38.7 uV in all. The OTA draws 23.9 nW at tt.
+     - The pair runs at 4.5 IREF and the output copies take half the mirror current, so the pair side's white noise falls by the square root of two at the same depth; mirror areas are set for noise and settling together. The estimate is 26.0, 25.9 and 29.5 uV at slow, tt and fast, and with the current path 32.6, 31.9 and 35.6 uV in all. The OTA draws 26.6 nW at tt.
      - ``ota_noise`` at every corner, with a list by device group.
    * - F3
      - The OTA's u at ±75 mV is 0.76 at slow and 0.49 at fast, a spread of 1.55, and the slow corner also showed an offset of -0.11 in u.
      - Blocker
-     - A replica loop lifts the pair gates so that the pair's source-bulk voltage moves less over corners, and the tail is centred. ``ota_gm`` gives u of 0.51, 0.50 and 0.44 at slow, tt and fast. The slow offset came from the source switch's drop at slow, which the new switch and its dummies remove (``ipath_noise`` gives a source-to-sink ratio of 2.000 at slow).
+     - A replica loop lifts the pair gates so that the pair's source-bulk voltage moves less over corners, and the tail is centred on the whole modulator. The ``dc`` bench (extracted core) gives u of 0.542 and 0.564 at slow, 0.527 and 0.514 at tt, and 0.448 and 0.405 at fast, with u at zero input of -0.016, 0.009 and 0.020. The source switch at slow, which dropped tens of mV, is now one wide device with dummies at its current density, and ``ipath_noise`` gives a source-to-sink ratio of 2.003 at slow.
      - ``ota_gm`` at every corner and crossing; ``dc`` rows.
    * - F4
      - dc and startup at fast, and 3 of 30 offset samples, stopped with "timestep too small".
@@ -95,12 +95,12 @@ The plan was read against the specification before design work began, by working
    * - F6
      - The supply shift is 6.26 mV at tt, because the VSD of every pMOS copy feeding P moves with vdda while its diode's does not.
      - Major
-     - The source and the vbn branch are the same 10 um long fingers at the same current density, so a supply step moves both alike; in the OTA the source and return copies see nearly equal VSD. ``ota_gm`` gives 0.08, 0.006 and 0.19 mV for the OTA alone.
+     - The source and the vbn branch are the same 10 um long fingers at the same current density, so a supply step moves both alike; in the OTA the source and return copies see nearly equal VSD. The ``supply`` bench (extracted core) gives 0.26, 2.75 and 0.62 mV at tt, slow and fast.
      - ``supply`` row at every corner; ``ota_gm`` prints the OTA's part.
    * - F7
      - Offset sigma is 7.0 mV from 27 samples.
      - Major
-     - The current path is 400 to 720 um2 a device and the OTA's sink mirror 740 to 1480 um2; ``ota_gm`` with 30 samples gave 1.24 mV for the OTA alone before its mirrors were scaled to 0.7 of their area.
+     - The current path is 400 to 720 um2 a device and the OTA's sink mirror 740 to 1480 um2; ``ota_gm`` with 30 samples gave 1.24 mV for the OTA alone before its mirrors were scaled to 0.7 of their area. The first six samples of the ``offset`` row gave a sigma of 2.1 mV.
      - ``offset`` row, 30 samples.
    * - F8
      - The core alone ran at 121.0 kHz at ff, 0.36 V, 70 C with best-case passives.

@@ -74,6 +74,10 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Output conductance at fast.** The sink copy runs at 2.7 to 5.4 UT of VDS over P's swing at fast, so go there is 8 nS against a 3 nS aim. There is no room for a cascode with out at 0.12 V. It stays open; at fast P's mean sits within a few mV of the trip point, so it costs under 0.03 nA of io.
 
+**Depth at fast with seventeen tail fingers.** With the OTA centred on its own bench (u of 0.44 at fast as io over 5 nA), the whole modulator at fast gave u_neg of 0.354, just above the 0.35 limit, because the sink carries 5.35 nA there and P does not rest exactly at the trip point. Fix: nineteen fingers; the dc bench then gives 0.448 and 0.405 at fast and 0.542 and 0.564 at slow.
+
+**Start-up just over 200 us.** The startup row needs two whole periods within 10 % of the settled period and 0.05 of the settled duty, and the duty settles with the OTA's mirror nodes. Attempts, each with the `startup` bench: the MIM start-up capacitors of the first OTA, kept with the noise-sized OTA, changed `ota_op`'s settling by a few microseconds (141, 106 and 107 us against 142, 101 and 103 us without them); the start-up kicks on vbp and on the OTA's diode gates took the whole modulator at tt from no settled periods before 270 us to 225 us; mirror areas at 0.7 of the noise-sized ones gave 215, 207 and 205 us at slow, tt and fast (extracted core). Half the area gave 201 us at slow and 182 us at tt but 31.5 uV of OTA noise at fast, and was not taken. The row stays open.
+
 ## Level shifter
 
 **Leakage from vddd at fast.** Single off nMOS leaked 3 to 10 nA with 1.32 V across them at 70 C, and the Wilson loop multiplied it. Fix: stacks of four on the inputs, stacked 0.13 um devices elsewhere, and a mirror ratio of 1.
@@ -105,3 +109,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 **Layout: cuts and notches.** The first draws failed the kit's deck three ways. Pairs aligned on the finger's left edge put two Via1 cuts partly on top of each other where pMOS and nMOS differ in L; they are now aligned on the gate centre. The inner strip of a 0.3 um two-device stack was a lone 0.048 um2 piece of Metal1; inner strips under the minimum area are lengthened. A Via1 pad and a Via2 pad sat 0.01 um apart on a 0.3 um track; tracks are now 0.4 um at a 0.65 um pitch.
 
 **Layout: k against p.** On the first draw every Metal5 bottom tab of the array ran down across the k line, and the k and p columns were side by side, so k coupled 12.6 fF into p, about a third of C3. Each tab now stops at its own line, each row's lines run only to the last unit that uses them, and the spine order is k, vss, p, vdda, which leaves 2.2 fF.
+
+**Windows too short for the slow corner.** With windows of 80 to 90 us, the dc bench at slow and tt found only three or four whole periods at 75 mV, where the period grows to 16 us, and the supply bench at slow found four; each post failed for lack of periods. Fix: 120 us windows in the dc bench, and at least four periods in the dc and supply posts.
+
+**Trip point keyed on the supply.** The OTA and current-path benches held P's node at a level chosen from the supply alone, which was off by up to 110 mV at the crossings where process or temperature disagree with the supply. A held copy of the whole oscillator swept in DC lost its operating point at its trip point at some crossings. Fix: INV1's first stage is its own subcircuit, and the benches sweep a held copy of it and hold P's node where n1 crosses vdda/2; this lies within 5 mV of the core bench's trip point at slow and tt.
