@@ -12,23 +12,24 @@ vff vff 0 {vddd}
 * one modulator, the input stepped from 0 to +75 mV to -75 mV
 * Three modulators in one deck shared every time step of all three, so a single one stepped through the
 * levels runs several times faster. The duty settles within about 270 us of power-up, and after an input
-* step with a time constant near 45 us, so the first window starts at 270 us and the others 150 us after
-* their steps, where u is within 4 % of its final value. The post prints how far the duty moved between the
-* halves of each window. A window of 120 us holds at least four periods at 75 mV at slow.
-vin vin 0 pwl(0 0 390u 0 391u {vdiff} 660u {vdiff} 661u {-vdiff})
+* step with a time constant near 45 us, so the first window starts at 270 us and the others 130 us after
+* their steps; over those windows u reads about 2 % low. The post prints
+* how far the duty moved between the halves of each window. A window of 100 us holds at least four periods
+* at 75 mV at slow.
+vin vin 0 pwl(0 0 370u 0 371u {vdiff} 600u {vdiff} 601u {-vdiff})
 xmod vin vdda vddd vff dout harness
 
 .control
-tran 20n 930u
+tran 20n 830u
 wrdata dout.txt v(dout)
 let threshold = v(vff)[0]/2
 echo "threshold = $&threshold" > windows.txt
 echo "minimum = 4" >> windows.txt
 echo "zero_start = 270e-6" >> windows.txt
-echo "zero_stop = 390e-6" >> windows.txt
-echo "pos_start = 540e-6" >> windows.txt
-echo "pos_stop = 660e-6" >> windows.txt
-echo "neg_start = 810e-6" >> windows.txt
-echo "neg_stop = 930e-6" >> windows.txt
+echo "zero_stop = 370e-6" >> windows.txt
+echo "pos_start = 500e-6" >> windows.txt
+echo "pos_stop = 600e-6" >> windows.txt
+echo "neg_start = 730e-6" >> windows.txt
+echo "neg_stop = 830e-6" >> windows.txt
 .endc
 .end

@@ -8,21 +8,22 @@ vddd vddd 0 pwl(0 0 10u {vddd})
 vff vff 0 {vddd}
 
 * zero input, then 25 mV for the gain of the same sample
-* Thirty samples of this deck are most of CI's time, so the step window starts only 100 us after the step,
-* where the gain is about 11 % short of its final value; each offset, and so sigma, reads about 11 % high.
+* Thirty samples of this deck are most of CI's time, so the step window runs from 40 to 100 us after the
+* step. With the duty settling at a time constant near 45 us, the gain over that window is about 23 % short
+* of its final value, so each offset, and so sigma, reads about 30 % high.
 vin vin 0 pwl(0 0 350u 0 351u 25m)
 xmod vin vdda vddd vff dout harness
 
 .control
-tran 20n 530u
+tran 20n 450u
 wrdata dout.txt v(dout)
 let threshold = v(vff)[0]/2
 echo "threshold = $&threshold" > windows.txt
-echo "minimum = 5" >> windows.txt
+echo "minimum = 4" >> windows.txt
 echo "step = 25e-3" >> windows.txt
 echo "zero_start = 270e-6" >> windows.txt
 echo "zero_stop = 350e-6" >> windows.txt
-echo "step_start = 450e-6" >> windows.txt
-echo "step_stop = 530e-6" >> windows.txt
+echo "step_start = 390e-6" >> windows.txt
+echo "step_stop = 450e-6" >> windows.txt
 .endc
 .end

@@ -20,10 +20,13 @@ eminus sourcen cm diff 0 -0.5
 rinp sourcep inp 100k
 rinn sourcen inn 100k
 
-* oscillator held at a swept P, for the trip point
+* oscillator held on a slow ramp of P, for the trip point
 * Node P rests where the oscillator's first nMOS trips, not at vdda/2, and it stays there when vdda steps.
-vheld held 0 0.2
-xheld held nheld vbp vbn vdda 0 tripstage
+* A DC sweep of the whole oscillator lost its operating point at the trip point at some crossings, and the
+* first stage alone put the trip point up to 21 mV low at fast. The ramp of 1 mV/us leaves INV1 about
+* 2 mV behind it.
+vheld held 0 pwl(0 0.05 250u 0.3)
+xheld held kheld yheld ybheld vbp vbn vdda 0 oscillator
 
 * output held at the trip point plus an offset
 vtrip rest 0 0.2
@@ -35,13 +38,12 @@ xota inp inn out vbp vdda 0 ota
 .control
 
 * find this corner's trip point and hold the output there
-dc vheld 0.05 0.3 0.001
-meas dc trip_v when v(nheld)=v(vdda)/2 fall=1
+tran 0.5u 250u
+meas tran trip_time when v(kheld)=v(vdda)/2 rise=1
+meas tran trip_v find v(held) at=trip_time
 let trip_mv = trip_v * 1000
 print trip_mv
 alter vtrip dc = trip_v
-* park the held stage away from its trip point
-alter vheld dc = 0.05
 
 * sweep the differential input
 dc vdiff -0.08 0.08 0.0025

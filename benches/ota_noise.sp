@@ -21,11 +21,12 @@ rinn sourcen inn 100k
 
 * output held at the trip point through an inductor
 * A noiseless load scales signal and noise alike, so the inductor only sets the DC point.
-* INV1's first stage held at a swept P, for the trip point
-* Node P rests where the oscillator's first nMOS trips, not at vdda/2. The whole oscillator, swept in DC,
-* lost its operating point at the trip point at some crossings.
-vheld held 0 0.2
-xheld held nheld vbp vbn vdda 0 tripstage
+* oscillator held on a slow ramp of P, for the trip point
+* Node P rests where the oscillator's first nMOS trips, not at vdda/2. A DC sweep of the whole oscillator
+* lost its operating point at the trip point at some crossings, and the first stage alone put the trip
+* point up to 21 mV low at fast. The ramp of 1 mV/us leaves INV1 about 2 mV behind it.
+vheld held 0 pwl(0 0.05 250u 0.3)
+xheld held kheld yheld ybheld vbp vbn vdda 0 oscillator
 
 vtrip rest 0 0.2
 lhold out rest 1e9
@@ -36,13 +37,12 @@ xota inp inn out vbp vdda 0 ota
 .control
 
 * find this corner's trip point and hold P's node there
-dc vheld 0.05 0.3 0.001
-meas dc trip_v when v(nheld)=v(vdda)/2 fall=1
+tran 0.5u 250u
+meas tran trip_time when v(kheld)=v(vdda)/2 rise=1
+meas tran trip_v find v(held) at=trip_time
 let trip_mv = trip_v * 1000
 print trip_mv
 alter vtrip dc = trip_v
-* park the held stage away from its trip point
-alter vheld dc = 0.05
 
 * input-referred noise from 0.1 Hz to 10 kHz
 noise v(out) vplus dec 50 0.1 10k

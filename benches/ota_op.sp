@@ -21,14 +21,16 @@ vcm cm 0 0.2
 rinp cm inp 100k
 rinn cm inn 100k
 
-* INV1's first stage held at a swept P, for the trip point, on its own supply and bias
+* oscillator held on a slow ramp of P, for the trip point, on its own supply and bias
 * Node P rests where the oscillator's first nMOS trips, not at vdda/2. The bench's own vdda starts at 0 V,
-* so the held stage has a steady copy of the supply and the bias mirror.
+* so the held oscillator has a steady copy of the supply and the bias mirror. A DC sweep of the whole
+* oscillator lost its operating point at the trip point at some crossings, and the first stage alone put
+* the trip point up to 21 mV low at fast.
 vheldsupply heldsupply 0 {vdd}
 iheld heldref 0 5n
 xheldbias heldref heldvbp heldvbn heldsupply 0 biasmirror
-vheld held 0 0.2
-xheld held nheld heldvbp heldvbn heldsupply 0 tripstage
+vheld held 0 pwl(0 0.05 250u 0.3)
+xheld held kheld yheld ybheld heldvbp heldvbn heldsupply 0 oscillator
 
 * output held at the trip point
 vout out 0 0.2
@@ -39,13 +41,12 @@ xota inp inn out vbp vdda_ota 0 ota
 .control
 
 * find this corner's trip point and hold P's node there
-dc vheld 0.05 0.3 0.001
-meas dc trip_v when v(nheld)=v(heldsupply)/2 fall=1
+tran 0.5u 250u
+meas tran trip_time when v(kheld)=v(heldsupply)/2 rise=1
+meas tran trip_v find v(held) at=trip_time
 let trip_mv = trip_v * 1000
 print trip_mv
 alter vout dc = trip_v
-* park the held stage away from its trip point
-alter vheld dc = 0.05
 
 run
 

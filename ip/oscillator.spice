@@ -74,7 +74,7 @@ xmn1sd s1n_3 vbn vss vss sg13_lv_nmos w=4u l=10u
 
 .subckt oscillator p k y yb vbp vbn vdda vss
 
-* INV1 first stage, a subcircuit of its own so that the block benches can find its trip point
+* INV1 first stage
 xtrip p n1 vbp vbn vdda vss tripstage
 
 * INV1 second stage

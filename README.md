@@ -73,7 +73,7 @@ ngspice's devices are silent in transient, so the rows above say nothing about n
 | current path | 19.6 | 18.6 | 19.8 | `ipath_noise` |
 | both | 32.6 | 31.9 | 35.5 | root sum of squares |
 
-Over the 24 crossings of `make crossings` the OTA gives 24.4 to 29.8 uV and the current path 17.7 to 20.3 uV. Against 17.7 mV rms of a 50 mVpp sine, 36 uV alone would leave 54 dB; the decimator's counting residual comes on top, and the model that combines them is not built yet.
+Over the 24 crossings of `make crossings` the OTA gives 24.4 to 30.1 uV and the current path 17.7 to 20.3 uV. Against 17.7 mV rms of a 50 mVpp sine, 36 uV alone would leave 54 dB; the decimator's counting residual comes on top, and the model that combines them is not built yet.
 
 ### Blocks
 
@@ -85,12 +85,12 @@ Schematic unless stated, from `signoff sim signoff/ligasdm.toml BENCH --corner C
 | INV1 trip point, mV (extracted) | 232 | 174 | 122 | `core_delay` |
 | tau1 rise / fall, us (extracted) | 1.19 / 2.95 | 1.59 / 2.40 | 1.47 / 2.14 | `core_delay` |
 | tau2, ns (extracted) | 328 | 35 | 15 | `core_delay` |
-| OTA u at +75 / -75 mV, io over 5 nA | 0.571 / 0.564 | 0.571 / 0.555 | 0.518 / 0.482 | `ota_gm` |
-| OTA io at zero input, nA | 0.016 | 0.038 | 0.088 | `ota_gm` |
-| OTA output conductance, nS | 1.0 | 1.0 | 9.3 | `ota_gm` |
+| OTA u at +75 / -75 mV, io over 5 nA | 0.571 / 0.564 | 0.570 / 0.556 | 0.515 / 0.485 | `ota_gm` |
+| OTA io at zero input, nA | 0.015 | 0.035 | 0.074 | `ota_gm` |
+| OTA output conductance, nS | 1.0 | 0.9 | 8.8 | `ota_gm` |
 | OTA power, nW | 23.8 | 26.6 | 33.6 | `ota_op` |
 | OTA \|io\| under IREF/2 / within 0.1 nA, us | 108 / 216 | 103 / 212 | 108 / 223 | `ota_op` |
-| source / sink current, nA | 10.05 / 5.02 | 10.30 / 5.13 | 10.78 / 5.34 | `ipath_noise` |
+| source / sink current, nA | 10.05 / 5.02 | 10.30 / 5.13 | 10.78 / 5.35 | `ipath_noise` |
 | level shifter skew, ns | 4.5 | 4.4 | 2.8 | `levelshifter` |
 | level shifter static current high / low, nA | 0.06 / 0.09 | 0.08 / 0.11 | 0.36 / 0.37 | `levelshifter` |
 | level shifter energy per edge (mean), fJ | 13.6 | 18.9 | 25.4 | `levelshifter` |
@@ -103,36 +103,36 @@ The drawn core is 182 by 124 um (22 592 um2, from `signoff run signoff/core.toml
 
 `make crossings` runs the block benches at 24 crossings of process (ss, ff, sf, fs), supply (0.36, 0.44 V), temperature (0, 70 C) and passives (worst and best case), with the core extracted. The last run took 16 minutes on 6 parallel jobs.
 
-| Crossing | core f0, kHz | INV1 trip, mV | OTA u at +75 / -75 mV | OTA noise, uV | current path noise, uV | level shifter skew, ns | static current high / low, nA | energy per edge, fJ |
-|---|---|---|---|---|---|---|---|---|
-| ss, 0.36 V, 0 C, best-case passives | 76.0 | 233 | 0.571 / 0.565 | 26.0 | 19.6 | 0.4 | 0.06 / 0.09 | 12.5 |
-| ss, 0.36 V, 0 C, worst-case passives | 69.7 | 232 | 0.571 / 0.565 | 26.0 | 19.6 | 4.5 | 0.06 / 0.09 | 13.6 |
-| ss, 0.36 V, 70 C, best-case passives | 90.7 | 173 | 0.490 / 0.518 (trip keyed wrong) | 28.1 | 20.3 | 10.7 | 0.07 / 0.11 | 13.6 |
-| ss, 0.36 V, 70 C, worst-case passives | 82.1 | 173 | 0.490 / 0.518 (trip keyed wrong) | 28.1 | 20.3 | 11.4 | 0.07 / 0.11 | 14.7 |
-| ss, 0.44 V, 0 C, best-case passives | 79.5 | 230 | 0.608 / 0.568 (trip keyed wrong) | 25.6 | 18.7 | 10.1 | 0.06 / 0.09 | 20.4 |
-| ss, 0.44 V, 0 C, worst-case passives | 71.6 | 230 | 0.608 / 0.568 (trip keyed wrong) | 25.6 | 18.7 | 11.0 | 0.06 / 0.09 | 22.1 |
-| ss, 0.44 V, 70 C, best-case passives | 81.2 | 174 | 0.549 / 0.487 (trip keyed wrong) | 27.7 | 19.7 | 5.1 | 0.08 / 0.11 | 21.9 |
-| ss, 0.44 V, 70 C, worst-case passives | 73.0 | 173 | 0.549 / 0.487 (trip keyed wrong) | 27.7 | 19.7 | 5.3 | 0.08 / 0.11 | 23.6 |
-| ff, 0.36 V, 0 C, best-case passives | 96.1 | 162 | 0.591 / 0.572 (trip keyed wrong) | 24.6 | 18.0 | 3.4 | 0.09 / 0.12 | 15.5 |
-| ff, 0.36 V, 0 C, worst-case passives | 86.5 | 162 | 0.591 / 0.572 (trip keyed wrong) | 24.6 | 18.0 | 3.6 | 0.09 / 0.12 | 16.6 |
-| ff, 0.36 V, 70 C, best-case passives | 105.6 | 120 | 0.443 / 0.536 (trip keyed wrong) | 29.8 | 20.3 | 3.4 | 0.24 / 0.28 | 16.7 |
-| ff, 0.36 V, 70 C, worst-case passives | 95.5 | 119 | 0.443 / 0.536 (trip keyed wrong) | 29.8 | 20.3 | 3.5 | 0.24 / 0.28 | 17.8 |
-| ff, 0.44 V, 0 C, best-case passives | 86.0 | 163 | 0.626 / 0.566 (trip keyed wrong) | 24.4 | 17.7 | 2.5 | 0.16 / 0.15 | 24.3 |
-| ff, 0.44 V, 0 C, worst-case passives | 77.2 | 163 | 0.626 / 0.566 (trip keyed wrong) | 24.4 | 17.7 | 2.6 | 0.16 / 0.15 | 26.0 |
-| ff, 0.44 V, 70 C, best-case passives | 92.7 | 122 | 0.513 / 0.483 | 29.5 | 19.9 | 2.8 | 0.36 / 0.37 | 25.4 |
-| ff, 0.44 V, 70 C, worst-case passives | 83.4 | 122 | 0.513 / 0.483 | 29.5 | 19.9 | 2.9 | 0.36 / 0.37 | 27.1 |
-| sf, 0.36 V, 0 C | 88.0 | 214 | 0.572 / 0.566 (trip keyed wrong) | 25.4 | 18.6 | 9.0 | 0.07 / 0.10 | 15.2 |
-| sf, 0.36 V, 70 C | 91.9 | 159 | 0.482 / 0.524 (trip keyed wrong) | 28.1 | 19.9 | 6.6 | 0.07 / 0.16 | 16.4 |
-| sf, 0.44 V, 0 C | 78.7 | 214 | 0.603 / 0.559 (trip keyed wrong) | 25.3 | 18.4 | 4.4 | 0.09 / 0.12 | 24.0 |
-| sf, 0.44 V, 70 C | 80.1 | 159 | 0.545 / 0.486 (trip keyed wrong) | 27.7 | 19.4 | 4.2 | 0.11 / 0.20 | 25.4 |
-| fs, 0.36 V, 0 C | 82.7 | 177 | 0.593 / 0.581 (trip keyed wrong) | 25.1 | 18.4 | 1.6 | 0.07 / 0.09 | 14.1 |
-| fs, 0.36 V, 70 C | 91.8 | 123 | 0.474 / 0.538 (trip keyed wrong) | 28.4 | 20.0 | 3.7 | 0.11 / 0.12 | 15.4 |
-| fs, 0.44 V, 0 C | 77.4 | 177 | 0.624 / 0.575 (trip keyed wrong) | 24.9 | 18.1 | 3.4 | 0.09 / 0.10 | 22.5 |
-| fs, 0.44 V, 70 C | 83.2 | 124 | 0.535 / 0.500 | 28.0 | 19.5 | 2.8 | 0.15 / 0.14 | 24.1 |
+| Crossing | core f0, kHz | INV1 trip, mV | OTA u at +75 / -75 mV | OTA io at zero input, nA | OTA noise, uV | current path noise, uV | level shifter skew, ns | static current high / low, nA | energy per edge, fJ |
+|---|---|---|---|---|---|---|---|---|---|
+| ss, 0.36 V, 0 C, best-case passives | 76.0 | 233 | 0.571 / 0.565 | 0.015 | 26.0 | 19.6 | 0.4 | 0.06 / 0.09 | 12.5 |
+| ss, 0.36 V, 0 C, worst-case passives | 69.7 | 232 | 0.571 / 0.565 | 0.015 | 26.0 | 19.6 | 4.5 | 0.06 / 0.09 | 13.6 |
+| ss, 0.36 V, 70 C, best-case passives | 90.7 | 173 | 0.505 / 0.502 | 0.007 | 28.1 | 20.3 | 10.7 | 0.07 / 0.11 | 13.6 |
+| ss, 0.36 V, 70 C, worst-case passives | 82.1 | 173 | 0.505 / 0.502 | 0.007 | 28.1 | 20.3 | 11.4 | 0.07 / 0.11 | 14.7 |
+| ss, 0.44 V, 0 C, best-case passives | 79.5 | 230 | 0.596 / 0.588 | 0.019 | 25.6 | 18.7 | 10.1 | 0.06 / 0.09 | 20.4 |
+| ss, 0.44 V, 0 C, worst-case passives | 71.6 | 230 | 0.596 / 0.588 | 0.019 | 25.6 | 18.7 | 11.0 | 0.06 / 0.09 | 22.1 |
+| ss, 0.44 V, 70 C, best-case passives | 81.2 | 174 | 0.527 / 0.522 | 0.012 | 27.7 | 19.7 | 5.1 | 0.08 / 0.11 | 21.9 |
+| ss, 0.44 V, 70 C, worst-case passives | 73.0 | 173 | 0.527 / 0.522 | 0.012 | 27.7 | 19.7 | 5.3 | 0.08 / 0.11 | 23.6 |
+| ff, 0.36 V, 0 C, best-case passives | 96.1 | 162 | 0.600 / 0.562 | 0.095 | 24.6 | 17.9 | 3.4 | 0.09 / 0.12 | 15.5 |
+| ff, 0.36 V, 0 C, worst-case passives | 86.5 | 162 | 0.600 / 0.562 | 0.095 | 24.6 | 17.9 | 3.6 | 0.09 / 0.12 | 16.6 |
+| ff, 0.36 V, 70 C, best-case passives | 105.6 | 120 | 0.523 / 0.429 | 0.233 | 30.1 | 20.2 | 3.4 | 0.24 / 0.28 | 16.7 |
+| ff, 0.36 V, 70 C, worst-case passives | 95.5 | 119 | 0.523 / 0.429 | 0.233 | 30.1 | 20.2 | 3.5 | 0.24 / 0.28 | 17.8 |
+| ff, 0.44 V, 0 C, best-case passives | 86.0 | 163 | 0.618 / 0.580 | 0.094 | 24.4 | 17.7 | 2.5 | 0.16 / 0.15 | 24.3 |
+| ff, 0.44 V, 0 C, worst-case passives | 77.2 | 163 | 0.618 / 0.580 | 0.094 | 24.4 | 17.7 | 2.6 | 0.16 / 0.15 | 26.0 |
+| ff, 0.44 V, 70 C, best-case passives | 92.7 | 122 | 0.541 / 0.441 | 0.247 | 29.6 | 19.9 | 2.8 | 0.36 / 0.37 | 25.4 |
+| ff, 0.44 V, 70 C, worst-case passives | 83.4 | 122 | 0.541 / 0.441 | 0.247 | 29.6 | 19.9 | 2.9 | 0.36 / 0.37 | 27.1 |
+| sf, 0.36 V, 0 C | 88.0 | 214 | 0.574 / 0.563 | 0.027 | 25.4 | 18.6 | 9.0 | 0.07 / 0.10 | 15.2 |
+| sf, 0.36 V, 70 C | 91.9 | 159 | 0.505 / 0.499 | 0.016 | 28.1 | 19.9 | 6.6 | 0.07 / 0.16 | 16.4 |
+| sf, 0.44 V, 0 C | 78.7 | 214 | 0.590 / 0.579 | 0.027 | 25.2 | 18.4 | 4.4 | 0.09 / 0.12 | 24.0 |
+| sf, 0.44 V, 70 C | 80.1 | 159 | 0.525 / 0.517 | 0.019 | 27.7 | 19.4 | 4.2 | 0.11 / 0.20 | 25.4 |
+| fs, 0.36 V, 0 C | 82.7 | 177 | 0.598 / 0.576 | 0.055 | 25.1 | 18.3 | 1.6 | 0.07 / 0.09 | 14.1 |
+| fs, 0.36 V, 70 C | 91.8 | 123 | 0.519 / 0.477 | 0.102 | 28.5 | 20.0 | 3.7 | 0.11 / 0.12 | 15.4 |
+| fs, 0.44 V, 0 C | 77.4 | 177 | 0.615 / 0.592 | 0.057 | 24.9 | 18.1 | 3.4 | 0.09 / 0.10 | 22.5 |
+| fs, 0.44 V, 70 C | 83.2 | 124 | 0.540 / 0.492 | 0.117 | 28.0 | 19.5 | 2.8 | 0.15 / 0.14 | 24.1 |
 
-The extracted core's f0 lies between 69.7 and 105.6 kHz at every crossing, and the level shifter's skew is at most 11.4 ns.
+The extracted core's f0 lies between 69.7 and 105.6 kHz at every crossing, and the level shifter's skew is at most 11.4 ns. The OTA's u at 75 mV, as io over 5 nA, lies between 0.429 and 0.618, and its io at zero input between 0.007 and 0.247 nA. The noise estimates are 24.4 to 30.1 uV for the OTA and 17.7 to 20.3 uV for the current path, at most 36.2 uV together.
 
-The OTA benches hold their output at a trip point keyed on the supply alone (0.235, 0.175 and 0.12 V at 0.36, 0.40 and 0.44 V), which is wrong where process or temperature disagree with the supply: at ff, 0.36 V, 70 C the real trip point is near 0.12 V, and with out held at 0.12 V that crossing gives u of 0.442 and 0.428 and io of 0.035 nA (OTA schematic before its tail went from 17 to 19 fingers). The OTA rows marked so in the table carry that error; the core and level-shifter rows do not.
+The OTA and current-path benches find each corner's trip point where n1 of a held first stage crosses vdda/2, and hold P's node there; that point lies 1 to 21 mV below the core bench's trip point over the crossings.
 
 ## Using the project
 
@@ -160,19 +160,19 @@ Row benches drive each input through 100 kΩ with 1 pF, sink iref with a 5 nA so
 | Bench | What it runs | Figures |
 |---|---|---|
 | `power` | one modulator at zero input, supply currents over whole periods from 200 to 320 us | total_nw, vdda_nw, vddd_nw |
-| `dc` | one modulator at 0, then +75, then -75 mV, each window 120 us long and 150 us after its step | f0_khz, u_pos, u_neg, u_zero, drift |
+| `dc` | one modulator at 0, then +75, then -75 mV, each window 100 us long and 130 us after its step | f0_khz, u_pos, u_neg, u_zero, drift |
 | `supply` | vdda at 0.36 V, then stepped to 0.44 V at zero input, then a 25 mV input step for the gain | shift_mv, gain_per_v |
 | `offset` | zero input, then 25 mV for the gain, 30 fixed-seed mismatch samples | offset_mv |
 | `startup` | both supplies ramped from 0 in 10 µs | two_periods_us |
-| `sine` | 50 mVpp differential at 1 kHz, one cycle from 350 µs, each period's duty at its mid-time | sndr_db |
+| `sine` | 50 mVpp differential at 2 kHz, one cycle from 350 µs, each period's duty at its mid-time | sndr_db |
 | `ota_op`, `ota_gm`, `ota_noise` | OTA operating point and settling, Gm curve, `.noise` in 0.5 to 30 Hz by device group | block figures, not rows |
 | `ipath_noise` | source held on and sink, drains at the trip point, `.noise` of the duty current, input-referred through the OTA's gm | block figures, not rows |
 | `core_delay` | core with P loaded as by the OTA | trip point, tau1, tau2, H, f0, slopes; row `core_f0` of `signoff/core.toml` |
 | `levelshifter`, `levelshifter_stress` | level shifter driven by the oscillator's inverters; the stress bench runs 100 periods | static current, energy per edge, skew |
 
-The offset bench's gain window starts 100 µs after its step, where the gain is about 11 % short of its final value, so its offsets and their sigma read about 11 % high. The supply bench takes its gain 150 µs after its step and reads the shift about 4 % high.
+The offset bench's gain window runs from 40 to 100 µs after its step, where the gain is about 23 % short of its final value, so its offsets and their sigma read about 30 % high. The dc bench's windows start 130 µs after their steps, where u reads about 2 % low. The supply bench takes its gain 150 µs after its step and reads the shift about 4 % high.
 
-Every simulation uses `method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 cshunt=1e-16 trtol=1` (see `doc/failures.md`). The sine bench runs at 1 kHz rather than a lower frequency to keep its run within minutes; each cycle still holds about 80 output periods.
+Every simulation uses `method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 cshunt=1e-16 trtol=1` (see `doc/failures.md`). The sine bench runs at 2 kHz rather than a lower frequency to keep CI within its time; each cycle still holds about 40 output periods.
 
 Run times on this machine, one ngspice thread a run with eight runs sharing the 8 cores (from the runs named under Results): `power` 6 min, `dc` 14 to 19 min a corner, `supply` about 12 min, `startup` about 6 min, `sine` about 25 min, and each of the 30 `offset` samples about 10 min. The same power bench alone on an idle machine took 1 min for 100 us of simulated time, against about 0.4 min before the noise-sized OTA, the tighter truncation-error control and the extracted core. The offset samples are most of CI's time.
 

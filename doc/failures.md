@@ -112,4 +112,4 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Windows too short for the slow corner.** With windows of 80 to 90 us, the dc bench at slow and tt found only three or four whole periods at 75 mV, where the period grows to 16 us, and the supply bench at slow found four; each post failed for lack of periods. Fix: 120 us windows in the dc bench, and at least four periods in the dc and supply posts.
 
-**Trip point keyed on the supply.** The OTA and current-path benches held P's node at a level chosen from the supply alone, which was off by up to 110 mV at the crossings where process or temperature disagree with the supply. A held copy of the whole oscillator swept in DC lost its operating point at its trip point at some crossings. Fix: INV1's first stage is its own subcircuit, and the benches sweep a held copy of it and hold P's node where n1 crosses vdda/2; this lies within 5 mV of the core bench's trip point at slow and tt.
+**Trip point keyed on the supply.** The OTA and current-path benches held P's node at a level chosen from the supply alone, which was off by up to 110 mV at the crossings where process or temperature disagree with the supply. A held copy of the whole oscillator swept in DC lost its operating point at its trip point at some crossings. INV1's first stage alone, swept in DC with P's node held where n1 crossed vdda/2, put the trip point 21 mV low at fast, where the OTA then read 0.25 nA at zero input instead of 0.09. Fix: the benches ramp P of a held oscillator at 1 mV/us in a short transient, as the core bench does, and hold P's node where K rises.
