@@ -80,7 +80,7 @@ The plan was read against the specification before design work began, by working
    * - F3
      - The OTA's u at ±75 mV is 0.76 at slow and 0.49 at fast, a spread of 1.55, and the slow corner also showed an offset of -0.11 in u.
      - Blocker
-     - A replica loop lifts the pair gates so that the pair's source-bulk voltage moves less over corners, and the tail is centred on the whole modulator. The ``dc`` bench (extracted core) gives u of 0.542 and 0.564 at slow, 0.527 and 0.514 at tt, and 0.448 and 0.405 at fast, with u at zero input of -0.016, 0.009 and 0.020. The source switch at slow, which dropped tens of mV, is now one wide device with dummies at its current density, and ``ipath_noise`` gives a source-to-sink ratio of 2.003 at slow.
+     - A replica loop lifts the pair gates so that the pair's source-bulk voltage moves less over corners, and the tail is centred on the whole modulator. The ``dc`` bench of commit b8c9971 (extracted core) gives u of 0.542 and 0.564 at slow, 0.527 and 0.514 at tt, and 0.448 and 0.405 at fast, with u at zero input of -0.016, 0.009 and 0.020. The source switch at slow, which dropped tens of mV, is now one wide device with dummies at its current density, and ``ipath_noise`` gives a source-to-sink ratio of 2.003 at slow.
      - ``ota_gm`` at every corner and crossing; ``dc`` rows.
    * - F4
      - dc and startup at fast, and 3 of 30 offset samples, stopped with "timestep too small".
@@ -90,8 +90,8 @@ The plan was read against the specification before design work began, by working
    * - F5
      - Mirror nodes settling over 30 us made the dc bench take 9 to 10 minutes a corner, and CI 26 minutes before the drawn core.
      - Major
-     - The dc bench runs one modulator stepped through the three levels rather than three modulators in one deck, the OTA's mirror areas were traded against settling, and both bias and OTA have start-up kicks. The windows are placed after the settling that ``ota_op`` measures.
-     - CI time, given in the README.
+     - The dc bench runs one modulator stepped through the three levels rather than three modulators in one deck, the OTA's mirror areas were traded against settling, and both bias and OTA have start-up kicks. The windows are placed after the settling that ``ota_op`` measures, and the offset, dc and sine benches were shortened for CI time. It is still open: each whole-modulator bench costs about 1 minute of one core per 100 us simulated, and ``.ci/run`` takes about an hour on 8 cores.
+     - CI time; listed in ``signoff/pending``.
    * - F6
      - The supply shift is 6.26 mV at tt, because the VSD of every pMOS copy feeding P moves with vdda while its diode's does not.
      - Major

@@ -54,14 +54,14 @@ The row figures below come from the runs named under the table, with the kit's m
 | supply shift, mV | at most 5 | 0.26 | 2.75 | 0.62 | met |
 | offset sigma, mV | at most 5 | 2.1 from the first 6 of 30 samples | | | not yet judged on 30 samples |
 | start-up, us | at most 200 | 207 | 215 | 205 | open |
-| sine SNDR at 50 mVpp and 1 kHz, dB | at least 50 | 36.1 | 51.1 | 31.9 | missed at tt and fast |
+| sine SNDR at 50 mVpp and 1 kHz, dB | at least 50 | 36.1 | 51.1 | 31.9 | missed at tt and fast (now run at 2 kHz) |
 | core f0 alone (`signoff/core.toml`), kHz | 60 to 120 | 82.8 | 69.7 | 92.7 | met |
 
 The vdda and vddd shares of the power at tt are 45.7 nW and 3.3 nW; the OTA takes 26.6 nW of it (`ota_op`). At zero input u is 0.009, -0.016 and 0.020 at tt, slow and fast, and the duty moved by at most 0.0033 between the halves of any dc window. The supply bench's gain is 3.61, 3.92 and 2.97 per volt of input at tt, slow and fast.
 
 The start-up row misses by 5 to 15 us, because the duty settles with the OTA's mirror nodes (doc/failures.md). The sine row misses at tt for two reasons that the per-period duties show: the duty still drifts by about 0.005 over the decoded cycle, as the OTA's pair-gate loop settles, and the OTA's slow mirror poles give -40 dBc of second harmonic at 1 kHz at tt, -35 dBc at fast and -58 dBc at slow. Fitted with a straight line beside the sine, the tt record gives -44 dBc of second harmonic and about 44 dB. The first cut met this row at tt with 59.7 dB; the noise-sized OTA lost it. The SNDR rows of the specification are for 10 Hz in the model, which is not built yet.
 
-Where a figure above comes from: power, f0 and depth at every corner and supply at tt and fast from `signoff run signoff/ligasdm.toml` of the committed design, stopped after those benches; supply at slow, start-up and sine from `signoff sim signoff/ligasdm.toml BENCH --corner CORNER` of the same design; offset from the first six samples of that stopped run; core f0 from `signoff run signoff/core.toml`.
+Where a figure above comes from: power, f0 and depth at every corner and supply at tt and fast from `signoff run signoff/ligasdm.toml` of commit b8c9971, stopped after those benches, when the dc windows were 120 us long and started 150 us after each step; supply at slow, start-up and the sine at 1 kHz from `signoff sim signoff/ligasdm.toml BENCH --corner CORNER` of the same design; offset from the first six samples of that stopped run, whose gain window then started 100 us after its step; core f0 from `signoff run signoff/core.toml`. The last commit shortens the dc, offset and sine benches for CI time (see Benches), so its CI run gives slightly different figures for those rows.
 
 ### Noise
 
@@ -73,7 +73,7 @@ ngspice's devices are silent in transient, so the rows above say nothing about n
 | current path | 19.6 | 18.6 | 19.8 | `ipath_noise` |
 | both | 32.6 | 31.9 | 35.5 | root sum of squares |
 
-Over the 24 crossings of `make crossings` the OTA gives 24.4 to 30.1 uV and the current path 17.7 to 20.3 uV. Against 17.7 mV rms of a 50 mVpp sine, 36 uV alone would leave 54 dB; the decimator's counting residual comes on top, and the model that combines them is not built yet.
+Over the 24 crossings of `make crossings` the OTA gives 24.4 to 29.9 uV and the current path 17.7 to 20.3 uV. Against 17.7 mV rms of a 50 mVpp sine, 36 uV alone would leave 54 dB; the decimator's counting residual comes on top, and the model that combines them is not built yet.
 
 ### Blocks
 
@@ -105,34 +105,34 @@ The drawn core is 182 by 124 um (22 592 um2, from `signoff run signoff/core.toml
 
 | Crossing | core f0, kHz | INV1 trip, mV | OTA u at +75 / -75 mV | OTA io at zero input, nA | OTA noise, uV | current path noise, uV | level shifter skew, ns | static current high / low, nA | energy per edge, fJ |
 |---|---|---|---|---|---|---|---|---|---|
-| ss, 0.36 V, 0 C, best-case passives | 76.0 | 233 | 0.571 / 0.565 | 0.015 | 26.0 | 19.6 | 0.4 | 0.06 / 0.09 | 12.5 |
-| ss, 0.36 V, 0 C, worst-case passives | 69.7 | 232 | 0.571 / 0.565 | 0.015 | 26.0 | 19.6 | 4.5 | 0.06 / 0.09 | 13.6 |
-| ss, 0.36 V, 70 C, best-case passives | 90.7 | 173 | 0.505 / 0.502 | 0.007 | 28.1 | 20.3 | 10.7 | 0.07 / 0.11 | 13.6 |
-| ss, 0.36 V, 70 C, worst-case passives | 82.1 | 173 | 0.505 / 0.502 | 0.007 | 28.1 | 20.3 | 11.4 | 0.07 / 0.11 | 14.7 |
+| ss, 0.36 V, 0 C, best-case passives | 76.0 | 233 | 0.571 / 0.564 | 0.015 | 26.0 | 19.6 | 0.4 | 0.06 / 0.09 | 12.5 |
+| ss, 0.36 V, 0 C, worst-case passives | 69.7 | 232 | 0.571 / 0.564 | 0.015 | 26.0 | 19.6 | 4.5 | 0.06 / 0.09 | 13.6 |
+| ss, 0.36 V, 70 C, best-case passives | 90.7 | 173 | 0.505 / 0.502 | 0.006 | 28.1 | 20.3 | 10.7 | 0.07 / 0.11 | 13.6 |
+| ss, 0.36 V, 70 C, worst-case passives | 82.1 | 173 | 0.505 / 0.502 | 0.006 | 28.1 | 20.3 | 11.4 | 0.07 / 0.11 | 14.7 |
 | ss, 0.44 V, 0 C, best-case passives | 79.5 | 230 | 0.596 / 0.588 | 0.019 | 25.6 | 18.7 | 10.1 | 0.06 / 0.09 | 20.4 |
 | ss, 0.44 V, 0 C, worst-case passives | 71.6 | 230 | 0.596 / 0.588 | 0.019 | 25.6 | 18.7 | 11.0 | 0.06 / 0.09 | 22.1 |
-| ss, 0.44 V, 70 C, best-case passives | 81.2 | 174 | 0.527 / 0.522 | 0.012 | 27.7 | 19.7 | 5.1 | 0.08 / 0.11 | 21.9 |
-| ss, 0.44 V, 70 C, worst-case passives | 73.0 | 173 | 0.527 / 0.522 | 0.012 | 27.7 | 19.7 | 5.3 | 0.08 / 0.11 | 23.6 |
-| ff, 0.36 V, 0 C, best-case passives | 96.1 | 162 | 0.600 / 0.562 | 0.095 | 24.6 | 17.9 | 3.4 | 0.09 / 0.12 | 15.5 |
-| ff, 0.36 V, 0 C, worst-case passives | 86.5 | 162 | 0.600 / 0.562 | 0.095 | 24.6 | 17.9 | 3.6 | 0.09 / 0.12 | 16.6 |
-| ff, 0.36 V, 70 C, best-case passives | 105.6 | 120 | 0.523 / 0.429 | 0.233 | 30.1 | 20.2 | 3.4 | 0.24 / 0.28 | 16.7 |
-| ff, 0.36 V, 70 C, worst-case passives | 95.5 | 119 | 0.523 / 0.429 | 0.233 | 30.1 | 20.2 | 3.5 | 0.24 / 0.28 | 17.8 |
-| ff, 0.44 V, 0 C, best-case passives | 86.0 | 163 | 0.618 / 0.580 | 0.094 | 24.4 | 17.7 | 2.5 | 0.16 / 0.15 | 24.3 |
-| ff, 0.44 V, 0 C, worst-case passives | 77.2 | 163 | 0.618 / 0.580 | 0.094 | 24.4 | 17.7 | 2.6 | 0.16 / 0.15 | 26.0 |
-| ff, 0.44 V, 70 C, best-case passives | 92.7 | 122 | 0.541 / 0.441 | 0.247 | 29.6 | 19.9 | 2.8 | 0.36 / 0.37 | 25.4 |
-| ff, 0.44 V, 70 C, worst-case passives | 83.4 | 122 | 0.541 / 0.441 | 0.247 | 29.6 | 19.9 | 2.9 | 0.36 / 0.37 | 27.1 |
-| sf, 0.36 V, 0 C | 88.0 | 214 | 0.574 / 0.563 | 0.027 | 25.4 | 18.6 | 9.0 | 0.07 / 0.10 | 15.2 |
-| sf, 0.36 V, 70 C | 91.9 | 159 | 0.505 / 0.499 | 0.016 | 28.1 | 19.9 | 6.6 | 0.07 / 0.16 | 16.4 |
-| sf, 0.44 V, 0 C | 78.7 | 214 | 0.590 / 0.579 | 0.027 | 25.2 | 18.4 | 4.4 | 0.09 / 0.12 | 24.0 |
-| sf, 0.44 V, 70 C | 80.1 | 159 | 0.525 / 0.517 | 0.019 | 27.7 | 19.4 | 4.2 | 0.11 / 0.20 | 25.4 |
-| fs, 0.36 V, 0 C | 82.7 | 177 | 0.598 / 0.576 | 0.055 | 25.1 | 18.3 | 1.6 | 0.07 / 0.09 | 14.1 |
-| fs, 0.36 V, 70 C | 91.8 | 123 | 0.519 / 0.477 | 0.102 | 28.5 | 20.0 | 3.7 | 0.11 / 0.12 | 15.4 |
-| fs, 0.44 V, 0 C | 77.4 | 177 | 0.615 / 0.592 | 0.057 | 24.9 | 18.1 | 3.4 | 0.09 / 0.10 | 22.5 |
-| fs, 0.44 V, 70 C | 83.2 | 124 | 0.540 / 0.492 | 0.117 | 28.0 | 19.5 | 2.8 | 0.15 / 0.14 | 24.1 |
+| ss, 0.44 V, 70 C, best-case passives | 81.2 | 174 | 0.527 / 0.523 | 0.008 | 27.7 | 19.7 | 5.1 | 0.08 / 0.11 | 21.9 |
+| ss, 0.44 V, 70 C, worst-case passives | 73.0 | 173 | 0.527 / 0.523 | 0.008 | 27.7 | 19.7 | 5.3 | 0.08 / 0.11 | 23.6 |
+| ff, 0.36 V, 0 C, best-case passives | 96.1 | 162 | 0.599 / 0.563 | 0.091 | 24.6 | 17.9 | 3.4 | 0.09 / 0.12 | 15.5 |
+| ff, 0.36 V, 0 C, worst-case passives | 86.5 | 162 | 0.599 / 0.563 | 0.091 | 24.6 | 17.9 | 3.6 | 0.09 / 0.12 | 16.6 |
+| ff, 0.36 V, 70 C, best-case passives | 105.6 | 120 | 0.499 / 0.469 | 0.074 | 29.9 | 20.1 | 3.4 | 0.24 / 0.28 | 16.7 |
+| ff, 0.36 V, 70 C, worst-case passives | 95.5 | 119 | 0.499 / 0.469 | 0.074 | 29.9 | 20.1 | 3.5 | 0.24 / 0.28 | 17.8 |
+| ff, 0.44 V, 0 C, best-case passives | 86.0 | 163 | 0.617 / 0.581 | 0.090 | 24.4 | 17.7 | 2.5 | 0.16 / 0.15 | 24.3 |
+| ff, 0.44 V, 0 C, worst-case passives | 77.2 | 163 | 0.617 / 0.581 | 0.090 | 24.4 | 17.7 | 2.6 | 0.16 / 0.15 | 26.0 |
+| ff, 0.44 V, 70 C, best-case passives | 92.7 | 122 | 0.515 / 0.485 | 0.074 | 29.5 | 19.8 | 2.8 | 0.36 / 0.37 | 25.4 |
+| ff, 0.44 V, 70 C, worst-case passives | 83.4 | 122 | 0.515 / 0.485 | 0.074 | 29.5 | 19.8 | 2.9 | 0.36 / 0.37 | 27.1 |
+| sf, 0.36 V, 0 C | 88.0 | 214 | 0.574 / 0.563 | 0.026 | 25.4 | 18.6 | 9.0 | 0.07 / 0.10 | 15.2 |
+| sf, 0.36 V, 70 C | 91.9 | 159 | 0.505 / 0.500 | 0.011 | 28.1 | 19.9 | 6.6 | 0.07 / 0.16 | 16.4 |
+| sf, 0.44 V, 0 C | 78.7 | 214 | 0.590 / 0.580 | 0.026 | 25.2 | 18.4 | 4.4 | 0.09 / 0.12 | 24.0 |
+| sf, 0.44 V, 70 C | 80.1 | 159 | 0.525 / 0.520 | 0.011 | 27.7 | 19.4 | 4.2 | 0.11 / 0.20 | 25.4 |
+| fs, 0.36 V, 0 C | 82.7 | 177 | 0.598 / 0.576 | 0.054 | 25.1 | 18.3 | 1.6 | 0.07 / 0.09 | 14.1 |
+| fs, 0.36 V, 70 C | 91.8 | 123 | 0.513 / 0.486 | 0.066 | 28.5 | 19.9 | 3.7 | 0.11 / 0.12 | 15.4 |
+| fs, 0.44 V, 0 C | 77.4 | 177 | 0.614 / 0.592 | 0.055 | 24.9 | 18.1 | 3.4 | 0.09 / 0.10 | 22.5 |
+| fs, 0.44 V, 70 C | 83.2 | 124 | 0.533 / 0.504 | 0.072 | 28.0 | 19.5 | 2.8 | 0.15 / 0.14 | 24.1 |
 
-The extracted core's f0 lies between 69.7 and 105.6 kHz at every crossing, and the level shifter's skew is at most 11.4 ns. The OTA's u at 75 mV, as io over 5 nA, lies between 0.429 and 0.618, and its io at zero input between 0.007 and 0.247 nA. The noise estimates are 24.4 to 30.1 uV for the OTA and 17.7 to 20.3 uV for the current path, at most 36.2 uV together.
+The extracted core's f0 lies between 69.7 and 105.6 kHz at every crossing, and the level shifter's skew is at most 11.4 ns. The OTA's u at 75 mV, as io over 5 nA, lies between 0.469 and 0.617, and its io at zero input between 0.006 and 0.091 nA. The noise estimates are 24.4 to 29.9 uV for the OTA and 17.7 to 20.3 uV for the current path, at most 36.1 uV together.
 
-The OTA and current-path benches find each corner's trip point where n1 of a held first stage crosses vdda/2, and hold P's node there; that point lies 1 to 21 mV below the core bench's trip point over the crossings.
+The OTA and current-path benches find each corner's trip point on a held oscillator whose P is ramped at 1 mV/us, and hold P's node there; that point lies within 2 mV of the core bench's trip point over the crossings.
 
 ## Using the project
 
