@@ -37,12 +37,13 @@ def dc(folder, values):
         summaries[name] = window_duty(folder, "dout", threshold, start, stop, int(minimum))
 
     # Compare each window's halves to show the OTA had settled
+    # At 75 mV at slow a half window holds as few as one whole period.
     drift = 0.0
     for name in ("zero", "pos", "neg"):
         start, stop = need(values, f"{name}_start", f"{name}_stop")
         middle = 0.5 * (start + stop)
-        first, _ = measure(folder / "dout.txt", threshold=threshold, start=start, stop=middle, minimum=2)
-        second, _ = measure(folder / "dout.txt", threshold=threshold, start=middle, stop=stop, minimum=2)
+        first, _ = measure(folder / "dout.txt", threshold=threshold, start=start, stop=middle, minimum=1)
+        second, _ = measure(folder / "dout.txt", threshold=threshold, start=middle, stop=stop, minimum=1)
         drift = max(drift, abs(second.duty - first.duty))
     print(f"f0_khz = {summaries['zero'].frequency / 1e3:.4f}")
     print(f"u_pos = {2 * summaries['pos'].duty - 1:.5f}")

@@ -170,7 +170,7 @@ Row benches drive each input through 100 kΩ with 1 pF, sink iref with a 5 nA so
 | `core_delay` | core with P loaded as by the OTA | trip point, tau1, tau2, H, f0, slopes; row `core_f0` of `signoff/core.toml` |
 | `levelshifter`, `levelshifter_stress` | level shifter driven by the oscillator's inverters; the stress bench runs 100 periods | static current, energy per edge, skew |
 
-The offset bench's gain window runs from 40 to 100 µs after its step, where the gain is about 23 % short of its final value, so its offsets and their sigma read about 30 % high. The dc bench's windows start 130 µs after their steps, where u reads about 2 % low. The supply bench takes its gain 150 µs after its step and reads the shift about 4 % high.
+The offset bench's gain window runs from 40 to 120 µs after its step, where the gain is about 19 % short of its final value, so its offsets and their sigma read about 24 % high. The dc bench's windows start 130 µs after their steps, where u reads about 2 % low. The supply bench takes its gain 150 µs after its step and reads the shift about 4 % high.
 
 Every simulation uses `method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 cshunt=1e-16 trtol=1` (see `doc/failures.md`). The sine bench runs at 2 kHz rather than a lower frequency to keep CI within its time; each cycle still holds about 40 output periods.
 

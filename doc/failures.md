@@ -110,10 +110,10 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Layout: k against p.** On the first draw every Metal5 bottom tab of the array ran down across the k line, and the k and p columns were side by side, so k coupled 12.6 fF into p, about a third of C3. Each tab now stops at its own line, each row's lines run only to the last unit that uses them, and the spine order is k, vss, p, vdda, which leaves 2.2 fF.
 
-**Windows too short for the slow corner.** With windows of 80 to 90 us, the dc bench at slow and tt found only three or four whole periods at 75 mV, where the period grows to 16 us, and the supply bench at slow found four; each post failed for lack of periods. Fix: 100 us windows in the dc bench, and at least four periods in the dc, supply and offset posts.
+**Windows too short for the slow corner.** With windows of 80 to 90 us, the dc bench at slow and tt found only three or four whole periods at 75 mV, where the period grows to 16 us, and the supply bench at slow found four; each post failed for lack of periods. Fix: 100 us windows in the dc bench, and at least four periods in the dc, supply and offset posts. The dc post's check of each window's halves needs only one whole period a half, because at 75 mV at slow a 50 us half held one.
 
 **Trip point keyed on the supply.** The OTA and current-path benches held P's node at a level chosen from the supply alone, which was off by up to 110 mV at the crossings where process or temperature disagree with the supply. A held copy of the whole oscillator swept in DC lost its operating point at its trip point at some crossings. INV1's first stage alone, swept in DC with P's node held where n1 crossed vdda/2, put the trip point 21 mV low at fast, where the OTA then read 0.25 nA at zero input instead of 0.09. Fix: the benches ramp P of a held oscillator at 1 mV/us in a short transient, as the core bench does, and hold P's node where K rises.
 
-**CI time.** With the noise-sized OTA, `trtol=1` and the extracted core, a whole-modulator bench costs about 1 minute of one core per 100 us of simulated time on an idle machine, against about 0.4 before, and 1.6 to 1.9 minutes with eight runs sharing the cores. A first `.ci/run` on a clean clone was on course for about 100 minutes, most of it the 30 offset samples and the three 1.35 ms sine runs. Fix: the offset sample ends 450 us after power-up, with its gain window 40 to 100 us after the step (its sigma reads about 30 % high), the dc windows start 130 us after their steps, and the sine bench runs one cycle at 2 kHz. It stays well over the 30-minute aim, and is listed in `signoff/pending`.
+**CI time.** With the noise-sized OTA, `trtol=1` and the extracted core, a whole-modulator bench costs about 1 minute of one core per 100 us of simulated time on an idle machine, against about 0.4 before, and 1.6 to 1.9 minutes with eight runs sharing the cores. A first `.ci/run` on a clean clone was on course for about 100 minutes, most of it the 30 offset samples and the three 1.35 ms sine runs. Fix: the offset sample ends 470 us after power-up, with its gain window 40 to 120 us after the step (its sigma reads about 24 % high; a 60 us window held only three whole periods in some samples), the dc windows start 130 us after their steps, and the sine bench runs one cycle at 2 kHz. It stays well over the 30-minute aim, and is listed in `signoff/pending`.
 
 **Sine row lost with the noise-sized OTA.** The first cut gave 59.7 dB at 1 kHz at tt. With the noise-sized OTA the same bench gave 36.1 dB at tt, 51.1 dB at slow and 31.9 dB at fast. Fitting the per-period duties at tt with a line beside the sine shows two causes: the duty drifts by about 0.005 over the cycle while the pair-gate loop, with 9 pF on an IREF/4 replica, is still settling, and the mirror poles, whose time constants follow the signal current, give -40 dBc of second harmonic at 1 kHz. Without the drift tt gives about 44 dB. It stays open.
