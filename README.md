@@ -54,12 +54,13 @@ The row figures below come from the runs named under the table, with the kit's m
 | supply shift, mV | at most 5 | 0.26 | 2.75 | 0.62 | met |
 | offset sigma, mV | at most 5 | 2.1 from the first 6 of 30 samples | | | not yet judged on 30 samples |
 | start-up, us | at most 200 | 207 | 215 | 205 | open |
-| sine SNDR at 50 mVpp and 1 kHz, dB | at least 50 | 36.1 | 51.1 | 31.9 | missed at tt and fast (now run at 2 kHz) |
+| sine SNDR at 50 mVpp and 1 kHz, dB | at least 50 | 36.1 | 51.1 | 31.9 | missed at tt and fast |
+| sine SNDR at 50 mVpp and 2 kHz, as the bench now runs, dB | at least 50 | 45.0 | | | missed at tt |
 | core f0 alone (`signoff/core.toml`), kHz | 60 to 120 | 82.8 | 69.7 | 92.7 | met |
 
 The vdda and vddd shares of the power at tt are 45.7 nW and 3.3 nW; the OTA takes 26.6 nW of it (`ota_op`). At zero input u is 0.009, -0.016 and 0.020 at tt, slow and fast, and the duty moved by at most 0.0033 between the halves of any dc window. The supply bench's gain is 3.61, 3.92 and 2.97 per volt of input at tt, slow and fast.
 
-The start-up row misses by 5 to 15 us, because the duty settles with the OTA's mirror nodes (doc/failures.md). The sine row misses at tt for two reasons that the per-period duties show: the duty still drifts by about 0.005 over the decoded cycle, as the OTA's pair-gate loop settles, and the OTA's slow mirror poles give -40 dBc of second harmonic at 1 kHz at tt, -35 dBc at fast and -58 dBc at slow. Fitted with a straight line beside the sine, the tt record gives -44 dBc of second harmonic and about 44 dB. The first cut met this row at tt with 59.7 dB; the noise-sized OTA lost it. The SNDR rows of the specification are for 10 Hz in the model, which is not built yet.
+The start-up row misses by 5 to 15 us, because the duty settles with the OTA's mirror nodes (doc/failures.md). The sine row misses at tt for two reasons that the per-period duties show: the duty still drifts by about 0.005 over the decoded cycle, as the OTA's pair-gate loop settles, and the OTA's slow mirror poles give -40 dBc of second harmonic at 1 kHz at tt, -35 dBc at fast and -58 dBc at slow. Fitted with a straight line beside the sine, the tt record gives -44 dBc of second harmonic and about 44 dB. The first cut met this row at tt with 59.7 dB; the noise-sized OTA lost it. At 2 kHz, with a cycle half as long, tt gives 45.0 dB with -59 dBc of second and -48 dBc of third harmonic (`signoff sim signoff/ligasdm.toml sine --corner tt` of commit b9755ac); slow and fast were not run at 2 kHz. The SNDR rows of the specification are for 10 Hz in the model, which is not built yet.
 
 Where a figure above comes from: power, f0 and depth at every corner and supply at tt and fast from `signoff run signoff/ligasdm.toml` of commit b8c9971, stopped after those benches, when the dc windows were 120 us long and started 150 us after each step; supply at slow, start-up and the sine at 1 kHz from `signoff sim signoff/ligasdm.toml BENCH --corner CORNER` of the same design; offset from the first six samples of that stopped run, whose gain window then started 100 us after its step; core f0 from `signoff run signoff/core.toml`. The last commit shortens the dc, offset and sine benches for CI time (see Benches), so its CI run gives slightly different figures for those rows.
 
