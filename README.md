@@ -175,7 +175,7 @@ The offset bench's gain window runs from 40 to 120 µs after its step, where the
 
 Every simulation uses `method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 cshunt=1e-16 trtol=1` (see `doc/failures.md`). The sine bench runs at 2 kHz rather than a lower frequency to keep CI within its time; each cycle still holds about 40 output periods.
 
-Run times on this machine, one ngspice thread a run with eight runs sharing the 8 cores (from the runs named under Results): `power` 6 min, `dc` 14 to 19 min a corner, `supply` about 12 min, `startup` about 6 min, `sine` about 25 min, and each of the 30 `offset` samples about 10 min. The same power bench alone on an idle machine took 1 min for 100 us of simulated time, against about 0.4 min before the noise-sized OTA, the tighter truncation-error control and the extracted core. The offset samples are most of CI's time.
+Run times on this machine, one ngspice thread a run with eight runs sharing the 8 cores (from the runs named under Results): `power` 6 min, `dc` 14 to 19 min a corner, `supply` about 12 min, `startup` about 6 min, `sine` about 25 min, and each of the 30 `offset` samples about 10 min. The same power bench alone on an idle machine took 1 min for 100 us of simulated time, against about 0.4 min before the noise-sized OTA, the tighter truncation-error control and the extracted core. The offset samples are most of CI's time. `.ci/run` on a clean clone has not yet been timed to its end for this design: the unit tests and `signoff run signoff/core.toml` took about 6 minutes, the first attempt at the whole script was on course for about 100 minutes before the offset, dc and sine benches were shortened, and about an hour is expected now, against an aim of 30 minutes.
 
 ## Documents
 
