@@ -14,9 +14,7 @@ cref iref 0 0.2p
 xbias iref vbp vbn vdda 0 biasmirror
 
 * oscillator held on a slow ramp of P, for the trip point
-* Node P rests where the oscillator's first nMOS trips, not at vdda/2. A DC sweep of the whole oscillator
-* lost its operating point at the trip point at some crossings, and the first stage alone put the trip
-* point up to 21 mV low at fast. The ramp of 1 mV/us leaves INV1 about 2 mV behind it.
+* Node P rests where the oscillator's first nMOS trips, not at vdda/2, found as in ota_gm.
 vheld held 0 pwl(0 0.05 250u 0.3)
 xheld held kheld yheld ybheld vbp vbn vdda 0 oscillator
 

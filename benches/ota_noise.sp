@@ -22,9 +22,7 @@ rinn sourcen inn 100k
 * output held at the trip point through an inductor
 * A noiseless load scales signal and noise alike, so the inductor only sets the DC point.
 * oscillator held on a slow ramp of P, for the trip point
-* Node P rests where the oscillator's first nMOS trips, not at vdda/2. A DC sweep of the whole oscillator
-* lost its operating point at the trip point at some crossings, and the first stage alone put the trip
-* point up to 21 mV low at fast. The ramp of 1 mV/us leaves INV1 about 2 mV behind it.
+* Node P rests where the oscillator's first nMOS trips, not at vdda/2, found as in ota_gm.
 vheld held 0 pwl(0 0.05 250u 0.3)
 xheld held kheld yheld ybheld vbp vbn vdda 0 oscillator
 

@@ -22,10 +22,8 @@ rinp cm inp 100k
 rinn cm inn 100k
 
 * oscillator held on a slow ramp of P, for the trip point, on its own supply and bias
-* Node P rests where the oscillator's first nMOS trips, not at vdda/2. The bench's own vdda starts at 0 V,
-* so the held oscillator has a steady copy of the supply and the bias mirror. A DC sweep of the whole
-* oscillator lost its operating point at the trip point at some crossings, and the first stage alone put
-* the trip point up to 21 mV low at fast.
+* Node P rests where the oscillator's first nMOS trips, found as in ota_gm. The bench's own vdda starts at
+* 0 V, so the held oscillator has a steady copy of the supply and the bias mirror.
 vheldsupply heldsupply 0 {vdd}
 iheld heldref 0 5n
 xheldbias heldref heldvbp heldvbn heldsupply 0 biasmirror

@@ -49,7 +49,7 @@ xmnbj snk_9 vbn snk_10 vss sg13_lv_nmos w=3u l=10u
 xmnbk snk_10 vbn snk_11 vss sg13_lv_nmos w=3u l=10u
 xmnbl snk_11 vbn vss vss sg13_lv_nmos w=3u l=10u
 .ends isink
-.subckt tripstage p n1 vbp vbn vdda vss
+.subckt oscillator p k y yb vbp vbn vdda vss
 
 * INV1 first stage, starved from vbp and vbn
 * An nMOS trip device against a pull-up of about 2 IREF copied from vbp, so the net current that moves n1
@@ -70,12 +70,6 @@ xmn1sa s1n vbn s1n_1 vss sg13_lv_nmos w=4u l=10u
 xmn1sb s1n_1 vbn s1n_2 vss sg13_lv_nmos w=4u l=10u
 xmn1sc s1n_2 vbn s1n_3 vss sg13_lv_nmos w=4u l=10u
 xmn1sd s1n_3 vbn vss vss sg13_lv_nmos w=4u l=10u
-.ends tripstage
-
-.subckt oscillator p k y yb vbp vbn vdda vss
-
-* INV1 first stage
-xtrip p n1 vbp vbn vdda vss tripstage
 
 * INV1 second stage
 * The same structure again, with a small trip device so that n1 stays light. At slow a plain inverter
