@@ -1,10 +1,9 @@
 # ligasdm
 SIGNOFF ?= signoff
 PYTHON ?= python3
-CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 TYPICAL := power dc supply startup sine
 CORES ?= $(shell nproc)
+MODULATOR_CORES ?= $(CORES)
 
 .PHONY: all typical test unit signoff crossings clean
 
@@ -22,13 +21,19 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# The core's checks run mostly on one thread, so they run beside the modulator's benches.
 signoff: layout
-	@for config in $(CONFIGS); do \
-		echo "== signoff run $$config"; \
-		$(SIGNOFF) run $$config -j $(CORES) || exit 1; \
-	done
-	@echo "== signoff/pending"
-	@cat signoff/pending
+	@mkdir -p build
+	@echo "== signoff run signoff/core.toml, beside signoff/ligasdm.toml"
+	@$(SIGNOFF) run signoff/core.toml -j 1 > build/core-signoff.log 2>&1 & core=$$!; \
+	echo "== signoff run signoff/ligasdm.toml"; \
+	$(SIGNOFF) run signoff/ligasdm.toml -j $(MODULATOR_CORES); modulator=$$?; \
+	wait $$core; core_status=$$?; \
+	echo "== signoff run signoff/core.toml"; \
+	cat build/core-signoff.log; \
+	echo "== signoff/pending"; \
+	cat signoff/pending; \
+	test $$modulator -eq 0 && test $$core_status -eq 0
 
 # block benches at the crossings of process, supply, temperature and passives
 CROSSINGS := $(shell sed -n 's/^name = "\([a-z]*_[0-9]*_[0-9]*c[_a-z]*\)"/\1/p' sizing/crossings.toml)

@@ -2,34 +2,42 @@ Modulation depth and free-running frequency
 .include ../ip/asdm.spice
 .include harness.spice
 
-.param vdiff = 75m
-
-* supplies, ramped in 10 us
-vdda vdda 0 pwl(0 0 10u {vdd})
-vddd vddd 0 pwl(0 0 10u {vddd})
+* supplies at their level from the start
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
 vff vff 0 {vddd}
 
-* one modulator, the input stepped from 0 to +75 mV to -75 mV
-* Three modulators in one deck shared every time step of all three, so a single one stepped through the
-* levels runs several times faster. The duty settles within about 270 us of power-up, and after an input
-* step with a time constant near 45 us, so the first window starts at 270 us and the others 130 us after
-* their steps; over those windows u reads about 2 % low. The post prints
-* how far the duty moved between the halves of each window. A window of 100 us holds at least four periods
-* at 75 mV at slow.
-vin vin 0 pwl(0 0 370u 0 371u {vdiff} 600u {vdiff} 601u {-vdiff})
-xmod vin vdda vddd vff dout harness
+* one modulator, run from its operating point at 0, +75 and -75 mV in turn
+* Each run starts with the OTA's nodes at their dc values for that input. While the operating point is
+* found, P is held below the trip point at every corner, with y and dout given their low state as a first
+* guess, and P is let go at the start. Left free, the operating point was often one of the oscillator's
+* latched states, with the OTA's nodes far from where they run, and with P held near the trip point it
+* often failed to converge, after which ngspice starts from a short transient that the posts refuse. The
+* bias lines then settle to the oscillator's kicks with a time constant near 60 us, which leaves the duty
+* within about 0.002 of its final value from 70 us on. The window holds at least four whole periods at
+* 75 mV at slow, where the period is near 21 us. The post prints how far the duty moved between its halves.
+.ic v(xmod.xdut.p)={0.2*vdd}
+.nodeset v(xmod.xdut.y)=0 v(xmod.dout)=0
+vin vin 0 0
+xmod vin vdda vddd vff dout harness iref0=5n
 
 .control
-tran 20n 830u
-wrdata dout.txt v(dout)
+tran 100n 180u
+wrdata dout_zero.txt v(dout)
+alter vin dc = 75m
+tran 100n 180u
+wrdata dout_pos.txt v(dout)
+alter vin dc = -75m
+tran 100n 180u
+wrdata dout_neg.txt v(dout)
 let threshold = v(vff)[0]/2
 echo "threshold = $&threshold" > windows.txt
 echo "minimum = 4" >> windows.txt
-echo "zero_start = 270e-6" >> windows.txt
-echo "zero_stop = 370e-6" >> windows.txt
-echo "pos_start = 500e-6" >> windows.txt
-echo "pos_stop = 600e-6" >> windows.txt
-echo "neg_start = 730e-6" >> windows.txt
-echo "neg_stop = 830e-6" >> windows.txt
+echo "zero_start = 70e-6" >> windows.txt
+echo "zero_stop = 180e-6" >> windows.txt
+echo "pos_start = 70e-6" >> windows.txt
+echo "pos_stop = 180e-6" >> windows.txt
+echo "neg_start = 70e-6" >> windows.txt
+echo "neg_stop = 180e-6" >> windows.txt
 .endc
 .end

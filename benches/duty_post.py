@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure import MeasureError, measure, read_values, read_vectors
+from measure import MeasureError, check_operating_point, measure, read_values, read_vectors
 
 
 def progress(text):
@@ -34,7 +34,7 @@ def dc(folder, values):
     summaries = {}
     for name in ("zero", "pos", "neg"):
         start, stop = need(values, f"{name}_start", f"{name}_stop")
-        summaries[name] = window_duty(folder, "dout", threshold, start, stop, int(minimum))
+        summaries[name] = window_duty(folder, f"dout_{name}", threshold, start, stop, int(minimum))
 
     # Compare each window's halves to show the OTA had settled
     # At 75 mV at slow a half window holds as few as one whole period.
@@ -42,8 +42,8 @@ def dc(folder, values):
     for name in ("zero", "pos", "neg"):
         start, stop = need(values, f"{name}_start", f"{name}_stop")
         middle = 0.5 * (start + stop)
-        first, _ = measure(folder / "dout.txt", threshold=threshold, start=start, stop=middle, minimum=1)
-        second, _ = measure(folder / "dout.txt", threshold=threshold, start=middle, stop=stop, minimum=1)
+        first, _ = measure(folder / f"dout_{name}.txt", threshold=threshold, start=start, stop=middle, minimum=1)
+        second, _ = measure(folder / f"dout_{name}.txt", threshold=threshold, start=middle, stop=stop, minimum=1)
         drift = max(drift, abs(second.duty - first.duty))
     print(f"f0_khz = {summaries['zero'].frequency / 1e3:.4f}")
     print(f"u_pos = {2 * summaries['pos'].duty - 1:.5f}")
@@ -57,7 +57,7 @@ def supply(folder, values):
     duties = {}
     for name in ("low_zero", "high_zero", "high_step"):
         start, stop = need(values, f"{name}_start", f"{name}_stop")
-        duties[name] = window_duty(folder, "dout", threshold, start, stop, int(minimum)).duty
+        duties[name] = window_duty(folder, f"dout_{name}", threshold, start, stop, int(minimum)).duty
 
     # Take the gain at the high supply in the same run
     gain = (duties["high_step"] - duties["high_zero"]) / step
@@ -72,8 +72,8 @@ def supply(folder, values):
 def offset(folder, values):
     threshold, minimum, step = need(values, "threshold", "minimum", "step")
     zero_start, zero_stop, step_start, step_stop = need(values, "zero_start", "zero_stop", "step_start", "step_stop")
-    zero = window_duty(folder, "dout", threshold, zero_start, zero_stop, int(minimum)).duty
-    stepped = window_duty(folder, "dout", threshold, step_start, step_stop, int(minimum)).duty
+    zero = window_duty(folder, "dout_zero", threshold, zero_start, zero_stop, int(minimum)).duty
+    stepped = window_duty(folder, "dout_step", threshold, step_start, step_stop, int(minimum)).duty
     gain = (stepped - zero) / step
     if gain <= 0:
         raise MeasureError(f"duty gain {gain:g} per volt is not positive, so the input does not reach the output")
@@ -130,6 +130,7 @@ if __name__ == "__main__":
         if not folder:
             raise MeasureError("SIGNOFF_DIR is not set")
         folder = Path(folder)
+        check_operating_point(folder / "run.log")
         BENCHES[sys.argv[1]](folder, read_values(folder / "windows.txt"))
     except MeasureError as error:
         progress(f"failed: {error}")

@@ -2,7 +2,7 @@
 * One modulator as a user connects it: each input through 100 kOhm with 1 pF of pad and wiring, iref sunk
 * by a 5 nA source with 1 GOhm and 0.2 pF across it, and dout loading the kit's flip-flop (on its own
 * supply, which is not counted) and 10 fF of wire.
-.subckt harness vdiff vdda vddd vff dout
+.subckt harness vdiff vdda vddd vff dout iref0=0
 vinp sp 0 0.2
 einp sp2 sp vdiff 0 0.5
 rinp sp2 inp 100k
@@ -12,8 +12,9 @@ einn sn2 sn vdiff 0 -0.5
 rinn sn2 inn 100k
 cinn inn 0 1p
 
-* bias current, ramped with the supplies as a reference would start
-iref iref 0 pwl(0 0 10u 5n)
+* bias current, ramped with the supplies as a reference would start; benches that start from the
+* operating point at full supply pass iref0=5n
+iref iref 0 pwl(0 {iref0} 10u 5n)
 rref iref 0 1g
 cref iref 0 0.2p
 

@@ -2,29 +2,32 @@ Input-referred offset of one mismatch sample
 .include ../ip/asdm.spice
 .include harness.spice
 
-* supplies, ramped in 10 us
-vdda vdda 0 pwl(0 0 10u {vdd})
-vddd vddd 0 pwl(0 0 10u {vddd})
+* supplies at their level from the start
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
 vff vff 0 {vddd}
 
 * zero input, then 25 mV for the gain of the same sample
-* Thirty samples of this deck are most of CI's time, so the step window runs from 40 to 120 us after the
-* step. With the duty settling at a time constant near 45 us, the gain over that window is about 19 % short
-* of its final value, so each offset, and so sigma, reads about 24 % high. A 60 us window held only three
-* whole periods in some samples.
-vin vin 0 pwl(0 0 350u 0 351u 25m)
-xmod vin vdda vddd vff dout harness
+* Each run starts from its own operating point, held as in dc.sp. Both windows sit at the same time after
+* their starts, so the bias lines' settling is alike in both and drops out of the gain.
+.ic v(xmod.xdut.p)={0.2*vdd}
+.nodeset v(xmod.xdut.y)=0 v(xmod.dout)=0
+vin vin 0 0
+xmod vin vdda vddd vff dout harness iref0=5n
 
 .control
-tran 20n 470u
-wrdata dout.txt v(dout)
+tran 100n 130u
+wrdata dout_zero.txt v(dout)
+alter vin dc = 25m
+tran 100n 130u
+wrdata dout_step.txt v(dout)
 let threshold = v(vff)[0]/2
 echo "threshold = $&threshold" > windows.txt
 echo "minimum = 4" >> windows.txt
 echo "step = 25e-3" >> windows.txt
-echo "zero_start = 270e-6" >> windows.txt
-echo "zero_stop = 350e-6" >> windows.txt
-echo "step_start = 390e-6" >> windows.txt
-echo "step_stop = 470e-6" >> windows.txt
+echo "zero_start = 60e-6" >> windows.txt
+echo "zero_stop = 130e-6" >> windows.txt
+echo "step_start = 60e-6" >> windows.txt
+echo "step_stop = 130e-6" >> windows.txt
 .endc
 .end

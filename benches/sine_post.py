@@ -8,7 +8,7 @@ from pathlib import Path
 # Put the project root on the path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure import MeasureError, fit_sine, measure, read_values
+from measure import MeasureError, check_operating_point, fit_sine, measure, read_values
 
 STIMULUS_KEYS = ("frequency", "start", "stop", "threshold")
 
@@ -42,6 +42,7 @@ def main():
     if not folder:
         raise MeasureError("SIGNOFF_DIR is not set")
     folder = Path(folder)
+    check_operating_point(folder / "run.log")
 
     stimulus = read_stimulus(folder / "stimulus.txt")
     progress(

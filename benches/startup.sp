@@ -11,7 +11,7 @@ vzero vzero 0 0
 xmod vzero vdda vddd vff dout harness
 
 .control
-tran 20n 340u
+tran 100n 340u
 wrdata dout.txt v(dout)
 let threshold = v(vff)[0]/2
 echo "threshold = $&threshold" > windows.txt

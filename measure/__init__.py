@@ -13,4 +13,5 @@ from .edges import (
     summarize,
     whole_periods,
 )
+from .simlog import check_operating_point
 from .sine import SineFit, fit_sine, fit_sine_uniform

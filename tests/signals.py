@@ -44,3 +44,12 @@ def write_wrdata(path, time, *columns):
 def square_wave(duty, period, count, start=2.05e-6):
     rising = start + period * np.arange(count + 1)
     return rising, rising[:-1] + duty * period
+
+
+def write_run_log(folder, fallback=False):
+    # Write the lines of an ngspice log that the posts look for
+    lines = ["Note: Starting dynamic gmin stepping"]
+    if fallback:
+        lines += ["Warning: source stepping failed", "Note: Transient op started", "Note: Transient op finished successfully"]
+    lines += ["Initial Transient Solution", "No. of Data Rows : 100"]
+    (folder / "run.log").write_text("\n".join(lines) + "\n")

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from signals import SWING, waveform, write_wrdata
+from signals import SWING, waveform, write_run_log, write_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 11e-6
@@ -32,12 +32,20 @@ def write_trace(folder, name, plan):
     write_wrdata(folder / f"{name}.txt", time, value)
 
 
+def write_runs(folder, names, plan):
+    # Give each run of a bench the same trace; each window picks its own stretch of it
+    for name in names:
+        write_trace(folder, f"dout_{name}", plan)
+
+
 def write_windows(folder, values):
     (folder / "windows.txt").write_text("".join(f"{name} = {value}\n" for name, value in values.items()))
 
 
 def run_post(folder, bench):
     print(f"running duty_post.py {bench} in {folder}")
+    if not (folder / "run.log").exists():
+        write_run_log(folder)
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "duty_post.py"), bench], cwd=ROOT,
                           env=environment, capture_output=True, text=True)
@@ -51,7 +59,7 @@ def window(index, count):
 
 def run_dc(folder, plan):
     # Decode a zero, +75 mV and -75 mV run of twelve periods each
-    write_trace(folder, "dout", plan)
+    write_runs(folder, ("zero", "pos", "neg"), plan)
     values = {"threshold": 0.6, "minimum": 8}
     for index, name in enumerate(("zero", "pos", "neg")):
         values[f"{name}_start"], values[f"{name}_stop"] = window(12 * index + 1, 10)
@@ -81,7 +89,7 @@ def test_dc_drift_seen(tmp_path):
 @pytest.mark.parametrize("high_zero, sign", [(0.505, 1), (0.495, -1)])
 def test_supply_shift_known_answer(tmp_path, high_zero, sign):
     print(f"supply: duty 0.500 at 0.36 V and {high_zero} at 0.44 V, gain from a 25 mV step at 0.44 V")
-    write_trace(tmp_path, "dout", [(0.50, 8), (high_zero, 8), (high_zero + 0.06, 8)])
+    write_runs(tmp_path, ("low_zero", "high_zero", "high_step"), [(0.50, 8), (high_zero, 8), (high_zero + 0.06, 8)])
     values = {"threshold": 0.6, "minimum": 5, "step": 25e-3}
     for index, name in enumerate(("low_zero", "high_zero", "high_step")):
         values[f"{name}_start"], values[f"{name}_stop"] = window(8 * index + 1, 6)
@@ -97,7 +105,7 @@ def test_supply_shift_known_answer(tmp_path, high_zero, sign):
 @pytest.mark.parametrize("zero, expected", [(0.49, 5.0), (0.51, -5.0)])
 def test_offset_known_answer(tmp_path, zero, expected):
     print(f"offset: duty {zero} at zero and {zero + 0.05} at 25 mV")
-    write_trace(tmp_path, "dout", [(zero, 10), (zero + 0.05, 10)])
+    write_runs(tmp_path, ("zero", "step"), [(zero, 10), (zero + 0.05, 10)])
     values = {"threshold": 0.6, "minimum": 5, "step": 25e-3}
     values["zero_start"], values["zero_stop"] = window(1, 8)
     values["step_start"], values["step_stop"] = window(11, 8)
@@ -133,19 +141,25 @@ def test_power_known_answer(tmp_path, analog, core):
     assert figures["total_nw"] == pytest.approx(figures["vdda_nw"] + figures["vddd_nw"])
 
 
-@pytest.mark.parametrize("case", ["no windows", "garbled", "missing key", "no gain", "flat output"])
+@pytest.mark.parametrize("case", ["no windows", "garbled", "missing key", "no gain", "flat output", "transient start",
+                                  "no log"])
 def test_bad_input_fails(tmp_path, case):
     print(f"offset decode with {case}")
-    write_trace(tmp_path, "dout", [(0.5, 10), (0.5 if case == "no gain" else 0.55, 10)])
+    write_runs(tmp_path, ("zero", "step"), [(0.5, 10), (0.5 if case == "no gain" else 0.55, 10)])
     values = {"threshold": 0.6, "minimum": 5, "step": 25e-3}
     values["zero_start"], values["zero_stop"] = window(1, 8)
     values["step_start"], values["step_stop"] = window(11, 8)
     if case == "missing key":
         del values["step"]
     if case == "flat output":
-        write_wrdata(tmp_path / "dout.txt", np.linspace(0, 3e-4, 50), np.full(50, 0.1))
+        for name in ("zero", "step"):
+            write_wrdata(tmp_path / f"dout_{name}.txt", np.linspace(0, 3e-4, 50), np.full(50, 0.1))
     if case != "no windows":
         write_windows(tmp_path, values)
+    if case == "transient start":
+        write_run_log(tmp_path, fallback=True)
+    if case == "no log":
+        (tmp_path / "run.log").mkdir()
     if case == "garbled":
         with open(tmp_path / "windows.txt", "a") as file:
             file.write("step_stop = 2e-4 volts\n")

@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError, fit_sine, fit_sine_uniform, measure, select, summarize, whole_periods
-from signals import FALL, RISE, SWING, square_wave, waveform, write_wrdata
+from signals import FALL, RISE, SWING, square_wave, waveform, write_run_log, write_wrdata
 
 def sigma_delta_train(amplitude, frequency, base_period, stop):
     # Place each period from the input at its rising edge
@@ -213,6 +213,8 @@ def test_r8_mid_time_decode(tmp_path):
 
 
 def run_post(folder):
+    if not (folder / "run.log").exists():
+        write_run_log(folder)
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
     return subprocess.run(
         [sys.executable, str(ROOT / "benches" / "sine_post.py")],
@@ -265,4 +267,17 @@ def test_sine_post_fails_loudly(tmp_path, stimulus):
     result = run_post(tmp_path)
     print(f"  exit {result.returncode}: {result.stderr.strip()}")
     assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_sine_post_refuses_transient_start(tmp_path):
+    print("\nsine_post.py exits non-zero when ngspice started from a transient instead of an operating point")
+    rising, falling = sigma_delta_train(0.17, 250, 11e-6, 6.5e-3)
+    write_wrdata(tmp_path / "dout.txt", *waveform(rising, falling))
+    (tmp_path / "stimulus.txt").write_text("frequency = 250\nstart = 2e-3\nstop = 6e-3\nthreshold = 0.6\n")
+    write_run_log(tmp_path, fallback=True)
+    result = run_post(tmp_path)
+    print(f"  exit {result.returncode}: {result.stderr.strip()}")
+    assert result.returncode != 0
+    assert "operating point" in result.stderr
     assert result.stdout == ""
