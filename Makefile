@@ -37,7 +37,7 @@ signoff: layout
 
 # block benches at the crossings of process, supply, temperature and passives
 CROSSINGS := $(shell sed -n 's/^name = "\([a-z]*_[0-9]*_[0-9]*c[_a-z]*\)"/\1/p' sizing/crossings.toml)
-CROSSING_BENCHES ?= core_delay levelshifter ota_gm ota_noise ipath_noise
+CROSSING_BENCHES ?= core_delay levelshifter ota_gm ota_noise ota_distortion ipath_noise
 
 crossings:
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo "$$corner $$bench"; done; done | \

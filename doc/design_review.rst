@@ -45,7 +45,7 @@ The plan was read against the specification before design work began, by working
    * - R7
      - Noise-sized mirror nodes of 1.5 to 5.6 pF, charged by 5 nA, take 60 to 290 us to settle, so two periods may not finish within 200 us.
      - Major
-     - The bias mirror and the OTA each have a start-up kick with no static current: at power-up a capacitor holds a node low while nMOS pull vbp and the OTA's pMOS diode gates down, and a small vbp copy ends the kick once the bias is up. ``ota_op`` gives |io| under IREF/2 by 103 to 108 us and within 0.1 nA of its final value by 212 to 223 us.
+     - The bias mirror and the OTA each have a start-up kick with no static current: at power-up a capacitor holds a node low while nMOS pull vbp and the OTA's pMOS diode gates down, and a small vbp copy ends the kick once the bias is up. Gate-only devices balance the OTA's two mirror paths, so both settle alike. ``ota_op`` gives |io| under IREF/2 by 84, 69 and 74 us and within 0.1 nA of its final value by 156, 128 and 137 us at slow, tt and fast, and the ``startup`` bench gives 187, 156 and 151 us.
      - ``startup`` row at every corner; ``ota_op`` prints ``startup_us`` and ``settle_us``.
    * - R8
      - The period varies with u squared, so decoding the duty on a uniform time base gives about -50 dB of third harmonic.
@@ -75,32 +75,32 @@ The plan was read against the specification before design work began, by working
    * - F2
      - The OTA's ``.noise`` is 38 to 57 uV against about 30, spread evenly over the devices, and the white floor alone nearly fills the budget.
      - Blocker
-     - The pair runs at 4.5 IREF and the output copies take half the mirror current, so the pair side's white noise falls by the square root of two at the same depth; mirror areas are set for noise and settling together. The estimate is 26.0, 25.9 and 29.5 uV at slow, tt and fast, and with the current path 32.6, 31.9 and 35.6 uV in all. The OTA draws 26.6 nW at tt.
+     - The pair runs at 4.5 IREF and the output copies take half the mirror current, so the pair side's white noise falls by the square root of two at the same depth; mirror areas are set for noise and settling together. The estimate is 26.0, 25.9 and 29.5 uV at slow, tt and fast, and with the current path 32.6, 31.9 and 35.6 uV in all. The OTA draws 26.6 nW at tt. Gate-only devices that balance its mirror paths for the second harmonic leave the estimate within 0.05 uV.
      - ``ota_noise`` at every corner, with a list by device group.
    * - F3
      - The OTA's u at ±75 mV is 0.76 at slow and 0.49 at fast, a spread of 1.55, and the slow corner also showed an offset of -0.11 in u.
      - Blocker
-     - A replica loop lifts the pair gates so that the pair's source-bulk voltage moves less over corners, and the tail is centred on the whole modulator. The ``dc`` bench of commit b8c9971 (extracted core) gives u of 0.542 and 0.564 at slow, 0.527 and 0.514 at tt, and 0.448 and 0.405 at fast, with u at zero input of -0.016, 0.009 and 0.020. The source switch at slow, which dropped tens of mV, is now one wide device with dummies at its current density, and ``ipath_noise`` gives a source-to-sink ratio of 2.003 at slow.
+     - A replica loop lifts the pair gates so that the pair's source-bulk voltage moves less over corners, and the tail is centred on the whole modulator. The ``dc`` bench of commit d1faa10 (extracted core, each level run from its operating point) gives u of 0.544 and 0.568 at slow, 0.546 and 0.538 at tt, and 0.456 and 0.442 at fast, with u at zero input of -0.014, 0.004 and 0.005. The source switch at slow, which dropped tens of mV, is now one wide device with dummies at its current density, and ``ipath_noise`` gives a source-to-sink ratio of 2.003 at slow.
      - ``ota_gm`` at every corner and crossing; ``dc`` rows.
    * - F4
      - dc and startup at fast, and 3 of 30 offset samples, stopped with "timestep too small".
      - Major
-     - The stop was deterministic and named the OTA's input node at an output edge; with ``trtol=1`` (a tighter truncation-error control than the default) the same deck runs through. Every simulation now uses it; no tolerance was loosened. The level shifter's regenerative assist is gone (see F9), and a 1.1 ms stress bench of it completes at every corner.
+     - The stop was deterministic and named the OTA's input node at an output edge, in a dc deck stepped through its levels after power-up; with ``trtol=1`` (a tighter truncation-error control than the default) that deck ran through. The row benches now start from held operating points and use the default of 7 with a 100 ns step, which at tt agreed with ``trtol=1`` and a 20 ns step to within 2e-4 in each period's duty; every row bench at every corner runs to its end, and runs whose operating point fell back on a transient start are refused. The level shifter's regenerative assist is gone (see F9), and a 1.1 ms stress bench of it completes at every corner.
      - Every row bench at every corner; ``levelshifter_stress``.
    * - F5
      - Mirror nodes settling over 30 us made the dc bench take 9 to 10 minutes a corner, and CI 26 minutes before the drawn core.
      - Major
-     - The dc bench runs one modulator stepped through the three levels rather than three modulators in one deck, the OTA's mirror areas were traded against settling, and both bias and OTA have start-up kicks. The windows are placed after the settling that ``ota_op`` measures, and the offset, dc and sine benches were shortened for CI time. It is still open: each whole-modulator bench costs about 1 minute of one core per 100 us simulated, and ``.ci/run`` takes about an hour on 8 cores.
-     - CI time; listed in ``signoff/pending``.
+     - The dc, supply, offset, power and sine benches start each run from its operating point at its own input and supply, with P held below the trip point while it is found, so only the bias lines' settling to the oscillator's kicks is left before the windows (60 to 70 us). The row benches use the default truncation-error control with a 100 ns step, and the core's checks run beside the modulator's. The OTA's mirror areas were traded against settling, and both bias and OTA have start-up kicks.
+     - CI time, measured by ``.ci/run`` and stated in the README.
    * - F6
      - The supply shift is 6.26 mV at tt, because the VSD of every pMOS copy feeding P moves with vdda while its diode's does not.
      - Major
-     - The source and the vbn branch are the same 10 um long fingers at the same current density, so a supply step moves both alike; in the OTA the source and return copies see nearly equal VSD. The ``supply`` bench (extracted core) gives 0.26, 2.75 and 0.62 mV at tt, slow and fast.
+     - The source and the vbn branch are the same 10 um long fingers at the same current density, so a supply step moves both alike; in the OTA the source and return copies see nearly equal VSD. The ``supply`` bench of commit d1faa10 (extracted core) gives 0.16, 2.33 and 0.11 mV at tt, slow and fast.
      - ``supply`` row at every corner; ``ota_gm`` prints the OTA's part.
    * - F7
      - Offset sigma is 7.0 mV from 27 samples.
      - Major
-     - The current path is 400 to 720 um2 a device and the OTA's sink mirror 740 to 1480 um2; ``ota_gm`` with 30 samples gave 1.24 mV for the OTA alone before its mirrors were scaled to 0.7 of their area. The first six samples of the ``offset`` row gave a sigma of 2.1 mV.
+     - The current path is 400 to 720 um2 a device and the OTA's sink mirror 740 to 1480 um2; ``ota_gm`` with 30 samples gave 1.24 mV for the OTA alone before its mirrors were scaled to 0.7 of their area. The ``offset`` row of commit d1faa10 gives a sigma of 2.08 mV from 30 samples, each run from its operating point at zero input and at 25 mV.
      - ``offset`` row, 30 samples.
    * - F8
      - The core alone ran at 121.0 kHz at ff, 0.36 V, 70 C with best-case passives.

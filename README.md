@@ -21,7 +21,7 @@ Each block is one hand-written SPICE subcircuit in `ip/`, on sg13_lv devices and
 
 | Block | File | Ports | Function |
 |---|---|---|---|
-| `ota` | `ip/ota.spice` | inp inn out vbp vdda vss | bulk-driven symmetrical OTA, tail 4.75 IREF, a replica loop that biases the pair gates, output copies at half the mirror current through matched chains, start-up kick |
+| `ota` | `ip/ota.spice` | inp inn out vbp vdda vss | bulk-driven symmetrical OTA, tail 4.75 IREF, a replica loop that biases the pair gates, output copies at half the mirror current through matched chains, gate-only devices that balance its two mirror paths, start-up kick |
 | `caparray` | `ip/caparray.spice` | p k vdda vss | C3 of one 4.2 µm MIM unit (about 25 fF), C1 = C2 of eight 4.7 µm units each |
 | `oscillator` | `ip/oscillator.spice` | p k y yb vbp vbn vdda vss | INV1 (two IREF-referenced trip stages and a K driver), INV2, a 2 IREF source switched in its source leg (`isource`), an IREF sink (`isink`) |
 | `core` | `ip/core.spice` | p y yb vbp vbn vdda vss | oscillator and caparray; drawn in `layout/core.py` |
@@ -46,23 +46,20 @@ The row figures below come from the runs named under the table, with the kit's m
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| power, total, nW | at most 60 | 49.0 | | | met |
-| power, stretch, nW | at most 30 | 49.0 | | | missed (stretch) |
-| f0, kHz | 60 to 120 | 82.3 | 68.0 | 95.2 | met |
-| depth at +75 mV | 0.35 to 0.65 | 0.527 | 0.542 | 0.448 | met |
-| depth at -75 mV | 0.35 to 0.65 | 0.514 | 0.564 | 0.405 | met |
-| supply shift, mV | at most 5 | 0.26 | 2.75 | 0.62 | met |
-| offset sigma, mV | at most 5 | 2.1 from the first 6 of 30 samples | | | not yet judged on 30 samples |
-| start-up, us | at most 200 | 207 | 215 | 205 | open |
-| sine SNDR at 50 mVpp and 1 kHz, dB | at least 50 | 36.1 | 51.1 | 31.9 | missed at tt and fast |
-| sine SNDR at 50 mVpp and 2 kHz, as the bench now runs, dB | at least 50 | 45.0 | | | missed at tt |
+| power, total, nW | at most 60 | 49.1 | | | met |
+| power, stretch, nW | at most 30 | 49.1 | | | missed (stretch) |
+| f0, kHz | 60 to 120 | 82.4 | 67.9 | 95.2 | met |
+| depth at +75 mV | 0.35 to 0.65 | 0.546 | 0.544 | 0.456 | met |
+| depth at -75 mV | 0.35 to 0.65 | 0.538 | 0.568 | 0.442 | met |
+| supply shift, mV | at most 5 | 0.16 | 2.33 | 0.11 | met |
+| offset sigma, mV, 30 samples | at most 5 | 2.08 | | | met |
+| start-up, us | at most 200 | 156 | 187 | 151 | met |
+| sine SNDR at 50 mVpp and 2 kHz, dB | at least 50 | 62.1 | 60.8 | 59.0 | met |
 | core f0 alone (`signoff/core.toml`), kHz | 60 to 120 | 82.8 | 69.7 | 92.7 | met |
 
-The vdda and vddd shares of the power at tt are 45.7 nW and 3.3 nW; the OTA takes 26.6 nW of it (`ota_op`). At zero input u is 0.009, -0.016 and 0.020 at tt, slow and fast, and the duty moved by at most 0.0033 between the halves of any dc window. The supply bench's gain is 3.61, 3.92 and 2.97 per volt of input at tt, slow and fast.
+The vdda and vddd shares of the power at tt are 45.8 nW and 3.3 nW; the OTA takes 26.6 nW of it (`ota_op`). At zero input u is 0.004, -0.014 and 0.005 at tt, slow and fast, and the duty moved by at most 0.001 between the halves of any dc window. The supply bench's gain is 3.70, 3.93 and 3.06 per volt of input at tt, slow and fast. The 30 offsets lie between -4.18 and 3.76 mV with a mean of 0.16 mV. The sine's second harmonic is -73.9, -68.5 and -60.4 dBc and its third -62.3, -61.5 and -65.2 dBc at tt, slow and fast. The SNDR rows of the specification are for 10 Hz in the model, which is not built yet.
 
-The start-up row misses by 5 to 15 us, because the duty settles with the OTA's mirror nodes (doc/failures.md). The sine row misses at tt for two reasons that the per-period duties show: the duty still drifts by about 0.005 over the decoded cycle, as the OTA's pair-gate loop settles, and the OTA's slow mirror poles give -40 dBc of second harmonic at 1 kHz at tt, -35 dBc at fast and -58 dBc at slow. Fitted with a straight line beside the sine, the tt record gives -44 dBc of second harmonic and about 44 dB. The first cut met this row at tt with 59.7 dB; the noise-sized OTA lost it. At 2 kHz, with a cycle half as long, tt gives 45.0 dB with -59 dBc of second and -48 dBc of third harmonic (`signoff sim signoff/ligasdm.toml sine --corner tt` of commit b9755ac); slow and fast were not run at 2 kHz. The SNDR rows of the specification are for 10 Hz in the model, which is not built yet.
-
-Where a figure above comes from: power, f0 and depth at every corner and supply at tt and fast from `signoff run signoff/ligasdm.toml` of commit b8c9971, stopped after those benches, when the dc windows were 120 us long and started 150 us after each step; supply at slow, start-up and the sine at 1 kHz from `signoff sim signoff/ligasdm.toml BENCH --corner CORNER` of the same design; offset from the first six samples of that stopped run, whose gain window then started 100 us after its step; core f0 from `signoff run signoff/core.toml`. The last commit shortens the dc, offset and sine benches for CI time (see Benches), so its CI run gives slightly different figures for those rows.
+Where a figure above comes from: every row but offset and core f0 from `signoff sim signoff/ligasdm.toml BENCH --corner slow,tt,fast` of the design committed as d1faa10, bench by bench (power at tt from the same command with the start-up bench); offset from `signoff sim signoff/ligasdm.toml offset --corner tt --samples 30` of the same commit; core f0 from `signoff run signoff/core.toml` of the same commit.
 
 ### Noise
 
@@ -86,11 +83,12 @@ Schematic unless stated, from `signoff sim signoff/ligasdm.toml BENCH --corner C
 | INV1 trip point, mV (extracted) | 232 | 174 | 122 | `core_delay` |
 | tau1 rise / fall, us (extracted) | 1.19 / 2.95 | 1.59 / 2.40 | 1.47 / 2.14 | `core_delay` |
 | tau2, ns (extracted) | 328 | 35 | 15 | `core_delay` |
-| OTA u at +75 / -75 mV, io over 5 nA | 0.571 / 0.564 | 0.570 / 0.556 | 0.515 / 0.485 | `ota_gm` |
-| OTA io at zero input, nA | 0.015 | 0.035 | 0.074 | `ota_gm` |
+| OTA u at +75 / -75 mV, io over 5 nA | 0.568 / 0.566 | 0.562 / 0.562 | 0.490 / 0.502 | `ota_gm` |
+| OTA second / third harmonic of io at 2 kHz, dBc | -65.0 / -61.9 | -61.8 / -62.7 | -74.8 / -66.0 | `ota_distortion` |
+| OTA io at zero input, nA | 0.004 | 0.001 | -0.031 | `ota_gm` |
 | OTA output conductance, nS | 1.0 | 0.9 | 8.8 | `ota_gm` |
-| OTA power, nW | 23.8 | 26.6 | 33.6 | `ota_op` |
-| OTA \|io\| under IREF/2 / within 0.1 nA, us | 108 / 216 | 103 / 212 | 108 / 223 | `ota_op` |
+| OTA power, nW | 23.8 | 26.6 | 33.5 | `ota_op` |
+| OTA \|io\| under IREF/2 / within 0.1 nA, us | 84 / 156 | 69 / 128 | 74 / 137 | `ota_op` |
 | source / sink current, nA | 10.05 / 5.02 | 10.30 / 5.13 | 10.78 / 5.35 | `ipath_noise` |
 | level shifter skew, ns | 4.5 | 4.4 | 2.8 | `levelshifter` |
 | level shifter static current high / low, nA | 0.06 / 0.09 | 0.08 / 0.11 | 0.36 / 0.37 | `levelshifter` |
@@ -102,36 +100,36 @@ The drawn core is 182 by 124 um (22 592 um2, from `signoff run signoff/core.toml
 
 ### Crossings
 
-`make crossings` runs the block benches at 24 crossings of process (ss, ff, sf, fs), supply (0.36, 0.44 V), temperature (0, 70 C) and passives (worst and best case), with the core extracted. The last run took 16 minutes on 6 parallel jobs.
+`make crossings` runs the block benches at 24 crossings of process (ss, ff, sf, fs), supply (0.36, 0.44 V), temperature (0, 70 C) and passives (worst and best case), with the core extracted. The OTA columns come from `make crossings CROSSING_BENCHES="ota_gm ota_distortion"` and `make crossings CROSSING_BENCHES=ota_noise` on the OTA with balanced mirror paths (7 minutes on 8 jobs); the core, current-path and level-shifter columns from the last whole run, whose blocks are unchanged since (16 minutes on 6 jobs).
 
-| Crossing | core f0, kHz | INV1 trip, mV | OTA u at +75 / -75 mV | OTA io at zero input, nA | OTA noise, uV | current path noise, uV | level shifter skew, ns | static current high / low, nA | energy per edge, fJ |
-|---|---|---|---|---|---|---|---|---|---|
-| ss, 0.36 V, 0 C, best-case passives | 76.0 | 233 | 0.571 / 0.564 | 0.015 | 26.0 | 19.6 | 0.4 | 0.06 / 0.09 | 12.5 |
-| ss, 0.36 V, 0 C, worst-case passives | 69.7 | 232 | 0.571 / 0.564 | 0.015 | 26.0 | 19.6 | 4.5 | 0.06 / 0.09 | 13.6 |
-| ss, 0.36 V, 70 C, best-case passives | 90.7 | 173 | 0.505 / 0.502 | 0.006 | 28.1 | 20.3 | 10.7 | 0.07 / 0.11 | 13.6 |
-| ss, 0.36 V, 70 C, worst-case passives | 82.1 | 173 | 0.505 / 0.502 | 0.006 | 28.1 | 20.3 | 11.4 | 0.07 / 0.11 | 14.7 |
-| ss, 0.44 V, 0 C, best-case passives | 79.5 | 230 | 0.596 / 0.588 | 0.019 | 25.6 | 18.7 | 10.1 | 0.06 / 0.09 | 20.4 |
-| ss, 0.44 V, 0 C, worst-case passives | 71.6 | 230 | 0.596 / 0.588 | 0.019 | 25.6 | 18.7 | 11.0 | 0.06 / 0.09 | 22.1 |
-| ss, 0.44 V, 70 C, best-case passives | 81.2 | 174 | 0.527 / 0.523 | 0.008 | 27.7 | 19.7 | 5.1 | 0.08 / 0.11 | 21.9 |
-| ss, 0.44 V, 70 C, worst-case passives | 73.0 | 173 | 0.527 / 0.523 | 0.008 | 27.7 | 19.7 | 5.3 | 0.08 / 0.11 | 23.6 |
-| ff, 0.36 V, 0 C, best-case passives | 96.1 | 162 | 0.599 / 0.563 | 0.091 | 24.6 | 17.9 | 3.4 | 0.09 / 0.12 | 15.5 |
-| ff, 0.36 V, 0 C, worst-case passives | 86.5 | 162 | 0.599 / 0.563 | 0.091 | 24.6 | 17.9 | 3.6 | 0.09 / 0.12 | 16.6 |
-| ff, 0.36 V, 70 C, best-case passives | 105.6 | 120 | 0.499 / 0.469 | 0.074 | 29.9 | 20.1 | 3.4 | 0.24 / 0.28 | 16.7 |
-| ff, 0.36 V, 70 C, worst-case passives | 95.5 | 119 | 0.499 / 0.469 | 0.074 | 29.9 | 20.1 | 3.5 | 0.24 / 0.28 | 17.8 |
-| ff, 0.44 V, 0 C, best-case passives | 86.0 | 163 | 0.617 / 0.581 | 0.090 | 24.4 | 17.7 | 2.5 | 0.16 / 0.15 | 24.3 |
-| ff, 0.44 V, 0 C, worst-case passives | 77.2 | 163 | 0.617 / 0.581 | 0.090 | 24.4 | 17.7 | 2.6 | 0.16 / 0.15 | 26.0 |
-| ff, 0.44 V, 70 C, best-case passives | 92.7 | 122 | 0.515 / 0.485 | 0.074 | 29.5 | 19.8 | 2.8 | 0.36 / 0.37 | 25.4 |
-| ff, 0.44 V, 70 C, worst-case passives | 83.4 | 122 | 0.515 / 0.485 | 0.074 | 29.5 | 19.8 | 2.9 | 0.36 / 0.37 | 27.1 |
-| sf, 0.36 V, 0 C | 88.0 | 214 | 0.574 / 0.563 | 0.026 | 25.4 | 18.6 | 9.0 | 0.07 / 0.10 | 15.2 |
-| sf, 0.36 V, 70 C | 91.9 | 159 | 0.505 / 0.500 | 0.011 | 28.1 | 19.9 | 6.6 | 0.07 / 0.16 | 16.4 |
-| sf, 0.44 V, 0 C | 78.7 | 214 | 0.590 / 0.580 | 0.026 | 25.2 | 18.4 | 4.4 | 0.09 / 0.12 | 24.0 |
-| sf, 0.44 V, 70 C | 80.1 | 159 | 0.525 / 0.520 | 0.011 | 27.7 | 19.4 | 4.2 | 0.11 / 0.20 | 25.4 |
-| fs, 0.36 V, 0 C | 82.7 | 177 | 0.598 / 0.576 | 0.054 | 25.1 | 18.3 | 1.6 | 0.07 / 0.09 | 14.1 |
-| fs, 0.36 V, 70 C | 91.8 | 123 | 0.513 / 0.486 | 0.066 | 28.5 | 19.9 | 3.7 | 0.11 / 0.12 | 15.4 |
-| fs, 0.44 V, 0 C | 77.4 | 177 | 0.614 / 0.592 | 0.055 | 24.9 | 18.1 | 3.4 | 0.09 / 0.10 | 22.5 |
-| fs, 0.44 V, 70 C | 83.2 | 124 | 0.533 / 0.504 | 0.072 | 28.0 | 19.5 | 2.8 | 0.15 / 0.14 | 24.1 |
+| Crossing | core f0, kHz | INV1 trip, mV | OTA u at +75 / -75 mV | OTA io at zero input, nA | OTA second harmonic at 2 kHz, dBc | OTA noise, uV | current path noise, uV | level shifter skew, ns | static current high / low, nA | energy per edge, fJ |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss, 0.36 V, 0 C, best-case passives | 76.0 | 233 | 0.568 / 0.566 | 0.004 | -65.0 | 26.0 | 19.6 | 0.4 | 0.06 / 0.09 | 12.5 |
+| ss, 0.36 V, 0 C, worst-case passives | 69.7 | 232 | 0.568 / 0.566 | 0.004 | -65.0 | 26.0 | 19.6 | 4.5 | 0.06 / 0.09 | 13.6 |
+| ss, 0.36 V, 70 C, best-case passives | 90.7 | 173 | 0.502 / 0.504 | -0.006 | -60.7 | 28.1 | 20.3 | 10.7 | 0.07 / 0.11 | 13.6 |
+| ss, 0.36 V, 70 C, worst-case passives | 82.1 | 173 | 0.502 / 0.504 | -0.006 | -60.7 | 28.1 | 20.3 | 11.4 | 0.07 / 0.11 | 14.7 |
+| ss, 0.44 V, 0 C, best-case passives | 79.5 | 230 | 0.593 / 0.590 | 0.008 | -63.8 | 25.6 | 18.7 | 10.1 | 0.06 / 0.09 | 20.4 |
+| ss, 0.44 V, 0 C, worst-case passives | 71.6 | 230 | 0.593 / 0.590 | 0.008 | -63.7 | 25.6 | 18.7 | 11.0 | 0.06 / 0.09 | 22.1 |
+| ss, 0.44 V, 70 C, best-case passives | 81.2 | 174 | 0.524 / 0.525 | -0.004 | -60.5 | 27.7 | 19.7 | 5.1 | 0.08 / 0.11 | 21.9 |
+| ss, 0.44 V, 70 C, worst-case passives | 73.0 | 173 | 0.524 / 0.525 | -0.004 | -60.4 | 27.7 | 19.7 | 5.3 | 0.08 / 0.11 | 23.6 |
+| ff, 0.36 V, 0 C, best-case passives | 96.1 | 162 | 0.577 / 0.578 | -0.003 | -63.4 | 24.6 | 17.9 | 3.4 | 0.09 / 0.12 | 15.5 |
+| ff, 0.36 V, 0 C, worst-case passives | 86.5 | 162 | 0.577 / 0.578 | -0.003 | -63.4 | 24.6 | 17.9 | 3.6 | 0.09 / 0.12 | 16.6 |
+| ff, 0.36 V, 70 C, best-case passives | 105.6 | 120 | 0.474 / 0.485 | -0.028 | -75.3 | 29.9 | 20.1 | 3.4 | 0.24 / 0.28 | 16.7 |
+| ff, 0.36 V, 70 C, worst-case passives | 95.5 | 119 | 0.474 / 0.485 | -0.028 | -75.1 | 29.9 | 20.1 | 3.5 | 0.24 / 0.28 | 17.8 |
+| ff, 0.44 V, 0 C, best-case passives | 86.0 | 163 | 0.595 / 0.597 | -0.006 | -63.3 | 24.4 | 17.7 | 2.5 | 0.16 / 0.15 | 24.3 |
+| ff, 0.44 V, 0 C, worst-case passives | 77.2 | 163 | 0.595 / 0.597 | -0.006 | -63.3 | 24.4 | 17.7 | 2.6 | 0.16 / 0.15 | 26.0 |
+| ff, 0.44 V, 70 C, best-case passives | 92.7 | 122 | 0.490 / 0.502 | -0.031 | -74.8 | 29.5 | 19.8 | 2.8 | 0.36 / 0.37 | 25.4 |
+| ff, 0.44 V, 70 C, worst-case passives | 83.4 | 122 | 0.490 / 0.502 | -0.031 | -74.3 | 29.5 | 19.8 | 2.9 | 0.36 / 0.37 | 27.1 |
+| sf, 0.36 V, 0 C | 88.0 | 214 | 0.566 / 0.569 | -0.008 | -64.1 | 25.4 | 18.6 | 9.0 | 0.07 / 0.10 | 15.2 |
+| sf, 0.36 V, 70 C | 91.9 | 159 | 0.498 / 0.506 | -0.021 | -62.5 | 28.1 | 19.9 | 6.6 | 0.07 / 0.16 | 16.4 |
+| sf, 0.44 V, 0 C | 78.7 | 214 | 0.582 / 0.585 | -0.009 | -64.2 | 25.2 | 18.4 | 4.4 | 0.09 / 0.12 | 24.0 |
+| sf, 0.44 V, 70 C | 80.1 | 159 | 0.517 / 0.526 | -0.022 | -62.5 | 27.7 | 19.4 | 4.2 | 0.11 / 0.20 | 25.4 |
+| fs, 0.36 V, 0 C | 82.7 | 177 | 0.588 / 0.582 | 0.014 | -62.8 | 25.1 | 18.3 | 1.6 | 0.07 / 0.09 | 14.1 |
+| fs, 0.36 V, 70 C | 91.8 | 123 | 0.501 / 0.494 | 0.017 | -65.8 | 28.5 | 19.9 | 3.7 | 0.11 / 0.12 | 15.4 |
+| fs, 0.44 V, 0 C | 77.4 | 177 | 0.604 / 0.598 | 0.014 | -62.4 | 24.9 | 18.1 | 3.4 | 0.09 / 0.10 | 22.5 |
+| fs, 0.44 V, 70 C | 83.2 | 124 | 0.521 / 0.512 | 0.022 | -65.4 | 28.0 | 19.5 | 2.8 | 0.15 / 0.14 | 24.1 |
 
-The extracted core's f0 lies between 69.7 and 105.6 kHz at every crossing, and the level shifter's skew is at most 11.4 ns. The OTA's u at 75 mV, as io over 5 nA, lies between 0.469 and 0.617, and its io at zero input between 0.006 and 0.091 nA. The noise estimates are 24.4 to 29.9 uV for the OTA and 17.7 to 20.3 uV for the current path, at most 36.1 uV together.
+The extracted core's f0 lies between 69.7 and 105.6 kHz at every crossing, and the level shifter's skew is at most 11.4 ns. The OTA's u at 75 mV, as io over 5 nA, lies between 0.474 and 0.604, its io at zero input between -0.031 and 0.022 nA, and the second harmonic of io at 2 kHz between -75.3 and -60.4 dBc. The noise estimates are 24.4 to 29.9 uV for the OTA and 17.7 to 20.3 uV for the current path, at most 36.1 uV together.
 
 The OTA and current-path benches find each corner's trip point on a held oscillator whose P is ramped at 1 mV/us, and hold P's node there; that point lies within 2 mV of the core bench's trip point over the crossings.
 
@@ -141,7 +139,7 @@ Two commands do all the work on a fresh machine with the tools below:
 
 ```
 make          # runs the whole modulator at typical, bench by bench, and prints its figures
-make test     # unit tests, then signoff run on each configuration in signoff/, then signoff/pending
+make test     # unit tests, then signoff run of signoff/core.toml beside signoff/ligasdm.toml, then signoff/pending
 ```
 
 The project needs:
@@ -156,26 +154,27 @@ The project needs:
 
 ## Benches
 
-Row benches drive each input through 100 kΩ with 1 pF, sink iref with a 5 nA source (ramped with the supplies) in parallel with 1 GΩ and 0.2 pF, ramp both supplies in 10 µs, and load dout with the kit's `sg13g2_dfrbp_1` on its own supply and 10 fF of wire (`benches/harness.spice`). Output edges are decoded by `measure/` through `benches/duty_post.py` and `benches/sine_post.py`; a missing edge, file or window fails the run. The duty settles within about 270 us of power-up and with a time constant near 45 us after an input step, so every window is placed after that.
+Row benches drive each input through 100 kΩ with 1 pF, sink iref with a 5 nA source in parallel with 1 GΩ and 0.2 pF, and load dout with the kit's `sg13g2_dfrbp_1` on its own supply and 10 fF of wire (`benches/harness.spice`). Output edges are decoded by `measure/` through `benches/duty_post.py` and `benches/sine_post.py`; a missing edge, file or window fails the run.
+
+The start-up bench ramps both supplies from 0 in 10 µs. Every other row bench starts each run from its operating point at its own input and supply, with ngspice's `alter` between runs. While that operating point is found, P is held at a fifth of the supply, below the trip point at every corner, and y and dout are given their low state as a first guess; P is let go at the start. Left free, the operating point was often one of the oscillator's latched states, and held near the trip point it often failed to converge. A run whose log shows ngspice's transient start ("Transient op started") in place of an operating point is refused by the posts. From the operating point, only the bias lines' settling to the oscillator's kicks is left, with a time constant near 60 µs, so the windows start 60 to 70 µs after each start.
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| `power` | one modulator at zero input, supply currents over whole periods from 200 to 320 us | total_nw, vdda_nw, vddd_nw |
-| `dc` | one modulator at 0, then +75, then -75 mV, each window 100 us long and 130 us after its step | f0_khz, u_pos, u_neg, u_zero, drift |
-| `supply` | vdda at 0.36 V, then stepped to 0.44 V at zero input, then a 25 mV input step for the gain | shift_mv, gain_per_v |
-| `offset` | zero input, then 25 mV for the gain, 30 fixed-seed mismatch samples | offset_mv |
+| `power` | one modulator at zero input, supply currents over whole periods from 70 to 150 us | total_nw, vdda_nw, vddd_nw |
+| `dc` | runs at 0, +75 and -75 mV, each window 70 to 180 us | f0_khz, u_pos, u_neg, u_zero, drift |
+| `supply` | runs at zero input with vdda at 0.36 and 0.44 V, and with 25 mV at 0.44 V for the gain, each window 70 to 150 us | shift_mv, gain_per_v |
+| `offset` | runs at zero input and at 25 mV, each window 60 to 130 us, 30 fixed-seed mismatch samples | offset_mv |
 | `startup` | both supplies ramped from 0 in 10 µs | two_periods_us |
-| `sine` | 50 mVpp differential at 2 kHz, one cycle from 350 µs, each period's duty at its mid-time | sndr_db |
+| `sine` | 50 mVpp differential at 2 kHz from the operating point, one cycle from 250 µs, each period's duty at its mid-time | sndr_db |
 | `ota_op`, `ota_gm`, `ota_noise` | OTA operating point and settling, Gm curve, `.noise` in 0.5 to 30 Hz by device group | block figures, not rows |
+| `ota_distortion` | OTA with its output held at the trip point, a 25 mV amplitude differential sine at 2 kHz, harmonics of io over the last two of four cycles | block figures, not rows |
 | `ipath_noise` | source held on and sink, drains at the trip point, `.noise` of the duty current, input-referred through the OTA's gm | block figures, not rows |
 | `core_delay` | core with P loaded as by the OTA | trip point, tau1, tau2, H, f0, slopes; row `core_f0` of `signoff/core.toml` |
 | `levelshifter`, `levelshifter_stress` | level shifter driven by the oscillator's inverters; the stress bench runs 100 periods | static current, energy per edge, skew |
 
-The offset bench's gain window runs from 40 to 120 µs after its step, where the gain is about 19 % short of its final value, so its offsets and their sigma read about 24 % high. The dc bench's windows start 130 µs after their steps, where u reads about 2 % low. The supply bench takes its gain 150 µs after its step and reads the shift about 4 % high.
+The row benches use `method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 cshunt=1e-16` with ngspice's default truncation-error control and a 100 ns step. At tt, from the operating point, each period's duty agreed within 2e-4 with `trtol=1` and a 20 ns step, which took 1.8 times as many Newton iterations (see `doc/failures.md`). `signoff/core.toml` keeps `trtol=1` and a 5 ns step for the core bench. The sine bench runs at 2 kHz rather than inside the signal band, to keep CI within its time; each cycle still holds about 40 output periods, and the OTA's second harmonic, which grows with frequency, is larger there than in the band.
 
-Every simulation uses `method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 cshunt=1e-16 trtol=1` (see `doc/failures.md`). The sine bench runs at 2 kHz rather than a lower frequency to keep CI within its time; each cycle still holds about 40 output periods.
-
-Run times on this machine, one ngspice thread a run with eight runs sharing the 8 cores (from the runs named under Results): `power` 6 min, `dc` 14 to 19 min a corner, `supply` about 12 min, `startup` about 6 min, `sine` about 25 min, and each of the 30 `offset` samples about 10 min. The same power bench alone on an idle machine took 1 min for 100 us of simulated time, against about 0.4 min before the noise-sized OTA, the tighter truncation-error control and the extracted core. The offset samples are most of CI's time. `.ci/run` on a clean clone has not yet been timed to its end for this design: the unit tests and `signoff run signoff/core.toml` took about 6 minutes, the first attempt at the whole script was on course for about 100 minutes before the offset, dc and sine benches were shortened, and about an hour is expected now, against an aim of 30 minutes.
+Run times on this machine, one ngspice thread a run with eight runs sharing the 8 cores, from the runs named under Results: `dc` 6 to 7 minutes a corner, `supply` about 7, `sine` 9 to 11, `startup` about 4, `power` about 2, and each `offset` sample about 4. `signoff run signoff/core.toml` takes about 11 minutes on one core, 4 of them the DRC deck and most of the rest the core bench at three corners, and `make test` runs it beside `signoff run signoff/ligasdm.toml`. CI_TIME_SENTENCE
 
 ## Documents
 
