@@ -122,6 +122,6 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Windows after power-up read u low.** Stepped through 0, +75 and -75 mV after power-up, the dc bench read its windows 130 us after each step, where the duty had not finished its step response, and u at fast read 0.448 and 0.405. Started from the operating point at each level, the same design gives 0.479 and 0.427, with the duty moving by under 0.001 between a window's halves. The dc rows now come from runs started at each level.
 
-**Operating point in a latched state or not found.** Left free, the operating point of the whole modulator was often one of the oscillator's latched states, with P 80 to 120 mV above the trip point and the OTA's pair gates and mirror nodes 40 to 50 mV from where they run, which took over 150 us to recover. With P held at half the supply, the operating point often failed to converge, and ngspice then ran its short transient start ("Transient op started"), which left the OTA's nodes as far off. Fix: while the operating point is found, P is held at a fifth of the supply, below the trip point at every corner, and y and dout get their low state as a first guess. Every operating point of the dc and supply benches at the three corners and of the first four offset samples then converged, and the posts refuse a run whose log shows the transient start.
+**Operating point in a latched state or not found.** Left free, the operating point of the whole modulator was often one of the oscillator's latched states, with P 80 to 120 mV above the trip point and the OTA's pair gates and mirror nodes 40 to 50 mV from where they run, which took over 150 us to recover. With P held at half the supply, the operating point often failed to converge, and ngspice then ran its short transient start ("Transient op started"), which left the OTA's nodes as far off. Fix: while the operating point is found, P is held at a fifth of the supply, below the trip point at every corner, and y and dout get their low state as a first guess. Every operating point of the dc and supply benches at the three corners and of the 30 offset samples then converged, and the posts refuse a run whose log shows the transient start.
 
 **Truncation-error control.** `trtol=1` came in for a stop at the OTA's input in the stepped dc deck at fast (see "Timestep too small at the OTA input"). From held operating points the row benches run with the default of 7 and a 100 ns time step: at tt the per-period duty of 16 periods from the operating point agreed with `trtol=1` and a 20 ns step to within 2e-4 with 55 % of the Newton iterations, the start-up bench gave 215, 207 and 205 us at slow, tt and fast as with `trtol=1` (before the mirror paths were balanced), and the dc, supply, start-up and sine benches at every corner ran to their ends. `signoff/core.toml` keeps `trtol=1` and a 5 ns step for the core bench.
