@@ -174,7 +174,7 @@ The start-up bench ramps both supplies from 0 in 10 µs. Every other row bench s
 
 The row benches use `method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 cshunt=1e-16` with ngspice's default truncation-error control and a 100 ns step. At tt, from the operating point, each period's duty agreed within 2e-4 with `trtol=1` and a 20 ns step, which took 1.8 times as many Newton iterations (see `doc/failures.md`). `signoff/core.toml` keeps `trtol=1` and a 5 ns step for the core bench. The sine bench runs at 2 kHz rather than inside the signal band, to keep CI within its time; each cycle still holds about 40 output periods, and the OTA's second harmonic, which grows with frequency, is larger there than in the band.
 
-Run times on this machine, one ngspice thread a run with eight runs sharing the 8 cores, from the runs named under Results: `dc` 6 to 7 minutes a corner, `supply` about 7, `sine` 9 to 11, `startup` about 4, `power` about 2, and each `offset` sample about 4. `signoff run signoff/core.toml` takes about 11 minutes on one core, 4 of them the DRC deck and most of the rest the core bench at three corners, and `make test` runs it beside `signoff run signoff/ligasdm.toml`. `.ci/run` on a clean clone of commit 7150f47 took 43 minutes on 8 cores against an aim of 30: 36 minutes of row benches, in which the three sine runs started last, and 7 minutes of the planted fault's dc runs. The row benches now start longest first.
+Run times on this machine, one ngspice thread a run with eight runs sharing the 8 cores, from the runs named under Results: `dc` 6 to 7 minutes a corner, `supply` about 7, `sine` 9 to 11, `startup` about 4, `power` about 2, and each `offset` sample about 4. `signoff run signoff/core.toml` takes about 11 minutes on one core of an idle machine, 4 of them the DRC deck and most of the rest the core bench at three corners. `make test` runs it beside `signoff run signoff/ligasdm.toml`, where it took 30 minutes in the CI run of commit 39a1729. `.ci/run` on a clean clone of commit 39a1729, whose benches and circuits are those of this commit, took 31 minutes on 8 cores against an aim of 30: 27 minutes of row benches, in which the three sine runs started after the thirty offset samples, and 4 minutes of the planted fault's dc runs. A run of commit 7150f47 took 43 minutes while other simulations shared the machine.
 
 ## Documents
 

@@ -78,7 +78,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Start-up just over 200 us.** The startup row needs two whole periods within 10 % of the settled period and 0.05 of the settled duty, and the duty settles with the OTA's mirror nodes. Attempts, each with the `startup` bench: the MIM start-up capacitors of the first OTA, kept with the noise-sized OTA, changed `ota_op`'s settling by a few microseconds (141, 106 and 107 us against 142, 101 and 103 us without them); the start-up kicks on vbp and on the OTA's diode gates took the whole modulator at tt from no settled periods before 270 us to 225 us; mirror areas at 0.7 of the noise-sized ones gave 215, 207 and 205 us at slow, tt and fast (extracted core). Half the area gave 201 us at slow and 182 us at tt but 31.5 uV of OTA noise at fast, and was not taken. The fourth change met it: with the mirror paths balanced (see "Second harmonic from unlike mirror paths"), the sink gate no longer lags the source side after the kick, and the bench gives 187, 156 and 151 us at slow, tt and fast.
 
-**Second harmonic from unlike mirror paths.** The p side reaches out through three mirror poles (loadp, mirrorp and the sink gate) and the n side through two, and in weak inversion each pole moves with its signal current. At 2 kHz, with the output held at the trip point, io carried -45, -44 and -46 dBc of second harmonic at slow, tt and fast (`ota_distortion`), and the whole modulator's sine gave 43.8 dB at tt with -43.9 dBc of it. Fix: gate-only devices on mirrorn (as many fingers as its diode) and on loadn (the gate area of its load and feed) slow the n side until its second-order term cancels the p side's. The OTA alone then gives -65, -62 and -75 dBc, the noise estimate moves by under 0.05 uV, and io settles sooner, because both paths now settle alike.
+**Second harmonic from unlike mirror paths.** The p side reaches out through three mirror poles (loadp, mirrorp and the sink gate) and the n side through two, and in weak inversion each pole moves with its signal current. At 2 kHz, with the output held at the trip point, io carried -45, -44 and -46 dBc of second harmonic at slow, tt and fast (`ota_distortion`), and the whole modulator's sine gave 43.8 dB at tt with -43.9 dBc of it. Fix: gate-only devices on mirrorn (as many fingers as its diode) and on loadn (the gate area of its load and feed) slow the n side until its second-order term cancels the p side's. The OTA alone then gives -65, -62 and -75 dBc, the noise estimate moves by under 0.05 uV, and io settles sooner, because both paths now settle alike. Their gate leakage moves io at zero input by -0.011, -0.035 and -0.105 nA at slow, tt and fast, which cancels most of the mirrors' own offset there but doubles it to 0.022 nA at sf, 0.44 V, 70 C. Attempts that fell short, each at tt with `ota_distortion`: a dummy on mirrorn alone (-45.1 dBc at 11 fingers, -47.1 at 22), on loadn alone (-46.8 and -51.0 dBc at 12 and 24 fingers), a sink mirror at half its area (-47.9 dBc, and 30.1 uV of noise at fast), too much or too little on the n side (-51.7 to -56.8 dBc), and dummies with drain and source on their own gate, whose weak-inversion capacitance is smaller (-50.7 dBc).
 
 ## Level shifter
 
@@ -116,7 +116,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Trip point keyed on the supply.** The OTA and current-path benches held P's node at a level chosen from the supply alone, which was off by up to 110 mV at the crossings where process or temperature disagree with the supply. A held copy of the whole oscillator swept in DC lost its operating point at its trip point at some crossings. INV1's first stage alone, swept in DC with P's node held where n1 crossed vdda/2, put the trip point 21 mV low at fast, where the OTA then read 0.25 nA at zero input instead of 0.09. Fix: the benches ramp P of a held oscillator at 1 mV/us in a short transient, as the core bench does, and hold P's node where K rises.
 
-**CI time.** With the noise-sized OTA, `trtol=1` and the extracted core, a whole-modulator bench cost about 1 minute of one core per 100 us of simulated time on an idle machine, and every row bench but start-up waited 270 us or more after power-up for the OTA's mirror nodes and the bias lines. `.ci/run` took 88 minutes on 8 cores. Fix: the dc, supply, offset, power and sine benches start each run from its operating point at its own input and supply (ngspice's `alter` between runs), with windows 60 to 70 us after the start; the row benches use the default truncation-error control with a 100 ns time step (see "Truncation-error control"); and the core's checks, most of whose 11 minutes are one thread, run beside the modulator's.
+**CI time.** With the noise-sized OTA, `trtol=1` and the extracted core, a whole-modulator bench cost about 1 minute of one core per 100 us of simulated time on an idle machine, and every row bench but start-up waited 270 us or more after power-up for the OTA's mirror nodes and the bias lines. `.ci/run` took 88 minutes on 8 cores. Fix: the dc, supply, offset, power and sine benches start each run from its operating point at its own input and supply (ngspice's `alter` between runs), with windows 60 to 70 us after the start; the row benches use the default truncation-error control with a 100 ns time step (see "Truncation-error control"); and the core's checks, most of whose 11 minutes are one thread, run beside the modulator's. `.ci/run` of commit 39a1729 then took 31 minutes, still over the 30-minute aim. Its three sine runs started after the thirty offset samples, and putting them first in the configuration's bench list did not change the order in which signoff started them.
 
 **Sine row lost with the noise-sized OTA.** The first cut gave 59.7 dB at 1 kHz at tt. With the noise-sized OTA the same bench gave 36.1 dB at tt, 51.1 dB at slow and 31.9 dB at fast, and 45.0 dB at tt at 2 kHz. The drift of about 0.005 over the cycle was first put down to the pair-gate loop; a run from the operating point showed the pair gates steady and the duty moving with the bias lines instead, which settle to the oscillator's kicks after power-up. From a held operating point the drift is gone, and what was left at tt, 43.8 dB with -43.9 dBc of second harmonic at 2 kHz, matches the OTA alone. Fix: the bench starts from the operating point, and the OTA's mirror paths are balanced (see the OTA section). It gives 60.8, 62.1 and 59.0 dB at slow, tt and fast.
 
