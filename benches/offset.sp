@@ -1,6 +1,7 @@
 Input-referred offset of one mismatch sample
 .include ../ip/asdm.spice
 .include harness.spice
+.include held_start.spice
 
 * supplies at their level from the start
 vdda vdda 0 {vdd}
@@ -8,10 +9,8 @@ vddd vddd 0 {vddd}
 vff vff 0 {vddd}
 
 * zero input, then 25 mV for the gain of the same sample
-* Each run starts from its own operating point, held as in dc.sp. Both windows sit at the same time after
+* Each run starts from its own operating point (held_start.spice). Both windows sit at the same time after
 * their starts, so the bias lines' settling is alike in both and drops out of the gain.
-.ic v(xmod.xdut.p)={0.2*vdd}
-.nodeset v(xmod.xdut.y)=0 v(xmod.dout)=0
 vin vin 0 0
 xmod vin vdda vddd vff dout harness iref0=5n
 

@@ -1,15 +1,14 @@
 Supply power at zero input
 .include ../ip/asdm.spice
 .include harness.spice
+.include held_start.spice
 
 * supplies at their level from the start; the flip-flop's own supply is not counted
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vff vff 0 {vddd}
 
-* zero input, from the operating point held as in dc.sp
-.ic v(xmod.xdut.p)={0.2*vdd}
-.nodeset v(xmod.xdut.y)=0 v(xmod.dout)=0
+* zero input, from the operating point (held_start.spice)
 vzero vzero 0 0
 xmod vzero vdda vddd vff dout harness iref0=5n
 

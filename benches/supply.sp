@@ -1,6 +1,7 @@
 Input-referred shift for an analog supply step
 .include ../ip/asdm.spice
 .include harness.spice
+.include held_start.spice
 
 .param step = 25m
 
@@ -10,10 +11,8 @@ vddd vddd 0 {vddd}
 vff vff 0 {vddd}
 
 * zero input at each supply end, then the step for the gain at 0.44 V
-* Each run starts from its own operating point, held as in dc.sp, so the shift
-* compares two settled states and no step leaves its tail in a window.
-.ic v(xmod.xdut.p)={0.2*vdd}
-.nodeset v(xmod.xdut.y)=0 v(xmod.dout)=0
+* Each run starts from its own operating point (held_start.spice), so the shift compares two settled
+* states and no step leaves its tail in a window.
 vin vin 0 0
 xmod vin vdda vddd vff dout harness iref0=5n
 
