@@ -45,7 +45,7 @@ The plan was read against the specification before design work began, by working
    * - R7
      - Noise-sized mirror nodes of 1.5 to 5.6 pF, charged by 5 nA, take 60 to 290 us to settle, so two periods may not finish within 200 us.
      - Major
-     - The bias mirror and the OTA each have a start-up kick with no static current: at power-up a capacitor holds a node low while nMOS pull vbp and the OTA's pMOS diode gates down, and a small vbp copy ends the kick once the bias is up. Gate-only devices balance the OTA's two mirror paths, so both settle alike. ``ota_op`` gives |io| under IREF/2 by 84, 69 and 74 us and within 0.1 nA of its final value by 156, 128 and 137 us at slow, tt and fast, and the ``startup`` bench gives 187, 156 and 151 us.
+     - The bias mirror and the OTA each have a start-up kick with no static current: at power-up a capacitor holds a node low while nMOS pull vbp and the OTA's pMOS diode gates down, and a small vbp copy ends the kick once the bias is up. Gate-only devices balance the OTA's two mirror paths, so both settle alike. ``ota_op`` gives |io| under IREF/2 by 84, 69 and 74 us and within 0.1 nA of its final value by 156, 128 and 137 us at slow, tt and fast, and the ``startup`` bench gives 187, 156 and 151 us (``signoff sim`` of the design committed as d1faa10; OTA schematic, core extracted).
      - ``startup`` row at every corner; ``ota_op`` prints ``startup_us`` and ``settle_us``.
    * - R8
      - The period varies with u squared, so decoding the duty on a uniform time base gives about -50 dB of third harmonic.

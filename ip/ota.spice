@@ -125,10 +125,10 @@ xsource out mirrorn vdda vdda sg13_lv_pmos w=92.4u l=8.4u ng=11
 * In weak inversion each pole moves with its signal current, so the unlike paths left -45, -44 and -46 dBc
 * of second harmonic in io at 2 kHz at slow, tt and fast. These gate-only devices slow the n side until its
 * second-order term cancels the p side's: 22 fingers on mirrorn, as many as its diode, and 24 on loadn, the
-* gate area of its load and feed. HD2 is then -65, -62 and -75 dBc (ota_distortion); either alone gave
-* -47 or -51 dBc at tt. They carry no channel current, so the noise moves by under 0.05 uV, and io settles
-* sooner because both paths now settle alike. Their gate leakage moves io at zero input by -0.011, -0.035
-* and -0.105 nA at slow, tt and fast, against the mirrors' own +0.015 to +0.074 nA.
+* gate area of its load and feed. HD2 is then -65, -62 and -75 dBc (ota_distortion); either alone gave -47
+* or -51 dBc at tt. They carry no channel current, so the .noise estimate moves by under 0.05 uV, and io
+* settles sooner because both paths now settle alike. Their gate leakage moves io at zero input by -0.011,
+* -0.035 and -0.105 nA at slow, tt and fast, against the mirrors' own +0.015 to +0.074 nA.
 xbalancemirror vdda mirrorn vdda vdda sg13_lv_pmos w=185u l=8.4u ng=22
 xbalanceload vss loadn vss vss sg13_lv_nmos w=201.6u l=8.4u ng=24
 

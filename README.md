@@ -63,7 +63,7 @@ Where a figure above comes from: every row but offset and core f0 from `signoff 
 
 ### Noise
 
-ngspice's devices are silent in transient, so the rows above say nothing about noise. The in-band noise is an estimate from `.noise`, input-referred in 0.5 to 30 Hz, for the OTA and for the current path (the switched source, the sink and the vbn branch, whose flicker moves the duty as i_sink/i_source and reaches the input through the OTA's gm at the same corner). Schematic, from `signoff sim signoff/ligasdm.toml BENCH --corner CORNER`:
+ngspice's devices are silent in transient, so the rows above say nothing about noise. The in-band noise is an estimate from `.noise`, input-referred in 0.5 to 30 Hz, for the OTA and for the current path (the switched source, the sink and the vbn branch, whose flicker moves the duty as i_sink/i_source and reaches the input through the OTA's gm at the same corner). Schematic, from `signoff sim signoff/ligasdm.toml ota_noise ipath_noise --corner slow,tt,fast` of the design committed as d1faa10:
 
 | Estimate, uV rms | slow | tt | fast | Bench |
 |---|---|---|---|---|
@@ -75,7 +75,7 @@ Over the 24 crossings of `make crossings` the OTA gives 24.4 to 29.9 uV and the 
 
 ### Blocks
 
-Schematic unless stated, from `signoff sim signoff/ligasdm.toml BENCH --corner CORNER`; the core figures are from `signoff run signoff/core.toml` and `signoff sim signoff/core.toml core_delay` on the extracted layout.
+Schematic unless stated, from `signoff sim signoff/ligasdm.toml BENCH --corner CORNER`; the OTA rows from such runs of the design committed as d1faa10 (`ota_gm`, `ota_op`, `ota_noise`, `ipath_noise` at slow, tt and fast) and `ota_distortion` of the same OTA, the other rows from earlier runs of blocks that have not changed since; the core figures are from `signoff run signoff/core.toml` and `signoff sim signoff/core.toml core_delay` on the extracted layout.
 
 | Figure | slow | tt | fast | Bench |
 |---|---|---|---|---|
@@ -102,7 +102,7 @@ The drawn core is 182 by 124 um (22 592 um2, from `signoff run signoff/core.toml
 
 `make crossings` runs the block benches at 24 crossings of process (ss, ff, sf, fs), supply (0.36, 0.44 V), temperature (0, 70 C) and passives (worst and best case), with the core extracted. The OTA columns come from `make crossings CROSSING_BENCHES="ota_gm ota_distortion"` and `make crossings CROSSING_BENCHES=ota_noise` on the OTA with balanced mirror paths (7 minutes on 8 jobs); the core, current-path and level-shifter columns from the last whole run, whose blocks are unchanged since (16 minutes on 6 jobs).
 
-| Crossing | core f0, kHz | INV1 trip, mV | OTA u at +75 / -75 mV | OTA io at zero input, nA | OTA second harmonic at 2 kHz, dBc | OTA noise, uV | current path noise, uV | level shifter skew, ns | static current high / low, nA | energy per edge, fJ |
+| Crossing | core f0, kHz | INV1 trip, mV | OTA u at +75 / -75 mV | OTA io at zero input, nA | OTA second harmonic at 2 kHz, dBc | OTA noise estimate, uV | current path noise estimate, uV | level shifter skew, ns | static current high / low, nA | energy per edge, fJ |
 |---|---|---|---|---|---|---|---|---|---|---|
 | ss, 0.36 V, 0 C, best-case passives | 76.0 | 233 | 0.568 / 0.566 | 0.004 | -65.0 | 26.0 | 19.6 | 0.4 | 0.06 / 0.09 | 12.5 |
 | ss, 0.36 V, 0 C, worst-case passives | 69.7 | 232 | 0.568 / 0.566 | 0.004 | -65.0 | 26.0 | 19.6 | 4.5 | 0.06 / 0.09 | 13.6 |

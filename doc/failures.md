@@ -76,9 +76,9 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Depth at fast with seventeen tail fingers.** With the OTA centred on its own bench (u of 0.44 at fast as io over 5 nA), the whole modulator at fast gave u_neg of 0.354, just above the 0.35 limit, because the sink carries 5.35 nA there and P does not rest exactly at the trip point. Fix: nineteen fingers; the dc bench then gives 0.448 and 0.405 at fast and 0.542 and 0.564 at slow.
 
-**Start-up just over 200 us.** The startup row needs two whole periods within 10 % of the settled period and 0.05 of the settled duty, and the duty settles with the OTA's mirror nodes. Attempts, each with the `startup` bench: the MIM start-up capacitors of the first OTA, kept with the noise-sized OTA, changed `ota_op`'s settling by a few microseconds (141, 106 and 107 us against 142, 101 and 103 us without them); the start-up kicks on vbp and on the OTA's diode gates took the whole modulator at tt from no settled periods before 270 us to 225 us; mirror areas at 0.7 of the noise-sized ones gave 215, 207 and 205 us at slow, tt and fast (extracted core). Half the area gave 201 us at slow and 182 us at tt but 31.5 uV of OTA noise at fast, and was not taken. The fourth change met it: with the mirror paths balanced (see "Second harmonic from unlike mirror paths"), the sink gate no longer lags the source side after the kick, and the bench gives 187, 156 and 151 us at slow, tt and fast.
+**Start-up just over 200 us.** The startup row needs two whole periods within 10 % of the settled period and 0.05 of the settled duty, and the duty settles with the OTA's mirror nodes. Attempts, each with the `startup` bench: the MIM start-up capacitors of the first OTA, kept with the noise-sized OTA, changed `ota_op`'s settling by a few microseconds (141, 106 and 107 us against 142, 101 and 103 us without them); the start-up kicks on vbp and on the OTA's diode gates took the whole modulator at tt from no settled periods before 270 us to 225 us; mirror areas at 0.7 of the noise-sized ones gave 215, 207 and 205 us at slow, tt and fast (extracted core). Half the area gave 201 us at slow and 182 us at tt but 31.5 uV of OTA noise at fast, and was not taken. The fourth change met it: with the mirror paths balanced (see "Second harmonic from unlike mirror paths"), the sink gate no longer lags the source side after the kick, and the bench gives 187, 156 and 151 us at slow, tt and fast (design committed as d1faa10, extracted core).
 
-**Second harmonic from unlike mirror paths.** The p side reaches out through three mirror poles (loadp, mirrorp and the sink gate) and the n side through two, and in weak inversion each pole moves with its signal current. At 2 kHz, with the output held at the trip point, io carried -45, -44 and -46 dBc of second harmonic at slow, tt and fast (`ota_distortion`), and the whole modulator's sine gave 43.8 dB at tt with -43.9 dBc of it. Fix: gate-only devices on mirrorn (as many fingers as its diode) and on loadn (the gate area of its load and feed) slow the n side until its second-order term cancels the p side's. The OTA alone then gives -65, -62 and -75 dBc, the noise estimate moves by under 0.05 uV, and io settles sooner, because both paths now settle alike. Their gate leakage moves io at zero input by -0.011, -0.035 and -0.105 nA at slow, tt and fast, which cancels most of the mirrors' own offset there but doubles it to 0.022 nA at sf, 0.44 V, 70 C. Attempts that fell short, each at tt with `ota_distortion`: a dummy on mirrorn alone (-45.1 dBc at 11 fingers, -47.1 at 22), on loadn alone (-46.8 and -51.0 dBc at 12 and 24 fingers), a sink mirror at half its area (-47.9 dBc, and 30.1 uV of noise at fast), too much or too little on the n side (-51.7 to -56.8 dBc), and dummies with drain and source on their own gate, whose weak-inversion capacitance is smaller (-50.7 dBc).
+**Second harmonic from unlike mirror paths.** The p side reaches out through three mirror poles (loadp, mirrorp and the sink gate) and the n side through two, and in weak inversion each pole moves with its signal current. At 2 kHz, with the output held at the trip point, io carried -45, -44 and -46 dBc of second harmonic at slow, tt and fast (`ota_distortion`), and the whole modulator's sine from its operating point gave 43.8 dB at tt with -43.9 dBc of it (`sine`, extracted core). Fix: gate-only devices on mirrorn (as many fingers as its diode) and on loadn (the gate area of its load and feed) slow the n side until its second-order term cancels the p side's. The OTA alone then gives -65, -62 and -75 dBc, the `.noise` estimate moves by under 0.05 uV, and io settles sooner, because both paths now settle alike. Their gate leakage moves io at zero input by -0.011, -0.035 and -0.105 nA at slow, tt and fast, which cancels most of the mirrors' own offset there but doubles it to 0.022 nA at sf, 0.44 V, 70 C. Attempts that fell short, each at tt with `ota_distortion`: a dummy on mirrorn alone (-45.1 dBc at 11 fingers, -47.1 at 22), on loadn alone (-46.8 and -51.0 dBc at 12 and 24 fingers), a sink mirror at half its area (-47.9 dBc, and a noise estimate of 30.1 uV at fast), too much or too little on the n side (-51.7 to -56.8 dBc), and dummies with drain and source on their own gate, whose weak-inversion capacitance is smaller (-50.7 dBc).
 
 ## Level shifter
 
@@ -118,10 +118,10 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **CI time.** With the noise-sized OTA, `trtol=1` and the extracted core, a whole-modulator bench cost about 1 minute of one core per 100 us of simulated time on an idle machine, and every row bench but start-up waited 270 us or more after power-up for the OTA's mirror nodes and the bias lines. `.ci/run` took 88 minutes on 8 cores. Fix: the dc, supply, offset, power and sine benches start each run from its operating point at its own input and supply (ngspice's `alter` between runs), with windows 60 to 70 us after the start; the row benches use the default truncation-error control with a 100 ns time step (see "Truncation-error control"); and the core's checks, most of whose 11 minutes are one thread, run beside the modulator's. `.ci/run` of commit 39a1729 then took 31 minutes, still over the 30-minute aim. Its three sine runs started after the thirty offset samples, and putting them first in the configuration's bench list did not change the order in which signoff started them.
 
-**Sine row lost with the noise-sized OTA.** The first cut gave 59.7 dB at 1 kHz at tt. With the noise-sized OTA the same bench gave 36.1 dB at tt, 51.1 dB at slow and 31.9 dB at fast, and 45.0 dB at tt at 2 kHz. The drift of about 0.005 over the cycle was first put down to the pair-gate loop; a run from the operating point showed the pair gates steady and the duty moving with the bias lines instead, which settle to the oscillator's kicks after power-up. From a held operating point the drift is gone, and what was left at tt, 43.8 dB with -43.9 dBc of second harmonic at 2 kHz, matches the OTA alone. Fix: the bench starts from the operating point, and the OTA's mirror paths are balanced (see the OTA section). It gives 60.8, 62.1 and 59.0 dB at slow, tt and fast.
+**Sine row lost with the noise-sized OTA.** The first cut gave 59.7 dB at 1 kHz at tt. With the noise-sized OTA the same bench gave 36.1 dB at tt, 51.1 dB at slow and 31.9 dB at fast, and 45.0 dB at tt at 2 kHz. The drift of about 0.005 over the cycle was first put down to the pair-gate loop; a run from the operating point showed the pair gates steady and the duty moving with the bias lines instead, which settle to the oscillator's kicks after power-up. From a held operating point the drift is gone, and what was left at tt, 43.8 dB with -43.9 dBc of second harmonic at 2 kHz, matches the OTA alone. Fix: the bench starts from the operating point, and the OTA's mirror paths are balanced (see the OTA section). It gives 60.8, 62.1 and 59.0 dB at slow, tt and fast (`signoff sim signoff/ligasdm.toml sine --corner slow,tt,fast` of the design committed as d1faa10, extracted core).
 
-**Windows after power-up read u low.** Stepped through 0, +75 and -75 mV after power-up, the dc bench read its windows 130 us after each step, where the duty had not finished its step response, and u at fast read 0.448 and 0.405. Started from the operating point at each level, the same design gives 0.479 and 0.427, with the duty moving by under 0.001 between a window's halves. The dc rows now come from runs started at each level.
+**Windows after power-up read u low.** Stepped through 0, +75 and -75 mV after power-up, the dc bench read its windows 130 us after each step, where the duty had not finished its step response, and u at fast read 0.448 and 0.405 (extracted core). Started from the operating point at each level, the same design gives 0.479 and 0.427 (`dc` at fast, extracted core), with the duty moving by under 0.001 between a window's halves. The dc rows now come from runs started at each level.
 
 **Operating point in a latched state or not found.** Left free, the operating point of the whole modulator was often one of the oscillator's latched states, with P 80 to 120 mV above the trip point and the OTA's pair gates and mirror nodes 40 to 50 mV from where they run, which took over 150 us to recover. With P held at half the supply, the operating point often failed to converge, and ngspice then ran its short transient start ("Transient op started"), which left the OTA's nodes as far off. Fix: while the operating point is found, P is held at a fifth of the supply, below the trip point at every corner, and y and dout get their low state as a first guess. Every operating point of the dc and supply benches at the three corners and of the 30 offset samples then converged, and the posts refuse a run whose log shows the transient start.
 
-**Truncation-error control.** `trtol=1` came in for a stop at the OTA's input in the stepped dc deck at fast (see "Timestep too small at the OTA input"). From held operating points the row benches run with the default of 7 and a 100 ns time step: at tt the per-period duty of 16 periods from the operating point agreed with `trtol=1` and a 20 ns step to within 2e-4 with 55 % of the Newton iterations, the start-up bench gave 215, 207 and 205 us at slow, tt and fast as with `trtol=1` (before the mirror paths were balanced), and the dc, supply, start-up and sine benches at every corner ran to their ends. `signoff/core.toml` keeps `trtol=1` and a 5 ns step for the core bench.
+**Truncation-error control.** `trtol=1` came in for a stop at the OTA's input in the stepped dc deck at fast (see "Timestep too small at the OTA input"). From held operating points the row benches run with the default of 7 and a 100 ns time step: at tt, in a copy of the power deck with the extracted core, the per-period duty of 16 periods from the operating point agreed with `trtol=1` and a 20 ns step to within 2e-4 with 55 % of the Newton iterations, the start-up bench gave 215, 207 and 205 us at slow, tt and fast as with `trtol=1` (before the mirror paths were balanced), and the dc, supply, start-up and sine benches at every corner ran to their ends. `signoff/core.toml` keeps `trtol=1` and a 5 ns step for the core bench.
