@@ -91,7 +91,7 @@ The plan was read against the specification before design work began, by working
      - Mirror nodes settling over 30 us made the dc bench take 9 to 10 minutes a corner, and CI 26 minutes before the drawn core.
      - Major
      - The dc, supply, offset, power and sine benches start each run from its operating point at its own input and supply, with P held below the trip point while it is found, so only the bias lines' settling to the oscillator's kicks is left before the windows (60 to 70 us). The row benches use the default truncation-error control with a 100 ns step, and the core's checks run beside the modulator's. The OTA's mirror areas were traded against settling, and both bias and OTA have start-up kicks.
-     - CI time, measured by ``.ci/run`` and stated in the README.
+     - CI time: ``.ci/run`` of commit 9311012 on a clean clone took 27 minutes on 8 cores (README).
    * - F6
      - The supply shift is 6.26 mV at tt, because the VSD of every pMOS copy feeding P moves with vdda while its diode's does not.
      - Major

@@ -59,7 +59,7 @@ The row figures below come from the runs named under the table, with the kit's m
 
 The vdda and vddd shares of the power at tt are 45.8 nW and 3.3 nW; the OTA takes 26.6 nW of it (`ota_op`). At zero input u is 0.004, -0.014 and 0.005 at tt, slow and fast, and the duty moved by at most 0.001 between the halves of any dc window. The supply bench's gain is 3.70, 3.93 and 3.06 per volt of input at tt, slow and fast. The 30 offsets lie between -4.18 and 3.76 mV with a mean of 0.16 mV. The sine's second harmonic is -73.9, -68.5 and -60.4 dBc and its third -62.3, -61.5 and -65.2 dBc at tt, slow and fast. The SNDR rows of the specification are for 10 Hz in the model, which is not built yet.
 
-Where a figure above comes from: every row but offset and core f0 from `signoff sim signoff/ligasdm.toml BENCH --corner slow,tt,fast` of the design committed as d1faa10, bench by bench (power at tt from the same command with the start-up bench); offset from `signoff sim signoff/ligasdm.toml offset --corner tt --samples 30` of the same commit; core f0 from `signoff run signoff/core.toml` of the same commit.
+Where a figure above comes from: every row but offset and core f0 from `signoff sim signoff/ligasdm.toml BENCH --corner slow,tt,fast` of the design committed as d1faa10, bench by bench (power at tt from the same command with the start-up bench); offset from `signoff sim signoff/ligasdm.toml offset --corner tt --samples 30` of the same commit; core f0 from `signoff run signoff/core.toml` of the same commit. `signoff run signoff/ligasdm.toml` in the CI run of commit 9311012 gave the same figures for every row it judges at its bounding corner.
 
 ### Noise
 
@@ -174,7 +174,7 @@ The start-up bench ramps both supplies from 0 in 10 µs. Every other row bench s
 
 The row benches use `method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 cshunt=1e-16` with ngspice's default truncation-error control and a 100 ns step. At tt, from the operating point, each period's duty agreed within 2e-4 with `trtol=1` and a 20 ns step, which took 1.8 times as many Newton iterations (see `doc/failures.md`). `signoff/core.toml` keeps `trtol=1` and a 5 ns step for the core bench. The sine bench runs at 2 kHz rather than inside the signal band, to keep CI within its time; each cycle still holds about 40 output periods, and the OTA's second harmonic, which grows with frequency, is larger there than in the band.
 
-Run times on this machine, one ngspice thread a run with eight runs sharing the 8 cores, from the runs named under Results: `dc` 6 to 7 minutes a corner, `supply` about 7, `sine` 9 to 11, `startup` about 4, `power` about 2, and each `offset` sample about 4. `signoff run signoff/core.toml` takes about 11 minutes on one core of an idle machine, 4 of them the DRC deck and most of the rest the core bench at three corners. `make test` runs it beside `signoff run signoff/ligasdm.toml`, where it took 30 minutes in the CI run of commit 39a1729. `.ci/run` on a clean clone of commit 39a1729, whose benches and circuits are those of this commit, took 31 minutes on 8 cores against an aim of 30: 27 minutes of row benches, in which the three sine runs started after the thirty offset samples, and 4 minutes of the planted fault's dc runs. A run of commit 7150f47 took 43 minutes while other simulations shared the machine.
+Run times on this machine, one ngspice thread a run with eight runs sharing the 8 cores, from the runs named under Results: `dc` 6 to 7 minutes a corner, `supply` about 7, `sine` 9 to 11, `startup` about 4, `power` about 2, and each `offset` sample about 4. `signoff run signoff/core.toml` takes about 11 minutes on one core of an idle machine, 4 of them the DRC deck and most of the rest the core bench at three corners. `make test` runs it beside `signoff run signoff/ligasdm.toml`, where it took 12 minutes in the CI run of commit 9311012. `.ci/run` on a clean clone of commit 9311012, whose benches and circuits are those of this commit, took 27 minutes on 8 cores, within the 30-minute aim: 22 minutes of row benches and 4 of the planted fault's dc runs, with the core's checks beside them. The same benches took 31 minutes in a run of commit 39a1729 and 43 minutes in one of commit 7150f47, while other simulations shared the machine; in every run the three sine runs started after the thirty offset samples, so they end the row benches.
 
 ## Documents
 

@@ -116,7 +116,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Trip point keyed on the supply.** The OTA and current-path benches held P's node at a level chosen from the supply alone, which was off by up to 110 mV at the crossings where process or temperature disagree with the supply. A held copy of the whole oscillator swept in DC lost its operating point at its trip point at some crossings. INV1's first stage alone, swept in DC with P's node held where n1 crossed vdda/2, put the trip point 21 mV low at fast, where the OTA then read 0.25 nA at zero input instead of 0.09. Fix: the benches ramp P of a held oscillator at 1 mV/us in a short transient, as the core bench does, and hold P's node where K rises.
 
-**CI time.** With the noise-sized OTA, `trtol=1` and the extracted core, a whole-modulator bench cost about 1 minute of one core per 100 us of simulated time on an idle machine, and every row bench but start-up waited 270 us or more after power-up for the OTA's mirror nodes and the bias lines. `.ci/run` took 88 minutes on 8 cores. Fix: the dc, supply, offset, power and sine benches start each run from its operating point at its own input and supply (ngspice's `alter` between runs), with windows 60 to 70 us after the start; the row benches use the default truncation-error control with a 100 ns time step (see "Truncation-error control"); and the core's checks, most of whose 11 minutes are one thread, run beside the modulator's. `.ci/run` of commit 39a1729 then took 31 minutes, still over the 30-minute aim. Its three sine runs started after the thirty offset samples, and putting them first in the configuration's bench list did not change the order in which signoff started them.
+**CI time.** With the noise-sized OTA, `trtol=1` and the extracted core, a whole-modulator bench cost about 1 minute of one core per 100 us of simulated time on an idle machine, and every row bench but start-up waited 270 us or more after power-up for the OTA's mirror nodes and the bias lines. `.ci/run` took 88 minutes on 8 cores. Fix: the dc, supply, offset, power and sine benches start each run from its operating point at its own input and supply (ngspice's `alter` between runs), with windows 60 to 70 us after the start; the row benches use the default truncation-error control with a 100 ns time step (see "Truncation-error control"); and the core's checks, most of whose 11 minutes are one thread, run beside the modulator's. `.ci/run` on clean clones then took 31 minutes (commit 39a1729) and 27 minutes (commit 9311012, the same benches). The three sine runs start after the thirty offset samples, and putting them first in the configuration's bench list did not change the order in which signoff started them.
 
 **Sine row lost with the noise-sized OTA.** The first cut gave 59.7 dB at 1 kHz at tt. With the noise-sized OTA the same bench gave 36.1 dB at tt, 51.1 dB at slow and 31.9 dB at fast, and 45.0 dB at tt at 2 kHz. The drift of about 0.005 over the cycle was first put down to the pair-gate loop; a run from the operating point showed the pair gates steady and the duty moving with the bias lines instead, which settle to the oscillator's kicks after power-up. From a held operating point the drift is gone, and what was left at tt, 43.8 dB with -43.9 dBc of second harmonic at 2 kHz, matches the OTA alone. Fix: the bench starts from the operating point, and the OTA's mirror paths are balanced (see the OTA section). It gives 60.8, 62.1 and 59.0 dB at slow, tt and fast (`signoff sim signoff/ligasdm.toml sine --corner slow,tt,fast` of the design committed as d1faa10, extracted core).
 
