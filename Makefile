@@ -5,7 +5,7 @@ TYPICAL := power dc supply startup sine
 CORES ?= $(shell nproc)
 MODULATOR_CORES ?= $(CORES)
 
-.PHONY: all typical test unit signoff crossings clean
+.PHONY: all typical test unit signoff crossings flow plots clean
 
 all: typical
 
@@ -42,6 +42,16 @@ CROSSING_BENCHES ?= core_delay levelshifter ota_gm ota_noise ota_distortion ipat
 crossings:
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo "$$corner $$bench"; done; done | \
 		xargs -P $(CORES) -n 2 sh -c '$(SIGNOFF) sim sizing/crossings.toml $$1 --corner $$0 --out build/crossings/$$0-$$1 | grep "^$$1 $$0:"'
+
+# decimator through the stock flow on ihp-sg13g2
+flow:
+	rm -rf build/flow
+	SIGNOFF_DIR=build/flow sh flow/run.sh
+
+# datasheet plots from the model bench at the three corners
+plots:
+	$(SIGNOFF) sim signoff/ligasdm.toml model --corner slow,tt,fast --out build/signoff/plots
+	$(PYTHON) -m model.plot build/signoff/plots/spec/model doc
 
 clean:
 	rm -rf build

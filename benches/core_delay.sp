@@ -54,6 +54,13 @@ meas tran ty_down when v(y)=v(half) fall=1 td=$&tp_down
 let tau2_rise_ns = (ty_up-tk_up)/1e-9
 let tau2_fall_ns = (ty_down-tk_down)/1e-9
 
+* y's phases over the same period, for the charge left on P
+meas tran ty_a when v(y)=v(half) rise=1 td=$&t1
+meas tran ty_b when v(y)=v(half) fall=1 td=$&ty_a
+meas tran ty_c when v(y)=v(half) rise=1 td=$&ty_b
+let y_high_us = (ty_b-ty_a)/1e-6
+let y_low_us = (ty_c-ty_b)/1e-6
+
 * hysteresis step of P at the K edges
 let before = tk_up - 100n
 let after = tk_up + 300n
@@ -75,7 +82,7 @@ meas tran p_down_b find v(p) at=$&down_b
 let slope_up = (p_up_b-p_up_a)/(up_b-up_a)/1e3
 let slope_down = (p_down_a-p_down_b)/(down_b-down_a)/1e3
 let ia_over_ib = slope_up/slope_down
-print trip_mv f0_khz k_high_us k_low_us tau1_rise_us tau1_fall_us tau2_rise_ns tau2_fall_ns h_mv p_max p_min slope_up slope_down ia_over_ib
+print trip_mv f0_khz k_high_us k_low_us y_high_us y_low_us tau1_rise_us tau1_fall_us tau2_rise_ns tau2_fall_ns h_mv p_max p_min slope_up slope_down ia_over_ib
 wrdata core.txt v(p) v(xcore.k) v(y) v(vbp) v(vbn) v(xcore.xosc.xsource.as) v(xcore.xosc.xsource.asb)
 .endc
 .end

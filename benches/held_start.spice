@@ -7,4 +7,4 @@
 * the oscillator's kicks with a time constant near 60 us, which leaves the duty within about 0.002 of its
 * final value from 70 us on.
 .ic v(xmod.xdut.p)={0.2*vdd}
-.nodeset v(xmod.xdut.y)=0 v(xmod.dout)=0
+.nodeset v(xmod.xdut.y)=0 v(dout)=0

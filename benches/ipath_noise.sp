@@ -76,5 +76,9 @@ let estimate_current_pa = current_rms[length(current_rms) - 1] * 1e12
 let estimate_input_uv = estimate_current_pa * 1e-12 / 2 / $gm_keep * 1e6
 let gm_ns = $gm_keep * 1e9
 print gm_ns estimate_current_pa estimate_input_uv
+
+* input-referred density, for the model
+let input_density = current / 2 / $gm_keep
+wrdata ipath_noise_density.txt input_density
 .endc
 .end

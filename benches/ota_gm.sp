@@ -62,6 +62,7 @@ let u_neg = -io_neg / 5e-9
 let io_zero_na = io_zero * 1e9
 let offset_mv = -io_zero / gm_zero * 1000
 print io_pos_na io_neg_na gm_ns u_pos u_neg io_zero_na offset_mv
+wrdata ota_gm_curve.txt io
 set gm_keep = $&gm_zero
 
 * sweep the output over the swing of P

@@ -68,6 +68,7 @@ let estimate_thermal_rms_uv = estimate_floor_uv * sqrt(29.5)
 let estimate_rms_uv = input_rms_uv[length(input_rms_uv) - 1]
 let estimate_flicker_rms_uv = sqrt(estimate_rms_uv^2 - estimate_thermal_rms_uv^2)
 print estimate_density_1hz_uv estimate_floor_uv estimate_thermal_rms_uv estimate_flicker_rms_uv estimate_rms_uv
+wrdata ota_noise_density.txt density
 
 * per-device noise in 0.5 to 30 Hz, input-referred
 * ngspice keeps each device's density referred to the output, so each one is divided by the gain here.

@@ -25,8 +25,8 @@ The plan was read against the specification before design work began, by working
    * - R3
      - The thesis's complete model (section 3.3, equation 3.47) adds a fixed delay to each half period and predicts a compression of u that charge balance on P rules out.
      - Major
-     - The design takes the duty cycle as IA/(IA+IB) plus switching errors, and the tail is set from the measured u. The model that follows the charge on P edge by edge is not built yet.
-     - ``dc`` rows (u at ±75 mV); the model and its unit tests are not built yet.
+     - The design takes the duty cycle as IA/(IA+IB) plus switching errors, and the tail is set from the measured u. The model in ``model/`` follows the charge on P edge by edge, with each path's delays, the charge left on P at switching and the level-shifter skew, and uses no fixed delay per half period.
+     - ``dc`` rows (u at ±75 mV); ``model_agreement`` row; ``tests/test_model.py`` (equal delays give (1 + u)/2 within 1e-6, a skew moves the duty by its share of the period, a factor of 2 fails).
    * - R4
      - A level shifter whose internal node is charged by nanoamps lingers at mid-rail, which costs 15 to 200 nW in the 1.2 V inverter and moves the duty cycle with vddd.
      - Blocker
@@ -35,13 +35,13 @@ The plan was read against the specification before design work began, by working
    * - R5
      - A 61.035 156 25 ns clock has no exact Verilog time, so a bit-exact decimator bench drifts from the model by 108 ns a frame.
      - Major
-     - Not built yet. The bench and the model will count on one integer period of 61 035 ps, with every model edge half a picosecond off that grid.
-     - Decimator bench, not built yet.
+     - The bench and the model count on one integer period of 61 035 ps with the same two-flop latency, and every model edge lies half a picosecond off that grid.
+     - ``logic_bench`` row (``benches/decimator_tb.sv``), with directed edges at, and 1 ps either side of, a clock edge; ``tests/test_model.py`` (the model's count against a count at every clock).
    * - R6
      - An OTA sized only for offset has 58 uV rms of flicker noise in 0.5 to 30 Hz, which leaves 49 dB before the decimator's own residual.
      - Blocker
      - The OTA has about 14 000 um2 of gate, and its output copies run at half the pair's current, which lowers the pair side's share of the white noise. Its ``.noise`` estimate (schematic, OTA alone) is 26.0, 25.9 and 29.5 uV rms at slow, tt and fast (see F2).
-     - ``ota_noise`` block bench at every corner; ``sndr`` row with the model, not built yet.
+     - ``ota_noise`` block bench at every corner; ``sndr`` row, whose model fits its noise to the same bench; planted fault ``small_ota_pair``.
    * - R7
      - Noise-sized mirror nodes of 1.5 to 5.6 pF, charged by 5 nA, take 60 to 290 us to settle, so two periods may not finish within 200 us.
      - Major
@@ -55,13 +55,13 @@ The plan was read against the specification before design work began, by working
    * - S1
      - The noise of the IREF source, sink and vbn branch is missing from the noise budget and from the model; four such devices of 53 um2 add about 30 uV rms in band, and SNDR falls to 49.9 dB.
      - Major
-     - The current path is sized for noise (see F1). Its ``.noise`` estimate, input-referred through the OTA's gm at the same corner, is 19.6, 18.6 and 19.8 uV rms at slow, tt and fast. The model, which is not built yet, will take it from the same bench.
+     - The current path is sized for noise (see F1). Its ``.noise`` estimate, input-referred through the OTA's gm at the same corner, is 19.6, 18.6 and 19.8 uV rms at slow, tt and fast. The model takes its noise from the same bench.
      - ``ipath_noise`` block bench at every corner and crossing.
    * - S2
      - Charge left on P at each switching moves the duty by q f0 (1 - u squared), which gives second harmonic that the model omits, and SNDR falls to 49.7 dB with every row met.
      - Major
      - Seen in the schematic sine bench: about 2 fC per period from the source leg's floating node gave -44 dBc of second harmonic and 43.7 dB at tt. The source leg is now driven to vss while the source is off, and a dummy returns its gate charge to vbp; the same bench then gave -67.5 dBc and 59.7 dB.
-     - ``sine`` rows at every corner; the model, when built, will take the remaining charge from the core bench.
+     - ``sine`` rows at every corner; the model takes the remaining charge from the core bench's phases of y (``sndr`` row).
    * - S3
      - The crossings omit fast silicon at low supply with low capacitance, where 2 C3 VDDA / IREF is smallest and f0 can pass 120 kHz.
      - Major

@@ -1,0 +1,179 @@
+"""Model command bench: block benches, the modulator at three inputs, then the model"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import asdm, count, decks, noise, spectrum
+from .parameters import Parameters, check, save
+
+sys.path.insert(0, str(decks.ROOT))
+from measure import check_operating_point, measure, read_vectors  # noqa: E402
+
+AMPLITUDE = 0.025
+FULL_SCALE = 0.075
+FREQUENCY = 10.0
+WORDS = 512
+SKIPPED_WORDS = 2
+FIRST_EDGE = 3
+INPUTS = {"neg": -0.075, "zero": 0.0, "pos": 0.075}
+NOISE_RATE = 8192.0
+SEEDS = {"typical": 1, "full_scale": 2}
+
+
+def progress(text):
+    print(f"model: {text}", file=sys.stderr, flush=True)
+
+
+def block_jobs(folder):
+    jobs = [
+        ("core_delay", "benches/core_delay.sp", folder / "core_delay",
+         ["trip_mv", "tau1_rise_us", "tau1_fall_us", "tau2_rise_ns", "tau2_fall_ns", "slope_up", "slope_down",
+          "y_high_us", "y_low_us", "h_mv", "f0_khz"], None),
+        ("ota_gm", "benches/ota_gm.sp", folder / "ota_gm", ["gm_ns", "go_ns", "trip_mv"], None),
+        ("ota_noise", "benches/ota_noise.sp", folder / "ota_noise", ["estimate_rms_uv"], None),
+        ("ipath_noise", "benches/ipath_noise.sp", folder / "ipath_noise",
+         ["source_na", "sink_na", "estimate_input_uv"], None),
+        ("levelshifter", "benches/levelshifter.sp", folder / "levelshifter", ["delay_rise_ns", "delay_fall_ns"], None),
+    ]
+    for name, vin in INPUTS.items():
+        jobs.append((f"modulator_{name}", "benches/model_modulator.sp", folder / f"modulator_{name}", ["threshold"],
+                     {"vin_dc": vin}))
+    # the longest runs first
+    return sorted(jobs, key=lambda job: not job[0].startswith(("modulator", "core")))
+
+
+def fit_parameters(corner, folder, results):
+    core = results["core_delay"]
+    tau1_rise = core["tau1_rise_us"] * 1e-6
+    tau1_fall = core["tau1_fall_us"] * 1e-6
+    tau2_rise = core["tau2_rise_ns"] * 1e-9
+    tau2_fall = core["tau2_fall_ns"] * 1e-9
+    slope_up = core["slope_up"] * 1e3
+    slope_down = core["slope_down"] * 1e3
+    y_low = core["y_low_us"] * 1e-6
+    y_high = core["y_high_us"] * 1e-6
+
+    # solve the core bench's y phases for P's step and the charge left at switching
+    step = (y_low - tau1_rise - tau2_rise) * slope_up - slope_down * (tau1_fall + tau2_fall)
+    charge_step = (y_high - tau1_fall - tau2_fall) * slope_down - step - slope_up * (tau1_rise + tau2_rise)
+
+    # fit the OTA's current against its input
+    vin, io = read_vectors(folder / "ota_gm" / "ota_gm_curve.txt", count=1)
+    io = io[0]
+    gm_poly = np.polynomial.polynomial.polyfit(vin, io, 7)
+    residual = np.max(np.abs(np.polynomial.polynomial.polyval(vin, gm_poly) - io))
+
+    # fit both noise spectra
+    parts = {}
+    for part, bench, file in (("ota", "ota_noise", "ota_noise_density.txt"),
+                              ("ipath", "ipath_noise", "ipath_noise_density.txt")):
+        frequency, density = read_vectors(folder / bench / file, count=1)
+        parts[part] = noise.fit(frequency, density[0])
+
+    parameters = check(Parameters(
+        corner=corner,
+        trip=core["trip_mv"] * 1e-3,
+        step=float(step),
+        slope_up=slope_up,
+        slope_down=slope_down,
+        tau1_rise=tau1_rise,
+        tau1_fall=tau1_fall,
+        tau2_rise=tau2_rise,
+        tau2_fall=tau2_fall,
+        charge_step=float(charge_step),
+        source=results["ipath_noise"]["source_na"] * 1e-9,
+        sink=results["ipath_noise"]["sink_na"] * 1e-9,
+        gm_poly=[float(value) for value in gm_poly],
+        go=results["ota_gm"]["go_ns"] * 1e-9,
+        shift_rise=results["levelshifter"]["delay_rise_ns"] * 1e-9,
+        shift_fall=results["levelshifter"]["delay_fall_ns"] * 1e-9,
+        noise=parts,
+    ))
+    progress(f"P's step {step * 1e3:.2f} mV (core bench's window reads {core['h_mv']:.2f} mV), charge left "
+             f"{charge_step * parameters.capacitance * 1e15:.3f} fC a period, C {parameters.capacitance * 1e15:.0f} fF, "
+             f"Gm fit within {residual * 1e12:.1f} pA")
+    return parameters
+
+
+def transistor_duties(folder, results):
+    duties = {}
+    for name in INPUTS:
+        run = folder / f"modulator_{name}"
+        check_operating_point(run / "run.log")
+        summary, _ = measure(run / "dout.txt", threshold=results[f"modulator_{name}"]["threshold"],
+                             start=70e-6, stop=150e-6, minimum=2)
+        duties[name] = (summary.duty, summary.frequency)
+        progress(f"transistors at {INPUTS[name] * 1e3:+.0f} mV: duty {summary.duty:.5f} over {summary.count} "
+                 f"periods, {summary.frequency / 1e3:.2f} kHz")
+    return duties
+
+
+def record(parameters, amplitude, seed, frames=WORDS + SKIPPED_WORDS, with_noise=True):
+    """Edges and words of the model for a sine at FREQUENCY."""
+    duration = (FIRST_EDGE + frames * count.FRAME + 2) * count.CLOCK_PS * 1e-12
+    series = noise.series(parameters.noise, duration, NOISE_RATE, seed) if with_noise else None
+    rises, falls = asdm.simulate(parameters, lambda time: amplitude * math.sin(2 * math.pi * FREQUENCY * time),
+                                 duration, series)
+    edges = count.to_half_ps(asdm.edge_list(rises, falls))
+    words = count.words(edges, FIRST_EDGE, frames)
+    return edges, words
+
+
+def main():
+    corner = os.environ.get("SIGNOFF_CORNER")
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not corner or not folder:
+        progress("SIGNOFF_CORNER and SIGNOFF_DIR are not set; run this through signoff")
+        return 2
+    folder = Path(folder)
+    jobs = int(os.environ.get("MODEL_JOBS", "3"))
+
+    # run the block benches and the modulator
+    progress(f"running block benches and the modulator at {corner}, {jobs} at a time")
+    results = decks.run_all(block_jobs(folder), jobs)
+    parameters = fit_parameters(corner, folder, results)
+    save(parameters, folder / "parameters.json")
+
+    # compare the duty at three inputs
+    transistors = transistor_duties(folder, results)
+    error = 0.0
+    for name, vin in INPUTS.items():
+        duty, frequency = asdm.dc_duty(parameters, vin)
+        error = max(error, abs(duty - transistors[name][0]))
+        progress(f"model at {vin * 1e3:+.0f} mV: duty {duty:.5f}, {frequency / 1e3:.2f} kHz")
+        print(f"duty_{name}_model = {duty:.5f}")
+        print(f"duty_{name}_transistors = {transistors[name][0]:.5f}")
+        print(f"frequency_{name}_model_khz = {frequency / 1e3:.3f}")
+        print(f"frequency_{name}_transistors_khz = {transistors[name][1] / 1e3:.3f}")
+    print(f"duty_error = {error:.5f}")
+
+    # decimate a 50 mVpp sine, with and without the noise estimate
+    progress("the model's noise is an estimate from .noise, since ngspice's devices are silent in transient")
+    ota = noise.rms({"ota": parameters.noise["ota"]})
+    ipath = noise.rms({"ipath": parameters.noise["ipath"]})
+    print(f"noise_ota_estimate_uv = {ota * 1e6:.2f}")
+    print(f"noise_ipath_estimate_uv = {ipath * 1e6:.2f}")
+    print(f"noise_uv = {noise.rms(parameters.noise) * 1e6:.2f}")
+
+    progress("decimating 50 mVpp at 10 Hz without noise")
+    _, words = record(parameters, AMPLITUDE, 0, with_noise=False)
+    counting, _, _ = spectrum.sndr(words[SKIPPED_WORDS:], FREQUENCY)
+    print(f"sndr_counting_db = {counting:.2f}")
+
+    progress("decimating 50 mVpp at 10 Hz with the noise estimate")
+    edges, words = record(parameters, AMPLITUDE, SEEDS["typical"])
+    typical, power, bins = spectrum.sndr(words[SKIPPED_WORDS:], FREQUENCY)
+    print(f"sndr_db = {typical:.2f}")
+    count.write_edges(folder / "edges.txt", edges)
+    np.savetxt(folder / "words.txt", words, fmt="%d")
+    np.savetxt(folder / "spectrum.txt", np.column_stack([bins, power]), fmt="%.6e")
+
+    progress("decimating 150 mVpp at 10 Hz with the noise estimate")
+    _, words = record(parameters, FULL_SCALE, SEEDS["full_scale"])
+    full_scale, _, _ = spectrum.sndr(words[SKIPPED_WORDS:], FREQUENCY)
+    print(f"sndr_full_scale_db = {full_scale:.2f}")
+    return 0

@@ -1,0 +1,22 @@
+"""SNDR of the decimator's words"""
+
+import numpy as np
+
+RATE = 16384000 / 128000
+
+
+def sndr(words, frequency, band=(0.5, 30.0), rate=RATE, lobe=2):
+    """SNDR in dB of a sine in the words, over the band, with a Hann window."""
+    words = np.asarray(words, dtype=float)
+    count = len(words)
+    window = np.hanning(count)
+    power = np.abs(np.fft.rfft((words - words.mean()) * window)) ** 2
+    bins = np.fft.rfftfreq(count, 1 / rate)
+    signal_bin = int(round(frequency / (rate / count)))
+    signal = np.zeros(len(power), dtype=bool)
+    signal[max(signal_bin - lobe, 0):signal_bin + lobe + 1] = True
+    in_band = (bins >= band[0]) & (bins <= band[1])
+    noise = np.sum(power[in_band & ~signal])
+    if noise <= 0:
+        raise ValueError("no noise or distortion in the band")
+    return float(10 * np.log10(np.sum(power[signal]) / noise)), power, bins

@@ -1,0 +1,85 @@
+# ligasdm datasheet
+
+ligasdm is an asynchronous sigma-delta modulator for biopotential front ends on IHP SG13G2. It takes a differential input of up to ±75 mV at 0.2 V common mode, runs from a 0.36 to 0.44 V analog supply on about 50 nW, and gives a 1.2 V pulse train near 80 kHz whose duty cycle is (1 + u)/2, with u proportional to the input. A counting decimator in the 1.2 V core, delivered as synthesisable SystemVerilog, turns that train into 16-bit words at 128 S/s. The analog part is hard IP: a bulk-driven OTA integrates the input current onto a capacitor array, and an inverter-chain relaxation oscillator switches the bottom plate of one capacitor and a current source, so the loop needs no comparator.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| inp, inn | input | 0.2 V common mode | differential input, ±75 mV full scale |
+| iref | input | analog | bias current, 5 nA sunk from the pin |
+| dout | output | vddd | modulator output; drive one flip-flop of the core |
+| vdda | supply | 0.36 to 0.44 V | analog supply |
+| vddd | supply | 1.08 to 1.32 V | core supply, level shifter only |
+| vss | ground | | ground and substrate |
+
+The decimator `rtl/decimator.sv` has these ports:
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk | input | 1 | 16.384 MHz |
+| rst_n | input | 1 | reset, asserted low, asynchronous; released inside through two flip-flops |
+| din | input | 1 | dout of the modulator, asynchronous |
+| word | output | 16 | high clocks of the last frame of 128 000 clocks, halved (0 to 64 000) |
+| word_valid | output | 1 | high for one clock when word is loaded, 128 times a second |
+
+## Operating conditions
+
+| Quantity | Range | Typical |
+|---|---|---|
+| vdda | 0.36 to 0.44 V | 0.40 V |
+| vddd | 1.08 to 1.32 V | 1.20 V |
+| Temperature | 0 to 70 C | 27 C |
+| iref | 5 nA | 5 nA |
+| Input | ±75 mV differential at 0.2 V common mode, through up to 100 kOhm a side | |
+| Decimator clock | 16.384 MHz | |
+
+Drive the inputs from sources of up to 100 kOhm with about 1 pF a side, sink iref from a current source of at least 1 GOhm, and load dout with one flip-flop and up to 10 fF of wire, as the benches do. The decimator's first word is valid once a whole frame has passed after reset; the start-up row bounds how long the modulator takes to run after both supplies rise.
+
+## Performance
+
+Each row is held at three corners: tt (0.40 V, 27 C, vddd 1.20 V), slow (ss, 0.36 V, 0 C, worst-case passives, vddd 1.08 V) and fast (ff, 0.44 V, 70 C, best-case passives, vddd 1.32 V). The source column says where a figure comes from. "Extracted core" means the whole modulator on transistors, with the core (oscillator and capacitor array) extracted from its layout and the OTA, bias mirror and level shifter as schematics with estimated wire loads. "Model" means the behavioural model of `model/`, whose parameters come from block benches run at the same corner in the same command. Every figure comes from the CI run of commit CI_COMMIT (`.ci/run` on a clean clone, which runs `signoff run signoff/ligasdm.toml` and `signoff run signoff/core.toml`).
+
+ROWS_TABLE
+
+The noise in the model is an estimate: ngspice's devices are silent in transient, so the model adds a seeded noise series whose spectrum is fitted to `.noise` of the OTA and of the current path (switched source, sink and vbn branch) at that corner. The table below splits the model's SNDR into its parts.
+
+NOISE_TABLE
+
+## Curves
+
+u and the output frequency against a DC input, from the model (lines) and the whole modulator on transistors with the extracted core (points), made by `make plots`: `signoff sim signoff/ligasdm.toml model --corner slow,tt,fast` of commit PLOT_COMMIT, then `python3 -m model.plot`.
+
+![u and frequency against the DC input](transfer.png)
+
+The model's duty follows the transistors within the model_agreement row at every corner. Its period at ±75 mV differs from the transistors' by up to 8 % at fast, because INV1's delay is taken as a fixed overdrive past the trip point; the period does not enter the duty, which charge balance on P sets.
+
+The decimated output spectrum of the model at tt for a 50 mVpp sine at 10 Hz, 512 words with a Hann window, from the same run:
+
+![model output spectrum](spectrum.png)
+
+The drawn core, 182 by 124 um, with C3 at the centre of a common-centroid array of MIM units and the switched source, its dummy and the sink side by side (`python3 layout/plot.py`):
+
+![core layout](core_layout.png)
+
+## Decimator
+
+The decimator passes din through two flip-flops, counts the clocks at which the second is high over frames of 128 000 clocks, and at the end of each frame loads the count halved into word and pulses word_valid. The count is a first-order sinc filter of the pulse train, so the carrier's residual and the in-band noise set the SNDR together. Its self-checking bench (`benches/decimator_tb.sv`, bench `decimator`) drives din with the model's edge times at tt and compares every word bit-exactly with the model's own count on the same clock and latency. The bench clock is exactly 61 035 ps, because 61.035 156 25 ns has no exact Verilog time, and every edge that the model writes lies half a picosecond off that grid, so that no edge meets a clock edge.
+
+FLOW_TEXT
+
+## Changes from the 0.25 V original
+
+ligasdm carries the modulator of *Asynchronous sigma-delta modulator for biomedical applications in a 130 nm digital CMOS process* (doctoral thesis, in Portuguese; title in translation) to SG13G2. That design ran from 0.25 V on 15 nW near 60 kHz and reached 56 dB SNDR in a 30 Hz band for a 150 mVpp single-ended input (section 4.3). The loop is the same: a bulk-driven OTA as Gm-C integrator, and an inverter chain that switches the bottom plate of C3 so that the hysteresis is H = C3·VDDA/(C1+C2+C3). What changed, and why:
+
+| Part | Original | ligasdm | Reason |
+|---|---|---|---|
+| Supplies | 0.25 V | 0.36 to 0.44 V analog, 1.2 V output | The specification's supply, and an output that the 1.2 V core can read |
+| Devices | 130 nm digital CMOS | sg13_lv MOS and cap_cmim, long devices as stacks of L = 10 um | The kit's 1.2 V devices; its models hold for L up to 10 um |
+| INV1 | plain inverter chain | two trip stages, each an nMOS trip device against a pull-up copied from vbp, then a K driver | A plain or starved first stage was too slow at slow or burned too much crowbar current at tt, and a starved one had a dead zone; with IREF-referenced pull-ups the delay follows IREF at every corner |
+| Current sources | two IREF sources steered to P or to auxiliary loads | a 2 IREF source switched in its source leg against a constant IREF sink | Steering switches leaked at fast and starved at slow with 0.1 V of drive; a switched sink dumped its channel charge into P |
+| Level shifter | none | Wilson-mirror level shifter with a cross-driven input pair and vbn-limited holders | dout drives the 1.2 V core, and a current-limited shifter must not linger at mid-rail |
+| Noise sizing | sized for offset | about 14 000 um2 of gate in the OTA and 400 to 720 um2 a device in the current path | 50 dB at 50 mVpp leaves about 40 uV rms of noise in band, and flicker falls only with gate area |
+| Decimator | output sampled at 25 MHz by the test set-up | counting decimator in SystemVerilog, 16-bit words at 128 S/s | The SoC needs words, and a count of high clocks is the simplest filter for a duty-cycle code |
+
+The thesis's complete model (section 3.3) adds a fixed delay to each half period and so predicts a compression of u. Charge balance on P rules that out, because P returns to the same voltage each period whatever the loop delays, and the model of `model/` follows the charge on P edge by edge instead.
