@@ -3,7 +3,9 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 TYPICAL := power dc supply startup sine
 CORES ?= $(shell nproc)
-MODULATOR_CORES ?= $(CORES)
+# signoff shares its jobs equally among the planted faults, and each of the three reruns its row at three
+# corners, so the modulator's job count is rounded up to a multiple of three.
+MODULATOR_CORES ?= $(shell echo $$(( ($(CORES) + 2) / 3 * 3 )))
 
 .PHONY: all typical test unit signoff crossings flow plots clean
 

@@ -23,7 +23,7 @@ xsweep ps ys ybs vbp vbn vdda 0 core
 
 .ic v(p)={vdd/2}
 .control
-tran 5n 240u
+tran 20n 240u
 * trip point of INV1 on the slow ramp
 meas tran t_trip when v(xsweep.k)=v(half) rise=1
 meas tran trip_v find v(ps) at=t_trip

@@ -1,7 +1,6 @@
 """Decimator logic bench"""
 
 import argparse
-import os
 import re
 import shutil
 import subprocess
@@ -13,7 +12,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import count
+import logic_run  # noqa: E402
+from logic_run import BenchError, run_folder  # noqa: E402
+from model import count  # noqa: E402
 
 # Release the reset 20 ns after clock edge 10, so the logic starts at clock edge 13.
 RELEASE_PS = 10 * count.CLOCK_PS + 20000
@@ -27,35 +28,12 @@ TIMEOUT = 600
 PARAMETERS = "tests/cases/model_tt.json"
 
 
-class BenchError(Exception):
-    pass
-
-
 def progress(text):
-    print(f"decimator_bench: {text}", file=sys.stderr, flush=True)
+    logic_run.progress("decimator_bench", text)
 
 
-def run_step(command, log, timeout=TIMEOUT):
-    """Run one tool with its output in log, and relay the lines that the testbench prints."""
-    started = time.time()
-    with open(log, "w") as handle:
-        try:
-            result = subprocess.run(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT, timeout=timeout)
-        except FileNotFoundError as error:
-            raise BenchError(f"cannot start {command[0]}: {error}")
-        except subprocess.TimeoutExpired:
-            raise BenchError(f"{Path(command[0]).name} ran out of its {timeout} s, see {log}")
-    usage = os.times()
-    text = Path(log).read_text(errors="replace")
-    for line in text.splitlines():
-        if line.startswith(("decimator_tb:", "model:")):
-            print(line, file=sys.stderr, flush=True)
-    if result.returncode != 0:
-        tail = "\n".join(text.splitlines()[-15:])
-        raise BenchError(f"{Path(command[0]).name} exited with {result.returncode}, see {log}\n{tail}")
-    progress(f"{Path(command[0]).name} took {time.time() - started:.1f} s "
-             f"({usage.children_user + usage.children_system:.1f} s CPU in tools so far)")
-    return text
+def run_step(command, log):
+    return logic_run.run_step("decimator_bench", command, log, ("decimator_tb:", "model:"), TIMEOUT)
 
 
 def tool_version(tool):
@@ -89,15 +67,8 @@ def main():
     parser.add_argument("--simulator", choices=sorted(SIMULATORS), default="verilator")
     options = parser.parse_args()
 
-    folder = options.out or os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise BenchError("give --out or set SIGNOFF_DIR")
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
     tools, build = SIMULATORS[options.simulator]
-    for tool in tools:
-        if shutil.which(tool) is None:
-            raise BenchError(f"{tool} is not on the path")
+    folder = run_folder(options.out, tools)
     progress(f"{shutil.which(tools[0])}, {tool_version(tools[0])}")
 
     # Make the edge times and the expected words
@@ -131,8 +102,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except BenchError as error:
-        progress(f"failed: {error}")
-        sys.exit(1)
+    logic_run.run(main, "decimator_bench")

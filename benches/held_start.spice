@@ -1,10 +1,10 @@
 * Held start for the row benches that run from an operating point
-* While the operating point is found, P is held below the trip point at every corner, with y and dout given
-* their low state as a first guess, and P is let go at the start, so the OTA's nodes start at their dc values
+* While the operating point is found, P is held below the trip point at every corner, with y given its low
+* state as a first guess, and P is let go at the start, so the OTA's nodes start at their dc values
 * for the run's input. Left free, the operating point was often one of the oscillator's latched states, with
 * the OTA's nodes far from where they run, and with P held near the trip point it often failed to converge,
 * after which ngspice starts from a short transient that the posts refuse. The bias lines then settle to
 * the oscillator's kicks with a time constant near 60 us, which leaves the duty within about 0.002 of its
 * final value from 70 us on.
 .ic v(xmod.xdut.p)={0.2*vdd}
-.nodeset v(xmod.xdut.y)=0 v(dout)=0
+.nodeset v(xmod.xdut.y)=0

@@ -11,7 +11,7 @@ from . import asdm, count, decks, noise, spectrum
 from .parameters import Parameters, check, save
 
 sys.path.insert(0, str(decks.ROOT))
-from measure import check_operating_point, measure, read_vectors  # noqa: E402
+from measure import MeasureError, check_operating_point, measure, read_vectors  # noqa: E402
 
 AMPLITUDE = 0.025
 FULL_SCALE = 0.075
@@ -29,21 +29,38 @@ def progress(text):
 
 
 def block_jobs(folder):
-    jobs = [
-        ("core_delay", "benches/core_delay.sp", folder / "core_delay",
+    blocks = [
+        ("core_delay", "benches/core_delay.sp",
          ["trip_mv", "tau1_rise_us", "tau1_fall_us", "tau2_rise_ns", "tau2_fall_ns", "slope_up", "slope_down",
-          "y_high_us", "y_low_us", "h_mv", "f0_khz"], None),
-        ("ota_gm", "benches/ota_gm.sp", folder / "ota_gm", ["gm_ns", "go_ns", "trip_mv"], None),
-        ("ota_noise", "benches/ota_noise.sp", folder / "ota_noise", ["estimate_rms_uv"], None),
-        ("ipath_noise", "benches/ipath_noise.sp", folder / "ipath_noise",
-         ["source_na", "sink_na", "estimate_input_uv"], None),
-        ("levelshifter", "benches/levelshifter.sp", folder / "levelshifter", ["delay_rise_ns", "delay_fall_ns"], None),
+          "y_high_us", "y_low_us", "h_mv", "f0_khz"]),
+        ("ota_gm", "benches/ota_gm.sp", ["gm_ns", "go_ns", "trip_mv"]),
+        ("ota_noise", "benches/ota_noise.sp", ["estimate_rms_uv"]),
+        ("ipath_noise", "benches/ipath_noise.sp", ["source_na", "sink_na", "estimate_input_uv"]),
+        ("levelshifter", "benches/levelshifter.sp", ["delay_rise_ns", "delay_fall_ns"]),
     ]
-    for name, vin in INPUTS.items():
-        jobs.append((f"modulator_{name}", "benches/model_modulator.sp", folder / f"modulator_{name}", ["threshold"],
-                     {"vin_dc": vin}))
-    # the longest runs first
-    return sorted(jobs, key=lambda job: not job[0].startswith(("modulator", "core")))
+    # the core bench and the modulator take longest, so they start first
+    jobs = [(name, decks.run, (name, deck, folder / name, needs)) for name, deck, needs in blocks]
+    jobs[1:1] = [(f"modulator_{name}", modulator, (name, vin, folder)) for name, vin in INPUTS.items()]
+    return jobs
+
+
+def modulator(name, vin, folder):
+    """The whole modulator at one DC input, from a true operating point."""
+    run = folder / f"modulator_{name}"
+    values = decks.run(run.name, "benches/model_modulator.sp", run, ["threshold"], {"vin_dc": vin})
+    try:
+        check_operating_point(run / "run.log")
+        return values, run
+    except MeasureError as error:
+        progress(f"{error}; running again with dout's low state as a further first guess")
+
+    # Both first guesses agree with the held start. Which of them converges turned on the netlist's node
+    # order in the planted faults, so a refused start is tried once more with the other.
+    run = folder / f"modulator_{name}_again"
+    values = decks.run(run.name, "benches/model_modulator.sp", run, ["threshold"], {"vin_dc": vin},
+                       [".nodeset v(dout)=0"])
+    check_operating_point(run / "run.log")
+    return values, run
 
 
 def fit_parameters(corner, folder, results):
@@ -99,13 +116,11 @@ def fit_parameters(corner, folder, results):
     return parameters
 
 
-def transistor_duties(folder, results):
+def transistor_duties(results):
     duties = {}
     for name in INPUTS:
-        run = folder / f"modulator_{name}"
-        check_operating_point(run / "run.log")
-        summary, _ = measure(run / "dout.txt", threshold=results[f"modulator_{name}"]["threshold"],
-                             start=70e-6, stop=150e-6, minimum=2)
+        values, run = results[f"modulator_{name}"]
+        summary, _ = measure(run / "dout.txt", threshold=values["threshold"], start=70e-6, stop=150e-6, minimum=2)
         duties[name] = (summary.duty, summary.frequency)
         progress(f"transistors at {INPUTS[name] * 1e3:+.0f} mV: duty {summary.duty:.5f} over {summary.count} "
                  f"periods, {summary.frequency / 1e3:.2f} kHz")
@@ -139,7 +154,7 @@ def main():
     save(parameters, folder / "parameters.json")
 
     # compare the duty at three inputs
-    transistors = transistor_duties(folder, results)
+    transistors = transistor_duties(results)
     error = 0.0
     for name, vin in INPUTS.items():
         duty, frequency = asdm.dc_duty(parameters, vin)

@@ -43,7 +43,7 @@ def _inline(path, listed, seen):
     return lines
 
 
-def compose(deck, folder, parameters=None):
+def compose(deck, folder, parameters=None, extra=()):
     """Write a runnable copy of a bench deck with signoff's header and netlist."""
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -63,6 +63,12 @@ def compose(deck, folder, parameters=None):
             raise DeckError(f"{deck}: parameter {name} is not set exactly once")
         body[places[0]] = f".param {name}={value!r}"
 
+    # add the extra lines ahead of .end
+    ends = [index for index, line in enumerate(body) if line.strip().lower() == ".end"]
+    if not ends:
+        raise DeckError(f"{deck}: no .end line")
+    body[ends[-1]:ends[-1]] = list(extra)
+
     lines = [body[0], f".include {header}", f".include {netlist}", f".include {Path(kit) / STANDARD_CELLS}"]
     lines += body[1:]
     folder = Path(folder)
@@ -81,10 +87,10 @@ def values(log):
     return found
 
 
-def run(name, deck, folder, needs, parameters=None):
+def run(name, deck, folder, needs, parameters=None, extra=()):
     """Run one deck in its own folder and return its printed values."""
     folder = Path(folder)
-    path = compose(deck, folder, parameters)
+    path = compose(deck, folder, parameters, extra)
     log = folder / "run.log"
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=handle,
@@ -99,7 +105,7 @@ def run(name, deck, folder, needs, parameters=None):
 
 
 def run_all(jobs, count):
-    """Run (name, deck, folder, needs, parameters) jobs, count at a time."""
+    """Run (name, function, arguments) jobs, count at a time."""
     with ThreadPoolExecutor(max_workers=count) as pool:
-        futures = {job[0]: pool.submit(run, *job) for job in jobs}
+        futures = {name: pool.submit(function, *arguments) for name, function, arguments in jobs}
         return {name: future.result() for name, future in futures.items()}

@@ -1,6 +1,6 @@
 # ligasdm
 
-ligasdm is an asynchronous sigma-delta modulator (ASDM), hard IP for a wearable biopotential SoC on IHP SG13G2. It turns a differential input of up to ±75 mV, at 0.2 V common mode, into a 1.2 V pulse train near 80 kHz whose duty cycle is (1 + u)/2, with u proportional to the input. A decimator in the 1.2 V core (not built yet) counts the high time of that train. The analog part runs from 0.36 to 0.44 V and takes a 5 nA bias current from a pin.
+ligasdm is an asynchronous sigma-delta modulator (ASDM), hard IP for a wearable biopotential SoC on IHP SG13G2. It turns a differential input of up to ±75 mV, at 0.2 V common mode, into a 1.2 V pulse train near 80 kHz whose duty cycle is (1 + u)/2, with u proportional to the input. A decimator in the 1.2 V core (`rtl/decimator.sv`, SystemVerilog) counts the high time of that train on a 16.384 MHz clock and gives 16-bit words at 128 S/s. The analog part runs from 0.36 to 0.44 V and takes a 5 nA bias current from a pin. `doc/datasheet.md` is the datasheet.
 
 It carries the published 0.25 V modulator of *Asynchronous sigma-delta modulator for biomedical applications in a 130 nm digital CMOS process* (doctoral thesis, in Portuguese; title in translation) to SG13G2. The integrator is a bulk-driven OTA working open loop into a capacitor array. A chain of inverters senses the array and switches the bottom plate of C3, which gives the hysteresis H = C3·VDDA/(C1+C2+C3) without a comparator.
 
@@ -39,6 +39,41 @@ Each block is one hand-written SPICE subcircuit in `ip/`, on sg13_lv devices and
 | vdda | supply | 0.36 to 0.44 V | analog supply |
 | vddd | supply | 1.08 to 1.32 V | core supply, level shifter only |
 | vss | ground | | ground and substrate |
+
+## Decimator
+
+`rtl/decimator.sv` passes dout through two flip-flops, counts the clocks at which the second is high over frames of 128 000 clocks, and at the end of each frame loads the count halved into `word` and pulses `word_valid` for one clock. Its reset is asserted at once and released through two flip-flops of its own.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk | input | 1 | 16.384 MHz |
+| rst_n | input | 1 | reset, asserted low, asynchronous |
+| din | input | 1 | dout of the modulator, asynchronous |
+| word | output | 16 | high clocks of the last frame, halved (0 to 64 000) |
+| word_valid | output | 1 | high for one clock as word is loaded, 128 times a second |
+
+If rst_n rises between clock edges a - 1 and a, the count starts at edge a + 2, and at edge n it adds din as sampled at edge n - 2. The model counts its own edges by the same rule (`model/count.py`). The testbenches run the clock at exactly 61 035 ps, because 61.035 156 25 ns has no exact Verilog time, and the model places every edge half a picosecond off that grid, so no edge meets a clock edge.
+
+`flow/run.sh` takes the decimator through the stock OpenROAD flow of `$FLOW_HOME` for ihp-sg13g2 (`flow/config.mk`, `flow/decimator.sdc`), repairing at the slow and fast corners, and then times the routed design at each corner alone with a 5 % derate on cells and nets (`flow/slack.tcl`). din and rst_n are asynchronous: each is bounded to one clock period and has no hold check. `word` and `word_valid` are given 30 % of the period as output delay.
+
+## Model
+
+`model/` is a behavioural model of the modulator that follows the charge on P edge by edge (`model/asdm.py`). In each half period P moves at the slope that the core bench measured for its current source or sink, plus the OTA's current over P's capacitance. The OTA's current is a polynomial fitted to its Gm curve (`ota_gm`), less its output conductance times P's distance from the trip point. When P passes the trip point, K switches after INV1's delay, which is scaled by the core bench's slope over the slope at that edge, and P steps by H. y switches after INV2's delay, and dout after the level shifter's rise or fall delay. P's step and the charge left on P at each switching are solved from the core bench's y phases. No fixed delay is added to each half period, so the delays lengthen the period and leave the duty as charge balance sets it.
+
+The model's noise is an estimate: ngspice's devices are silent in transient, so the model adds a seeded noise series to the input, whose spectrum is a flicker and white fit to the `.noise` spectra of `ota_noise` and `ipath_noise` at that corner. It counts dout's edges as the decimator does and takes the SNDR in 0.5 to 30 Hz from 512 words with a Hann window.
+
+The command bench `model` (`python3 -m model bench`, with the blocks listed in its `cell`) runs `core_delay`, `ota_gm`, `ota_noise`, `ipath_noise` and `levelshifter` at its corner through signoff's header and netlist, three at a time, and the whole modulator at -75, 0 and +75 mV (`benches/model_modulator.sp`, each from its operating point, window 70 to 150 us). It writes `parameters.json`, dout's edges and the words in its run folder, and prints:
+
+| Figure | Meaning |
+|---|---|
+| sndr_db | 50 mVpp at 10 Hz, with the noise estimate (row `sndr`) |
+| sndr_full_scale_db | 150 mVpp at 10 Hz, with the noise estimate (row `sndr_stretch`) |
+| sndr_counting_db | 50 mVpp at 10 Hz with no noise: the counting residual and distortion |
+| noise_uv, noise_ota_estimate_uv, noise_ipath_estimate_uv | the fitted noise in 0.5 to 30 Hz, input-referred |
+| duty_error | largest difference of the model's duty from the transistors' at -75, 0 and +75 mV (row `model_agreement`) |
+| duty_\*_model, duty_\*_transistors, frequency_\*_model_khz, frequency_\*_transistors_khz | duty and frequency at each input |
+
+`python3 -m model edges --parameters FILE ...` writes the edges and words for the decimator's bench. `tests/cases/model_tt.json` is the `parameters.json` that the model bench wrote at tt in the run behind `doc/transfer.png` (see the datasheet); the logic bench reads it, so that it needs no analog simulation.
 
 ## Results
 
@@ -142,11 +177,14 @@ make          # runs the whole modulator at typical, bench by bench, and prints 
 make test     # unit tests, then signoff run of signoff/core.toml beside signoff/ligasdm.toml, then signoff/pending
 ```
 
+`make flow` takes the decimator through the stock flow into `build/flow`, and `make plots` runs the model bench at the three corners and redraws `doc/transfer.png` and `doc/spectrum.png` from it (`python3 -m model.plot`).
+
 The project needs:
 
 - `signoff`, the sign-off command, which runs the benches at every corner and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 - ngspice with the IHP SG13G2 kit under `$PDK_ROOT` (models compiled for ngspice).
-- Python 3 with NumPy, pytest and gdstk (pytest and gdstk are installed from PyPI by `.ci/run`), and the klayout module, through which `layout/core.py` makes the kit's PCells.
+- Python 3 with NumPy, pytest and gdstk (pytest and gdstk are installed from PyPI by `.ci/run`), and the klayout module, through which `layout/core.py` makes the kit's PCells. `make plots` also needs matplotlib.
+- Verilator 5 (the logic bench) with a C++ compiler, Icarus Verilog (the reset test and unit tests), and OpenROAD-flow-scripts under `$FLOW_HOME` with its ihp-sg13g2 platform, Yosys with `read_slang` and OpenROAD (the flow).
 
 `make layout` draws the core into `build/layout/core.gds`; `make test` does it first. `signoff run signoff/core.toml` checks the drawn core alone: zero DRC errors in the kit's KLayout deck, an LVS match, capacitance extraction, the planted layout fault, and its f0 row.
 
@@ -171,12 +209,17 @@ The start-up bench ramps both supplies from 0 in 10 µs. Every other row bench s
 | `ipath_noise` | source held on and sink, drains at the trip point, `.noise` of the duty current, input-referred through the OTA's gm | block figures, not rows |
 | `core_delay` | core with P loaded as by the OTA | trip point, tau1, tau2, H, f0, slopes; row `core_f0` of `signoff/core.toml` |
 | `levelshifter`, `levelshifter_stress` | level shifter driven by the oscillator's inverters; the stress bench runs 100 periods | static current, energy per edge, skew |
+| `model` | the block benches above and the modulator at -75, 0 and +75 mV at its corner, then the model | sndr_db, sndr_full_scale_db, duty_error, noise estimates |
+| `decimator` | the decimator in Verilator on the model's edges at tt (256 words), and six directed cases with din 1 ps before, at and after a clock edge | failures, words |
+| `reset` | the decimator in Icarus, reset at start, for 5 clocks in mid-frame and for 10 ns between clock edges, with din unknown while held; wrong words fail the run | unknowns, failures |
+| `flow` | `flow/run.sh`: the stock flow, then each corner timed alone with a 5 % derate | route_violations, setup_slack_ns, hold_slack_ns |
 
-The row benches use `method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 cshunt=1e-16` with ngspice's default truncation-error control and a 100 ns step. At tt, from the operating point, each period's duty agreed within 2e-4 with `trtol=1` and a 20 ns step, which took 1.8 times as many Newton iterations (see `doc/failures.md`). `signoff/core.toml` keeps `trtol=1` and a 5 ns step for the core bench. The sine bench runs at 2 kHz rather than inside the signal band, to keep CI within its time; each cycle still holds about 40 output periods, and the OTA's second harmonic, which grows with frequency, is larger there than in the band.
+The row benches use `method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 cshunt=1e-16` with ngspice's default truncation-error control and a 100 ns step. At tt, from the operating point, each period's duty agreed within 2e-4 with `trtol=1` and a 20 ns step, which took 1.8 times as many Newton iterations (see `doc/failures.md`). `signoff/core.toml` keeps `trtol=1` for the core bench, whose step limit is 20 ns. The sine bench runs at 2 kHz rather than inside the signal band, to keep CI within its time; each cycle still holds about 40 output periods, and the OTA's second harmonic, which grows with frequency, is larger there than in the band.
 
 Run times on this machine, one ngspice thread a run with eight runs sharing the 8 cores, from the runs named under Results: `dc` 6 to 7 minutes a corner, `supply` about 7, `sine` 9 to 11, `startup` about 4, `power` about 2, and each `offset` sample about 4. `signoff run signoff/core.toml` takes about 11 minutes on one core of an idle machine, 4 of them the DRC deck and most of the rest the core bench at three corners. `make test` runs it beside `signoff run signoff/ligasdm.toml`, where it took 12 minutes in the CI run of commit 9311012. `.ci/run` on a clean clone of commit 9311012, whose benches and circuits are those of this commit, took 27 minutes on 8 cores, within the 30-minute aim: 22 minutes of row benches and 4 of the planted fault's dc runs, with the core's checks beside them. The same benches took 31 minutes in a run of commit 39a1729 and 43 minutes in one of commit 7150f47, while other simulations shared the machine; in every run the three sine runs started after the thirty offset samples, so they end the row benches.
 
 ## Documents
 
+- `doc/datasheet.md`: pins, operating conditions, every row at the three corners, curves, and what changed from the 0.25 V original.
 - `doc/design_review.rst`: the findings of the plan's review, with the fix and the bench that covers each.
 - `doc/failures.md`: design failures met on the way, with cause and fix.

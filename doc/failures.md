@@ -124,12 +124,14 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Operating point in a latched state or not found.** Left free, the operating point of the whole modulator was often one of the oscillator's latched states, with P 80 to 120 mV above the trip point and the OTA's pair gates and mirror nodes 40 to 50 mV from where they run, which took over 150 us to recover. With P held at half the supply, the operating point often failed to converge, and ngspice then ran its short transient start ("Transient op started"), which left the OTA's nodes as far off. Fix: while the operating point is found, P is held at a fifth of the supply, below the trip point at every corner, and y and dout get their low state as a first guess. Every operating point of the dc and supply benches at the three corners and of the 30 offset samples then converged, and the posts refuse a run whose log shows the transient start.
 
-**Truncation-error control.** `trtol=1` came in for a stop at the OTA's input in the stepped dc deck at fast (see "Timestep too small at the OTA input"). From held operating points the row benches run with the default of 7 and a 100 ns time step: at tt, in a copy of the power deck with the extracted core, the per-period duty of 16 periods from the operating point agreed with `trtol=1` and a 20 ns step to within 2e-4 with 55 % of the Newton iterations, the start-up bench gave 215, 207 and 205 us at slow, tt and fast as with `trtol=1` (before the mirror paths were balanced), and the dc, supply, start-up and sine benches at every corner ran to their ends. `signoff/core.toml` keeps `trtol=1` and a 5 ns step for the core bench.
+**Truncation-error control.** `trtol=1` came in for a stop at the OTA's input in the stepped dc deck at fast (see "Timestep too small at the OTA input"). From held operating points the row benches run with the default of 7 and a 100 ns time step: at tt, in a copy of the power deck with the extracted core, the per-period duty of 16 periods from the operating point agreed with `trtol=1` and a 20 ns step to within 2e-4 with 55 % of the Newton iterations, the start-up bench gave 215, 207 and 205 us at slow, tt and fast as with `trtol=1` (before the mirror paths were balanced), and the dc, supply, start-up and sine benches at every corner ran to their ends. `signoff/core.toml` keeps `trtol=1` for the core bench.
 
-**Nodeset on a node that does not exist.** The held start named dout inside the harness (`v(xmod.dout)`), but dout is the harness's port, so the node is the bench's own `dout`, and ngspice ignored that nodeset with a warning; only y had its low state as a first guess. It showed when the planted small OTA pair made the operating point of the model's +75 mV run fall back on a transient start. Fix: the nodeset names `v(dout)`. With it, the composed decks of every dc, supply, power, sine and offset run of the CI run of commit 9311012 (40 decks, 82 operating points, shortened to 1 us) found every operating point without the transient start, and so did the faulted run.
+**Nodeset on a node that does not exist.** The held start named dout inside the harness (`v(xmod.dout)`), but dout is the harness's port, so the node is the bench's own `dout`, and ngspice ignored that nodeset with a warning; only y had its low state as a first guess. It showed when the planted small OTA pair made the operating point of the model's +75 mV run fall back on a transient start, which the nodeset on `v(dout)` removed. With that nodeset in every row bench, all 82 operating points of the dc, supply, power, sine and offset decks of an earlier CI run converged (each deck shortened to 1 us), but in the CI run of commit 3bd7c53 the planted swapped OTA inputs lost the operating point of the dc bench's zero-input run at tt, so the fault was not caught. Which first guess converges turns on the netlist's node order. Fix: the row benches keep y's nodeset alone, as every CI run before had them, and the model bench runs a refused modulator run once more with dout's nodeset added.
 
 ## Model
 
 **A fixed INV1 delay put the period the wrong way round.** The first model held INV1's rise and fall delays from the core bench fixed. At tt it gave 55.6 kHz at -75 mV and 62.5 kHz at +75 mV, where the transistors gave 62.1 and 57.4 kHz, because INV1 trips once P is a given overdrive past its trip point and a steeper P reaches it sooner. Fix: each INV1 delay is scaled by the core bench's slope over the slope at that edge, which gave 59.5 and 57.9 kHz. The duty is unchanged by either form, since charge balance on P sets it.
 
 **Too few periods at slow.** The model's modulator runs first ended at 130 us, which left one whole period in the window at 75 mV at slow. Fix: they run to 150 us, with the window from 70 us.
+
+**CI time with the model and the decimator.** `.ci/run` of commit 3bd7c53 took 32 minutes. The row benches took 24 minutes, with the model and the flow running beside the three sine runs, and the three planted faults 7.7 minutes, because signoff gives each fault an equal share of the jobs: two each of eight, so the dc bench of the swapped OTA inputs ran its fast corner after the other two. The model bench spent most of its time in the core bench, whose 5 ns step limit tripled its run time: at tt, in the model's deck, a 20 ns limit gave 51 s against 128 s, with every printed figure within 0.05 %, and `core_f0` with `trtol=1` gave 69.7, 82.8 and 92.7 kHz at slow, tt and fast as before (`signoff sim signoff/core.toml core_delay --corner slow,tt,fast`). Fix: the core bench's step limit is 20 ns, and `make test` gives signoff/ligasdm.toml a job count rounded up to a multiple of three (nine on eight cores), so each fault reruns its three corners at once.
