@@ -12,7 +12,7 @@ fail() {
 [ -n "${SIGNOFF_DIR:-}" ] || fail "SIGNOFF_DIR is not set"
 [ -n "${FLOW_HOME:-}" ] || fail "FLOW_HOME is not set"
 [ -f "$FLOW_HOME/Makefile" ] || fail "no Makefile in $FLOW_HOME"
-for tool in make yosys openroad klayout nproc awk; do
+for tool in make yosys openroad klayout awk; do
     command -v "$tool" > /dev/null 2>&1 || fail "$tool is not on PATH"
 done
 
@@ -24,9 +24,10 @@ work="$out/orfs"
 config="$root/flow/config.mk"
 export TMPDIR=/tmp
 
+# Use two threads, since the flow runs beside the modulator's simulations in CI
 orfs() {
     make --no-print-directory -C "$FLOW_HOME" DESIGN_CONFIG="$config" WORK_HOME="$work" \
-        NUM_CORES="$(nproc)" "$@"
+        NUM_CORES="${FLOW_CORES:-2}" "$@"
 }
 
 # Read the flow's paths and corner libraries

@@ -145,7 +145,8 @@ def main():
         progress("SIGNOFF_CORNER and SIGNOFF_DIR are not set; run this through signoff")
         return 2
     folder = Path(folder)
-    jobs = int(os.environ.get("MODEL_JOBS", "3"))
+    # Two runs at a time end the model well within the sine bench, which runs beside it in CI
+    jobs = int(os.environ.get("MODEL_JOBS", "2"))
 
     # run the block benches and the modulator
     progress(f"running block benches and the modulator at {corner}, {jobs} at a time")

@@ -62,7 +62,7 @@ If rst_n rises between clock edges a - 1 and a, the count starts at edge a + 2, 
 
 The model's noise is an estimate: ngspice's devices are silent in transient, so the model adds a seeded noise series to the input, whose spectrum is a flicker and white fit to the `.noise` spectra of `ota_noise` and `ipath_noise` at that corner. It counts dout's edges as the decimator does and takes the SNDR in 0.5 to 30 Hz from 512 words with a Hann window.
 
-The command bench `model` (`python3 -m model bench`, with the blocks listed in its `cell`) runs `core_delay`, `ota_gm`, `ota_noise`, `ipath_noise` and `levelshifter` at its corner through signoff's header and netlist, three at a time, and the whole modulator at -75, 0 and +75 mV (`benches/model_modulator.sp`, each from its operating point, window 70 to 150 us). It writes `parameters.json`, dout's edges and the words in its run folder, and prints:
+The command bench `model` (`python3 -m model bench`, with the blocks listed in its `cell`) runs `core_delay`, `ota_gm`, `ota_noise`, `ipath_noise` and `levelshifter` at its corner through signoff's header and netlist, and the whole modulator at -75, 0 and +75 mV (`benches/model_modulator.sp`, each from its operating point, window 70 to 150 us), two simulations at a time (`MODEL_JOBS`). A modulator run whose operating point fell back on ngspice's transient start is refused and run once more with dout's low state as a further first guess. It writes `parameters.json`, dout's edges and the words in its run folder, and prints:
 
 | Figure | Meaning |
 |---|---|
@@ -77,28 +77,36 @@ The command bench `model` (`python3 -m model bench`, with the blocks listed in i
 
 ## Results
 
-The row figures below come from the runs named under the table, with the kit's models at the three locked corners: tt (0.40 V, 27 C, vddd 1.20 V), slow (ss, 0.36 V, 0 C, worst-case passives, vddd 1.08 V) and fast (ff, 0.44 V, 70 C, best-case passives, vddd 1.32 V). The core is the extracted layout inside the modulator; the OTA, bias mirror and level shifter are schematics with estimated wire loads. The offset row is a schematic mismatch run at tt, with the core extracted.
+The figures below come from the CI run of commit 28bd84e (`.ci/run` on a clean clone), with the kit's models at the three locked corners: tt (0.40 V, 27 C, vddd 1.20 V), slow (ss, 0.36 V, 0 C, worst-case passives, vddd 1.08 V) and fast (ff, 0.44 V, 70 C, best-case passives, vddd 1.32 V). In the transistor rows the core is the extracted layout inside the modulator, and the OTA, bias mirror and level shifter are schematics with estimated wire loads; the offset row is a mismatch run of those schematics at tt, with the core extracted. The SNDR and agreement rows come from the model, with parameters from block benches run at the same corner in the same command, and its noise is an estimate from `.noise`. The logic rows come from the decimator's benches and the stock flow.
 
-| Row | Limit | tt | slow | fast | Status |
-|---|---|---|---|---|---|
-| power, total, nW | at most 60 | 49.1 | | | met |
-| power, stretch, nW | at most 30 | 49.1 | | | missed (stretch) |
-| f0, kHz | 60 to 120 | 82.4 | 67.9 | 95.2 | met |
-| depth at +75 mV | 0.35 to 0.65 | 0.546 | 0.544 | 0.456 | met |
-| depth at -75 mV | 0.35 to 0.65 | 0.538 | 0.568 | 0.442 | met |
-| supply shift, mV | at most 5 | 0.16 | 2.33 | 0.11 | met |
-| offset sigma, mV, 30 samples | at most 5 | 2.08 | | | met |
-| start-up, us | at most 200 | 156 | 187 | 151 | met |
-| sine SNDR at 50 mVpp and 2 kHz, dB | at least 50 | 62.1 | 60.8 | 59.0 | met |
-| core f0 alone (`signoff/core.toml`), kHz | 60 to 120 | 82.8 | 69.7 | 92.7 | met |
+| Row | Source | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|---|
+| power, total, nW | transistors | at most 60 | 49.1 | | | met |
+| power, stretch, nW | transistors | at most 30 | 49.1 | | | missed (stretch) |
+| f0, kHz | transistors | 60 to 120 | 82.4 | 67.9 | 95.2 | met |
+| depth at +75 mV | transistors | 0.35 to 0.65 | 0.546 | 0.544 | 0.456 | met |
+| depth at -75 mV | transistors | 0.35 to 0.65 | 0.538 | 0.568 | 0.442 | met |
+| supply shift, mV | transistors | at most 5 | 0.16 | 2.33 | 0.11 | met |
+| offset sigma, mV, 30 samples | transistors | at most 5 | 2.08 | | | met |
+| start-up, us | transistors | at most 200 | 156 | 187 | 151 | met |
+| sine SNDR at 50 mVpp and 2 kHz, dB | transistors | at least 50 | 62.1 | 60.8 | 59.0 | met |
+| SNDR of the words at 50 mVpp and 10 Hz, dB | model, noise estimated | at least 50 | 53.3 | 52.3 | 51.7 | met |
+| SNDR of the words at 150 mVpp and 10 Hz, dB | model, noise estimated | at least 40 | 45.4 | 44.2 | 46.9 | met (stretch) |
+| duty error of the model at -75, 0 and +75 mV | model against transistors | at most 0.02 | 0.0016 | 0.0067 | 0.0042 | met |
+| decimator words that differ from the model's count | logic bench | 0 | 0 of 262 | | | met |
+| unknown outputs after reset | Icarus | 0 | 0 | | | met |
+| violations after routing | stock flow | 0 | 0 | | | met |
+| worst setup slack at slow and fast, 5 % derate, ns | stock flow | at least 0 | 41.8 | | | met |
+| worst hold slack at slow and fast, 5 % derate, ns | stock flow | at least 0 | 0.126 | | | met |
+| core f0 alone (`signoff/core.toml`), kHz | extracted core | 60 to 120 | 82.8 | 69.7 | 92.7 | met |
 
-The vdda and vddd shares of the power at tt are 45.8 nW and 3.3 nW; the OTA takes 26.6 nW of it (`ota_op`). At zero input u is 0.004, -0.014 and 0.005 at tt, slow and fast, and the duty moved by at most 0.001 between the halves of any dc window. The supply bench's gain is 3.70, 3.93 and 3.06 per volt of input at tt, slow and fast. The 30 offsets lie between -4.18 and 3.76 mV with a mean of 0.16 mV. The sine's second harmonic is -73.9, -68.5 and -60.4 dBc and its third -62.3, -61.5 and -65.2 dBc at tt, slow and fast. The SNDR rows of the specification are for 10 Hz in the model, which is not built yet.
+`signoff run signoff/ligasdm.toml` and `signoff run signoff/core.toml` both end in SIGNOFF PASS in that run, and the four planted faults are caught: `swapped_ota_inputs` by depth_pos, `small_ota_pair` by sndr (the model's OTA noise estimate rises to 75.5 to 77.5 uV and its SNDR falls to 47.0 to 47.5 dB over the corners), `one_flop_synchroniser` by logic_bench (73 words differ), and `swapped_c3_plates` by LVS of the core.
 
-Where a figure above comes from: every row but offset and core f0 from `signoff sim signoff/ligasdm.toml BENCH --corner slow,tt,fast` of the design committed as d1faa10, bench by bench (power at tt from the same command with the start-up bench); offset from `signoff sim signoff/ligasdm.toml offset --corner tt --samples 30` of the same commit; core f0 from `signoff run signoff/core.toml` of the same commit. `signoff run signoff/ligasdm.toml` in the CI run of commit 9311012 gave the same figures for every row it judges at its bounding corner.
+The vdda and vddd shares of the power at tt are 45.8 nW and 3.3 nW; the OTA takes 26.6 nW of it (`ota_op` of the design committed as d1faa10, whose OTA is unchanged). At zero input u is 0.004, -0.014 and 0.005 at tt, slow and fast, and the duty moved by at most 0.001 between the halves of any dc window. The supply bench's gain is 3.70, 3.93 and 3.06 per volt of input at tt, slow and fast. The 30 offsets lie between -4.18 and 3.76 mV with a mean of 0.16 mV. The sine's second harmonic is -73.9, -68.5 and -60.4 dBc and its third -62.3, -61.5 and -65.2 dBc at tt, slow and fast.
 
 ### Noise
 
-ngspice's devices are silent in transient, so the rows above say nothing about noise. The in-band noise is an estimate from `.noise`, input-referred in 0.5 to 30 Hz, for the OTA and for the current path (the switched source, the sink and the vbn branch, whose flicker moves the duty as i_sink/i_source and reaches the input through the OTA's gm at the same corner). Schematic, from `signoff sim signoff/ligasdm.toml ota_noise ipath_noise --corner slow,tt,fast` of the design committed as d1faa10:
+ngspice's devices are silent in transient, so the transistor rows above say nothing about noise. The in-band noise is an estimate from `.noise`, input-referred in 0.5 to 30 Hz, for the OTA and for the current path (the switched source, the sink and the vbn branch, whose flicker moves the duty as i_sink/i_source and reaches the input through the OTA's gm at the same corner). Schematic, from `signoff sim signoff/ligasdm.toml ota_noise ipath_noise --corner slow,tt,fast` of the design committed as d1faa10:
 
 | Estimate, uV rms | slow | tt | fast | Bench |
 |---|---|---|---|---|
@@ -106,7 +114,17 @@ ngspice's devices are silent in transient, so the rows above say nothing about n
 | current path | 19.6 | 18.6 | 19.8 | `ipath_noise` |
 | both | 32.6 | 31.9 | 35.5 | root sum of squares |
 
-Over the 24 crossings of `make crossings` the OTA gives 24.4 to 29.9 uV and the current path 17.7 to 20.3 uV. Against 17.7 mV rms of a 50 mVpp sine, 36 uV alone would leave 54 dB; the decimator's counting residual comes on top, and the model that combines them is not built yet.
+Over the 24 crossings of `make crossings` the OTA gives 24.4 to 29.9 uV and the current path 17.7 to 20.3 uV. Against 17.7 mV rms of a 50 mVpp sine, 36 uV alone would leave 54 dB, and the decimator's counting residual comes on top. The model fits a flicker and white spectrum to each bench's density and adds a seeded series of it to the input. In the CI run of commit 28bd84e its fits give the figures below in 0.5 to 30 Hz, and the SNDR of its words without and with the noise:
+
+| Model, 50 mVpp at 10 Hz | slow | tt | fast |
+|---|---|---|---|
+| OTA noise, fitted, uV rms (estimate) | 26.2 | 26.1 | 29.7 |
+| current-path noise, fitted, uV rms (estimate) | 19.5 | 18.5 | 19.7 |
+| both, uV rms (estimate) | 32.6 | 31.9 | 35.7 |
+| SNDR without noise (counting residual and distortion), dB | 54.3 | 56.4 | 55.0 |
+| SNDR with the noise estimate, dB | 52.3 | 53.3 | 51.7 |
+
+The counting residual moved by about 1 dB between runs whose block figures differed by under 0.1 %, because it depends on how the carrier's period falls against the frame, so the sndr row's margin of 1.7 dB at fast is not much more than that.
 
 ### Blocks
 

@@ -44,7 +44,16 @@ ROWS_TABLE
 
 The noise in the model is an estimate: ngspice's devices are silent in transient, so the model adds a seeded noise series whose spectrum is fitted to `.noise` of the OTA and of the current path (switched source, sink and vbn branch) at that corner. The table below splits the model's SNDR into its parts.
 
-NOISE_TABLE
+| Model figure, at 50 mVpp and 10 Hz unless stated | slow | tt | fast |
+|---|---|---|---|
+| OTA noise, uV rms in 0.5 to 30 Hz (estimate from `ota_noise`) | 26.2 | 26.1 | 29.7 |
+| current-path noise, uV rms (estimate from `ipath_noise`) | 19.5 | 18.5 | 19.7 |
+| both, uV rms (estimate) | 32.6 | 31.9 | 35.7 |
+| SNDR without noise, dB (counting residual and distortion) | 54.3 | 56.4 | 55.0 |
+| SNDR with the noise estimate, dB (row `sndr`) | 52.3 | 53.3 | 51.7 |
+| SNDR at 150 mVpp with the noise estimate, dB (row `sndr_stretch`) | 44.2 | 45.4 | 46.9 |
+
+The counting residual moves by about 1 dB with small changes of the period, so the margin of the `sndr` row is about 1.7 dB at its worst corner.
 
 ## Curves
 
