@@ -77,7 +77,7 @@ The command bench `model` (`python3 -m model bench`, with the blocks listed in i
 
 ## Results
 
-The figures below come from the CI run of commit 28bd84e (`.ci/run` on a clean clone), with the kit's models at the three locked corners: tt (0.40 V, 27 C, vddd 1.20 V), slow (ss, 0.36 V, 0 C, worst-case passives, vddd 1.08 V) and fast (ff, 0.44 V, 70 C, best-case passives, vddd 1.32 V). In the transistor rows the core is the extracted layout inside the modulator, and the OTA, bias mirror and level shifter are schematics with estimated wire loads; the offset row is a mismatch run of those schematics at tt, with the core extracted. The SNDR and agreement rows come from the model, with parameters from block benches run at the same corner in the same command, and its noise is an estimate from `.noise`. The logic rows come from the decimator's benches and the stock flow.
+The figures below come from the CI run of commit 22a1c00 (`.ci/run` on a clean clone; the run of commit 28bd84e, whose benches and circuits are the same, gave the same figures), with the kit's models at the three locked corners: tt (0.40 V, 27 C, vddd 1.20 V), slow (ss, 0.36 V, 0 C, worst-case passives, vddd 1.08 V) and fast (ff, 0.44 V, 70 C, best-case passives, vddd 1.32 V). In the transistor rows the core is the extracted layout inside the modulator, and the OTA, bias mirror and level shifter are schematics with estimated wire loads; the offset row is a mismatch run of those schematics at tt, with the core extracted. The SNDR and agreement rows come from the model, with parameters from block benches run at the same corner in the same command, and its noise is an estimate from `.noise`. The logic rows come from the decimator's benches and the stock flow.
 
 | Row | Source | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|---|
@@ -114,7 +114,7 @@ ngspice's devices are silent in transient, so the transistor rows above say noth
 | current path | 19.6 | 18.6 | 19.8 | `ipath_noise` |
 | both | 32.6 | 31.9 | 35.5 | root sum of squares |
 
-Over the 24 crossings of `make crossings` the OTA gives 24.4 to 29.9 uV and the current path 17.7 to 20.3 uV. Against 17.7 mV rms of a 50 mVpp sine, 36 uV alone would leave 54 dB, and the decimator's counting residual comes on top. The model fits a flicker and white spectrum to each bench's density and adds a seeded series of it to the input. In the CI run of commit 28bd84e its fits give the figures below in 0.5 to 30 Hz, and the SNDR of its words without and with the noise:
+Over the 24 crossings of `make crossings` the OTA gives 24.4 to 29.9 uV and the current path 17.7 to 20.3 uV. Against 17.7 mV rms of a 50 mVpp sine, 36 uV alone would leave 54 dB, and the decimator's counting residual comes on top. The model fits a flicker and white spectrum to each bench's density and adds a seeded series of it to the input. In the CI run of commit 22a1c00 its fits give the figures below in 0.5 to 30 Hz, and the SNDR of its words without and with the noise:
 
 | Model, 50 mVpp at 10 Hz | slow | tt | fast |
 |---|---|---|---|
@@ -128,7 +128,7 @@ The counting residual moved by about 1 dB between runs whose block figures diffe
 
 ### Blocks
 
-Schematic unless stated, from `signoff sim signoff/ligasdm.toml BENCH --corner CORNER`; the OTA rows from such runs of the design committed as d1faa10 (`ota_gm`, `ota_op`, `ota_noise`, `ipath_noise` at slow, tt and fast) and `ota_distortion` of the same OTA, the other rows from earlier runs of blocks that have not changed since; the core figures are from `signoff run signoff/core.toml` and `signoff sim signoff/core.toml core_delay` on the extracted layout.
+Schematic unless stated, from `signoff sim signoff/ligasdm.toml BENCH --corner CORNER`; the OTA rows from such runs of the design committed as d1faa10 (`ota_gm`, `ota_op`, `ota_noise`, `ipath_noise` at slow, tt and fast) and `ota_distortion` of the same OTA, the other rows from earlier runs of blocks that have not changed since; the core figures are from `signoff sim signoff/core.toml core_delay --corner slow,tt,fast` on the extracted layout, run again with the 20 ns step limit of commit 28bd84e, which gave the same figures.
 
 | Figure | slow | tt | fast | Bench |
 |---|---|---|---|---|
@@ -153,7 +153,7 @@ The drawn core is 182 by 124 um (22 592 um2, from `signoff run signoff/core.toml
 
 ### Crossings
 
-`make crossings` runs the block benches at 24 crossings of process (ss, ff, sf, fs), supply (0.36, 0.44 V), temperature (0, 70 C) and passives (worst and best case), with the core extracted. The OTA columns come from `make crossings CROSSING_BENCHES="ota_gm ota_distortion"` and `make crossings CROSSING_BENCHES=ota_noise` on the OTA with balanced mirror paths (7 minutes on 8 jobs); the core, current-path and level-shifter columns from the last whole run, whose blocks are unchanged since (16 minutes on 6 jobs).
+`make crossings` runs the block benches at 24 crossings of process (ss, ff, sf, fs), supply (0.36, 0.44 V), temperature (0, 70 C) and passives (worst and best case), with the core extracted. The OTA columns come from `make crossings CROSSING_BENCHES="ota_gm ota_distortion"` and `make crossings CROSSING_BENCHES=ota_noise` on the OTA with balanced mirror paths (7 minutes on 8 jobs); the core, current-path and level-shifter columns from the last whole run, whose blocks are unchanged since (16 minutes on 6 jobs). That run's core bench had a 5 ns step limit, now 20 ns; the crossings were not run again after that change, which at slow, tt and fast left the core's figures unchanged to three digits.
 
 | Crossing | core f0, kHz | INV1 trip, mV | OTA u at +75 / -75 mV | OTA io at zero input, nA | OTA second harmonic at 2 kHz, dBc | OTA noise estimate, uV | current path noise estimate, uV | level shifter skew, ns | static current high / low, nA | energy per edge, fJ |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -234,7 +234,7 @@ The start-up bench ramps both supplies from 0 in 10 µs. Every other row bench s
 
 The row benches use `method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 cshunt=1e-16` with ngspice's default truncation-error control and a 100 ns step. At tt, from the operating point, each period's duty agreed within 2e-4 with `trtol=1` and a 20 ns step, which took 1.8 times as many Newton iterations (see `doc/failures.md`). `signoff/core.toml` keeps `trtol=1` for the core bench, whose step limit is 20 ns. The sine bench runs at 2 kHz rather than inside the signal band, to keep CI within its time; each cycle still holds about 40 output periods, and the OTA's second harmonic, which grows with frequency, is larger there than in the band.
 
-Run times on this machine, one ngspice thread a run with eight runs sharing the 8 cores, from the runs named under Results: `dc` 6 to 7 minutes a corner, `supply` about 7, `sine` 9 to 11, `startup` about 4, `power` about 2, and each `offset` sample about 4. `signoff run signoff/core.toml` takes about 11 minutes on one core of an idle machine, 4 of them the DRC deck and most of the rest the core bench at three corners. `make test` runs it beside `signoff run signoff/ligasdm.toml`, where it took 12 minutes in the CI run of commit 9311012. `.ci/run` on a clean clone of commit 9311012, whose benches and circuits are those of this commit, took 27 minutes on 8 cores, within the 30-minute aim: 22 minutes of row benches and 4 of the planted fault's dc runs, with the core's checks beside them. The same benches took 31 minutes in a run of commit 39a1729 and 43 minutes in one of commit 7150f47, while other simulations shared the machine; in every run the three sine runs started after the thirty offset samples, so they end the row benches.
+Run times on this machine, one ngspice thread a run with nine runs sharing the 8 cores, from the CI run of commit 22a1c00: `dc` 3.5 to 5.5 minutes a corner, `supply` 4 to 5.5, `sine` 7.5 to 9, `startup` 3 to 5, `power` 1.5, each `offset` sample 2 to 3, `model` 3.5 to 4.5 a corner (two simulations at a time), `flow` 3, `decimator` 1 and `reset` 0.25. `signoff run signoff/core.toml` took 5 minutes beside them. `.ci/run` on a clean clone of commit 22a1c00 took 25 minutes on 8 cores, within the 30-minute aim: 21 minutes of row benches and 4.5 of the three planted faults, with the core's checks beside them. The three sine runs start after the thirty offset samples, so they end the row benches, and the model, the decimator's benches and the flow run beside them. signoff gives each planted fault an equal share of the jobs, so `make test` gives signoff/ligasdm.toml nine jobs, three for each fault's three corners. Earlier runs took 32 minutes (commit 3bd7c53, with eight jobs, a 5 ns step limit in the core bench and the model three simulations at a time) and 30 minutes (commit 28bd84e, with nine jobs and the 20 ns limit).
 
 ## Documents
 

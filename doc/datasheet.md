@@ -38,26 +38,47 @@ Drive the inputs from sources of up to 100 kOhm with about 1 pF a side, sink ire
 
 ## Performance
 
-Each row is held at three corners: tt (0.40 V, 27 C, vddd 1.20 V), slow (ss, 0.36 V, 0 C, worst-case passives, vddd 1.08 V) and fast (ff, 0.44 V, 70 C, best-case passives, vddd 1.32 V). The source column says where a figure comes from. "Extracted core" means the whole modulator on transistors, with the core (oscillator and capacitor array) extracted from its layout and the OTA, bias mirror and level shifter as schematics with estimated wire loads. "Model" means the behavioural model of `model/`, whose parameters come from block benches run at the same corner in the same command. Every figure comes from the CI run of commit CI_COMMIT (`.ci/run` on a clean clone, which runs `signoff run signoff/ligasdm.toml` and `signoff run signoff/core.toml`).
+Each row is held at three corners: tt (0.40 V, 27 C, vddd 1.20 V), slow (ss, 0.36 V, 0 C, worst-case passives, vddd 1.08 V) and fast (ff, 0.44 V, 70 C, best-case passives, vddd 1.32 V). The source column says where a figure comes from. "Extracted core" means the whole modulator on transistors, with the core (oscillator and capacitor array) extracted from its layout and the OTA, bias mirror and level shifter as schematics with estimated wire loads. "Model" means the behavioural model of `model/`, whose parameters come from block benches run at the same corner in the same command. Every figure comes from the CI run of commit 22a1c00 (`.ci/run` on a clean clone, which runs `signoff run signoff/ligasdm.toml` and `signoff run signoff/core.toml`), and both configurations ended in SIGNOFF PASS there.
 
-ROWS_TABLE
+| Row | Limit | tt | slow | fast | Source |
+|---|---|---|---|---|---|
+| Total power, nW | at most 60 | 49.1 | | | extracted core |
+| Total power, stretch goal, nW | at most 30 | 49.1 (missed) | | | extracted core |
+| f0 at zero input, kHz | 60 to 120 | 82.4 | 67.9 | 95.2 | extracted core |
+| u at +75 mV | 0.35 to 0.65 | 0.546 | 0.544 | 0.456 | extracted core |
+| u at -75 mV, magnitude | 0.35 to 0.65 | 0.538 | 0.568 | 0.442 | extracted core |
+| Input-referred shift for vdda 0.36 to 0.44 V, mV | at most 5 | 0.16 | 2.33 | 0.11 | extracted core |
+| Offset sigma, 30 mismatch samples, mV | at most 5 | 2.08 | | | extracted core, schematic mismatch |
+| Start-up to the second full period, us | at most 200 | 156 | 187 | 151 | extracted core |
+| Sine SNDR, 50 mVpp at 2 kHz, per-period decode, dB | at least 50 | 62.1 | 60.8 | 59.0 | extracted core |
+| SNDR of the words, 50 mVpp at 10 Hz, 0.5 to 30 Hz, dB | at least 50 | 53.3 | 52.3 | 51.7 | model, noise estimated |
+| SNDR of the words, 150 mVpp at 10 Hz, stretch goal, dB | at least 40 | 45.4 | 44.2 | 46.9 | model, noise estimated |
+| Model duty against transistors at -75, 0 and +75 mV | at most 0.02 | 0.0016 | 0.0067 | 0.0042 | model and extracted core |
+| Decimator words that differ from the model's count | 0 | 0 of 262 | | | Verilator testbench |
+| Unknown decimator outputs after reset | 0 | 0 | | | Icarus testbench |
+| Decimator violations after routing | 0 | 0 | | | stock OpenROAD flow |
+| Decimator setup slack, worst of slow and fast, 5 % derate, ns | at least 0 | 41.8 | | | stock OpenROAD flow |
+| Decimator hold slack, worst of slow and fast, 5 % derate, ns | at least 0 | 0.126 | | | stock OpenROAD flow |
+| Core alone, f0, kHz | 60 to 120 | 82.8 | 69.7 | 92.7 | extracted core |
+
+The power splits into 45.8 nW from vdda and 3.3 nW from vddd at tt. The sine's second harmonic is -73.9, -68.5 and -60.4 dBc and its third -62.3, -61.5 and -65.2 dBc at tt, slow and fast. The decimator's rows have no analog corner, and the flow times its routed netlist at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries.
 
 The noise in the model is an estimate: ngspice's devices are silent in transient, so the model adds a seeded noise series whose spectrum is fitted to `.noise` of the OTA and of the current path (switched source, sink and vbn branch) at that corner. The table below splits the model's SNDR into its parts.
 
-| Model figure, at 50 mVpp and 10 Hz unless stated | slow | tt | fast |
+| Model figure, at 50 mVpp and 10 Hz unless stated | tt | slow | fast |
 |---|---|---|---|
-| OTA noise, uV rms in 0.5 to 30 Hz (estimate from `ota_noise`) | 26.2 | 26.1 | 29.7 |
-| current-path noise, uV rms (estimate from `ipath_noise`) | 19.5 | 18.5 | 19.7 |
-| both, uV rms (estimate) | 32.6 | 31.9 | 35.7 |
-| SNDR without noise, dB (counting residual and distortion) | 54.3 | 56.4 | 55.0 |
-| SNDR with the noise estimate, dB (row `sndr`) | 52.3 | 53.3 | 51.7 |
-| SNDR at 150 mVpp with the noise estimate, dB (row `sndr_stretch`) | 44.2 | 45.4 | 46.9 |
+| OTA noise, uV rms in 0.5 to 30 Hz (estimate from `ota_noise`) | 26.1 | 26.2 | 29.7 |
+| current-path noise, uV rms (estimate from `ipath_noise`) | 18.5 | 19.5 | 19.7 |
+| both, uV rms (estimate) | 31.9 | 32.6 | 35.7 |
+| SNDR without noise, dB (counting residual and distortion) | 56.4 | 54.3 | 55.0 |
+| SNDR with the noise estimate, dB (row `sndr`) | 53.3 | 52.3 | 51.7 |
+| SNDR at 150 mVpp with the noise estimate, dB (row `sndr_stretch`) | 45.4 | 44.2 | 46.9 |
 
 The counting residual moves by about 1 dB with small changes of the period, so the margin of the `sndr` row is about 1.7 dB at its worst corner.
 
 ## Curves
 
-u and the output frequency against a DC input, from the model (lines) and the whole modulator on transistors with the extracted core (points), made by `make plots`: `signoff sim signoff/ligasdm.toml model --corner slow,tt,fast` of commit PLOT_COMMIT, then `python3 -m model.plot`.
+u and the output frequency against a DC input, from the model (lines) and the whole modulator on transistors with the extracted core (points), made by `make plots`: `signoff sim signoff/ligasdm.toml model --corner slow,tt,fast` of commit 28bd84e, then `python3 -m model.plot`. The model's figures of that run equal those of the CI run, and the transistor points are the model bench's own runs of the whole modulator.
 
 ![u and frequency against the DC input](transfer.png)
 
@@ -75,7 +96,9 @@ The drawn core, 182 by 124 um, with C3 at the centre of a common-centroid array 
 
 The decimator passes din through two flip-flops, counts the clocks at which the second is high over frames of 128 000 clocks, and at the end of each frame loads the count halved into word and pulses word_valid. The count is a first-order sinc filter of the pulse train, so the carrier's residual and the in-band noise set the SNDR together. Its self-checking bench (`benches/decimator_tb.sv`, bench `decimator`) drives din with the model's edge times at tt and compares every word bit-exactly with the model's own count on the same clock and latency. The bench clock is exactly 61 035 ps, because 61.035 156 25 ns has no exact Verilog time, and every edge that the model writes lies half a picosecond off that grid, so that no edge meets a clock edge.
 
-FLOW_TEXT
+The flow (`flow/run.sh`, `make flow`) synthesises the decimator with Yosys and takes it through OpenROAD-flow-scripts' stock ihp-sg13g2 platform, repairing at the slow and fast corners. It then times the routed netlist with the flow's parasitics at each corner alone, with the SDC's 5 % derate on cells and nets. The decimator holds 55 flip-flops in about 200 cells. din and rst_n are taken as asynchronous: each is bounded to one clock period and has no hold check, and `word` and `word_valid` are given 30 % of the period as output delay. Routing leaves no violation, the worst setup slack is 41.8 ns (an output into its budget) and the worst hold slack 0.126 ns (din's synchroniser at fast).
+
+The decimator is not part of the hard IP's power, and neither is the flip-flop that dout drives.
 
 ## Changes from the 0.25 V original
 
@@ -88,7 +111,7 @@ ligasdm carries the modulator of *Asynchronous sigma-delta modulator for biomedi
 | INV1 | plain inverter chain | two trip stages, each an nMOS trip device against a pull-up copied from vbp, then a K driver | A plain or starved first stage was too slow at slow or burned too much crowbar current at tt, and a starved one had a dead zone; with IREF-referenced pull-ups the delay follows IREF at every corner |
 | Current sources | two IREF sources steered to P or to auxiliary loads | a 2 IREF source switched in its source leg against a constant IREF sink | Steering switches leaked at fast and starved at slow with 0.1 V of drive; a switched sink dumped its channel charge into P |
 | Level shifter | none | Wilson-mirror level shifter with a cross-driven input pair and vbn-limited holders | dout drives the 1.2 V core, and a current-limited shifter must not linger at mid-rail |
-| Noise sizing | sized for offset | about 14 000 um2 of gate in the OTA and 400 to 720 um2 a device in the current path | 50 dB at 50 mVpp leaves about 40 uV rms of noise in band, and flicker falls only with gate area |
+| Noise sizing | unit transistors of 0.4 to 2 um a side (section 4.1) | about 14 000 um2 of gate in the OTA and 400 to 720 um2 a device in the current path | 50 dB at 50 mVpp leaves about 40 uV rms of noise in band, and flicker falls only with gate area |
 | Decimator | output sampled at 25 MHz by the test set-up | counting decimator in SystemVerilog, 16-bit words at 128 S/s | The SoC needs words, and a count of high clocks is the simplest filter for a duty-cycle code |
 
 The thesis's complete model (section 3.3) adds a fixed delay to each half period and so predicts a compression of u. Charge balance on P rules that out, because P returns to the same voltage each period whatever the loop delays, and the model of `model/` follows the charge on P edge by edge instead.
