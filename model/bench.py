@@ -21,7 +21,7 @@ SKIPPED_WORDS = 2
 FIRST_EDGE = 3
 INPUTS = {"neg": -0.075, "zero": 0.0, "pos": 0.075}
 NOISE_RATE = 8192.0
-SEEDS = {"typical": 1, "full_scale": 2}
+SEEDS = {"typical": range(1, 9), "full_scale": range(11, 19)}
 
 
 def progress(text):
@@ -180,16 +180,37 @@ def main():
     counting, _, _ = spectrum.sndr(words[SKIPPED_WORDS:], FREQUENCY)
     print(f"sndr_counting_db = {counting:.2f}")
 
-    progress("decimating 50 mVpp at 10 Hz with the noise estimate")
-    edges, words = record(parameters, AMPLITUDE, SEEDS["typical"])
-    typical, power, bins = spectrum.sndr(words[SKIPPED_WORDS:], FREQUENCY)
+    progress(f"decimating 50 mVpp at 10 Hz with the noise estimate, seeds {SEEDS['typical'].start} to "
+             f"{SEEDS['typical'].stop - 1}")
+    typical, power, bins, spread = over_seeds(parameters, AMPLITUDE, SEEDS["typical"], folder)
     print(f"sndr_db = {typical:.2f}")
-    count.write_edges(folder / "edges.txt", edges)
-    np.savetxt(folder / "words.txt", words, fmt="%d")
+    print(f"sndr_seed_least_db = {min(spread):.2f}")
+    print(f"sndr_seed_most_db = {max(spread):.2f}")
     np.savetxt(folder / "spectrum.txt", np.column_stack([bins, power]), fmt="%.6e")
 
-    progress("decimating 150 mVpp at 10 Hz with the noise estimate")
-    _, words = record(parameters, FULL_SCALE, SEEDS["full_scale"])
-    full_scale, _, _ = spectrum.sndr(words[SKIPPED_WORDS:], FREQUENCY)
+    progress(f"decimating 150 mVpp at 10 Hz with the noise estimate, seeds {SEEDS['full_scale'].start} to "
+             f"{SEEDS['full_scale'].stop - 1}")
+    full_scale, _, _, _ = over_seeds(parameters, FULL_SCALE, SEEDS["full_scale"])
     print(f"sndr_full_scale_db = {full_scale:.2f}")
     return 0
+
+
+def over_seeds(parameters, amplitude, seeds, folder=None):
+    """SNDR of the mean spectrum of one record for each seed, and each record's own SNDR.
+
+    One record's noise in 0.5 to 30 Hz is a handful of bins, so its SNDR moved by 2 dB from seed to seed.
+    """
+    powers = []
+    spread = []
+    for seed in seeds:
+        edges, words = record(parameters, amplitude, seed)
+        value, power, bins = spectrum.sndr(words[SKIPPED_WORDS:], FREQUENCY)
+        powers.append(power)
+        spread.append(value)
+
+        # keep the first record's edges and words
+        if folder is not None and seed == seeds[0]:
+            count.write_edges(folder / "edges.txt", edges)
+            np.savetxt(folder / "words.txt", words, fmt="%d")
+    power = np.mean(powers, axis=0)
+    return spectrum.sndr_of(power, bins, FREQUENCY), power, bins, spread

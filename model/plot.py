@@ -66,8 +66,8 @@ def output_spectrum(folder, target):
     axes.set_ylim(-120, 5)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("dB relative to the sine")
-    axes.set_title(f"model at {folder.name}, 50 mVpp at 10 Hz, 512 words: SNDR {values['sndr_db']:.1f} dB "
-                   "(noise estimated)", fontsize=8)
+    axes.set_title(f"model at {folder.name}, 50 mVpp at 10 Hz, mean of 8 records: "
+                   f"SNDR {values['sndr_db']:.1f} dB (noise estimated)", fontsize=8)
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()
