@@ -24,9 +24,9 @@ work="$out/orfs"
 config="$root/flow/config.mk"
 export TMPDIR=/tmp
 
-# Use two threads, since the flow runs beside the modulator's simulations in CI
+# Use two threads at low priority, since the flow runs beside the modulator's simulations in CI
 orfs() {
-    make --no-print-directory -C "$FLOW_HOME" DESIGN_CONFIG="$config" WORK_HOME="$work" \
+    nice -n 10 make --no-print-directory -C "$FLOW_HOME" DESIGN_CONFIG="$config" WORK_HOME="$work" \
         NUM_CORES="${FLOW_CORES:-2}" "$@"
 }
 

@@ -145,7 +145,9 @@ def main():
         progress("SIGNOFF_CORNER and SIGNOFF_DIR are not set; run this through signoff")
         return 2
     folder = Path(folder)
-    # Two runs at a time end the model well within the sine bench, which runs beside it in CI
+
+    # Yield to the row benches, since the sine runs that end them run beside the model in CI
+    os.nice(10)
     jobs = int(os.environ.get("MODEL_JOBS", "2"))
 
     # run the block benches and the modulator

@@ -60,14 +60,15 @@ If rst_n rises between clock edges a - 1 and a, the count starts at edge a + 2, 
 
 `model/` is a behavioural model of the modulator that follows the charge on P edge by edge (`model/asdm.py`). In each half period P moves at the slope that the core bench measured for its current source or sink, plus the OTA's current over P's capacitance. The OTA's current is a polynomial fitted to its Gm curve (`ota_gm`), less its output conductance times P's distance from the trip point. When P passes the trip point, K switches after INV1's delay, which is scaled by the core bench's slope over the slope at that edge, and P steps by H. y switches after INV2's delay, and dout after the level shifter's rise or fall delay. P's step and the charge left on P at each switching are solved from the core bench's y phases. No fixed delay is added to each half period, so the delays lengthen the period and leave the duty as charge balance sets it.
 
-The model's noise is an estimate: ngspice's devices are silent in transient, so the model adds a seeded noise series to the input, whose spectrum is a flicker and white fit to the `.noise` spectra of `ota_noise` and `ipath_noise` at that corner. It counts dout's edges as the decimator does and takes the SNDR in 0.5 to 30 Hz from 512 words with a Hann window.
+The model's noise is an estimate: ngspice's devices are silent in transient, so the model adds a seeded noise series to the input, whose spectrum is a flicker and white fit to the `.noise` spectra of `ota_noise` and `ipath_noise` at that corner. It counts dout's edges as the decimator does and takes the SNDR in 0.5 to 30 Hz from the mean spectrum of eight records of 512 words, each with its own noise seed and a Hann window, because the noise power in one record's band is itself a random quantity, and a single record's SNDR moved by up to 2 dB from seed to seed.
 
 The command bench `model` (`python3 -m model bench`, with the blocks listed in its `cell`) runs `core_delay`, `ota_gm`, `ota_noise`, `ipath_noise` and `levelshifter` at its corner through signoff's header and netlist, and the whole modulator at -75, 0 and +75 mV (`benches/model_modulator.sp`, each from its operating point, window 70 to 150 us), two simulations at a time (`MODEL_JOBS`). A modulator run whose operating point fell back on ngspice's transient start is refused and run once more with dout's low state as a further first guess. It writes `parameters.json`, dout's edges and the words in its run folder, and prints:
 
 | Figure | Meaning |
 |---|---|
-| sndr_db | 50 mVpp at 10 Hz, with the noise estimate (row `sndr`) |
-| sndr_full_scale_db | 150 mVpp at 10 Hz, with the noise estimate (row `sndr_stretch`) |
+| sndr_db | 50 mVpp at 10 Hz, with the noise estimate, seeds 1 to 8 (row `sndr`) |
+| sndr_seed_least_db, sndr_seed_most_db | the least and most SNDR of the eight records alone |
+| sndr_full_scale_db | 150 mVpp at 10 Hz, with the noise estimate, seeds 11 to 18 (row `sndr_stretch`) |
 | sndr_counting_db | 50 mVpp at 10 Hz with no noise: the counting residual and distortion |
 | noise_uv, noise_ota_estimate_uv, noise_ipath_estimate_uv | the fitted noise in 0.5 to 30 Hz, input-referred |
 | duty_error | largest difference of the model's duty from the transistors' at -75, 0 and +75 mV (row `model_agreement`) |
@@ -90,8 +91,8 @@ The figures below come from the CI run of commit 22a1c00 (`.ci/run` on a clean c
 | offset sigma, mV, 30 samples | transistors | at most 5 | 2.08 | | | met |
 | start-up, us | transistors | at most 200 | 156 | 187 | 151 | met |
 | sine SNDR at 50 mVpp and 2 kHz, dB | transistors | at least 50 | 62.1 | 60.8 | 59.0 | met |
-| SNDR of the words at 50 mVpp and 10 Hz, dB | model, noise estimated | at least 50 | 53.3 | 52.3 | 51.7 | met |
-| SNDR of the words at 150 mVpp and 10 Hz, dB | model, noise estimated | at least 40 | 45.4 | 44.2 | 46.9 | met (stretch) |
+| SNDR of the words at 50 mVpp and 10 Hz, dB | model, noise estimated | at least 50 | 52.5 | 51.5 | 51.2 | met |
+| SNDR of the words at 150 mVpp and 10 Hz, dB | model, noise estimated | at least 40 | 45.5 | 44.1 | 47.0 | met (stretch) |
 | duty error of the model at -75, 0 and +75 mV | model against transistors | at most 0.02 | 0.0016 | 0.0067 | 0.0042 | met |
 | decimator words that differ from the model's count | logic bench | 0 | 0 of 262 | | | met |
 | unknown outputs after reset | Icarus | 0 | 0 | | | met |
@@ -122,9 +123,10 @@ Over the 24 crossings of `make crossings` the OTA gives 24.4 to 29.9 uV and the 
 | current-path noise, fitted, uV rms (estimate) | 19.5 | 18.5 | 19.7 |
 | both, uV rms (estimate) | 32.6 | 31.9 | 35.7 |
 | SNDR without noise (counting residual and distortion), dB | 54.3 | 56.4 | 55.0 |
-| SNDR with the noise estimate, dB | 52.3 | 53.3 | 51.7 |
+| SNDR with the noise estimate, mean spectrum of eight records, dB | 51.5 | 52.5 | 51.2 |
+| SNDR of single records, least to most, dB | 50.8 to 52.3 | 51.3 to 53.3 | 50.6 to 51.7 |
 
-The counting residual moved by about 1 dB between runs whose block figures differed by under 0.1 %, because it depends on how the carrier's period falls against the frame, so the sndr row's margin of 1.7 dB at fast is not much more than that.
+The counting residual moved by about 1 dB between runs whose block figures differed by under 0.1 %, because it depends on how the carrier's period falls against the frame. The sndr row's margin is 1.2 dB at fast, and every single record stays above 50 dB.
 
 ### Blocks
 

@@ -51,8 +51,8 @@ Each row is held at three corners: tt (0.40 V, 27 C, vddd 1.20 V), slow (ss, 0.3
 | Offset sigma, 30 mismatch samples, mV | at most 5 | 2.08 | | | extracted core, schematic mismatch |
 | Start-up to the second full period, us | at most 200 | 156 | 187 | 151 | extracted core |
 | Sine SNDR, 50 mVpp at 2 kHz, per-period decode, dB | at least 50 | 62.1 | 60.8 | 59.0 | extracted core |
-| SNDR of the words, 50 mVpp at 10 Hz, 0.5 to 30 Hz, dB | at least 50 | 53.3 | 52.3 | 51.7 | model, noise estimated |
-| SNDR of the words, 150 mVpp at 10 Hz, stretch goal, dB | at least 40 | 45.4 | 44.2 | 46.9 | model, noise estimated |
+| SNDR of the words, 50 mVpp at 10 Hz, 0.5 to 30 Hz, dB | at least 50 | 52.5 | 51.5 | 51.2 | model, noise estimated |
+| SNDR of the words, 150 mVpp at 10 Hz, stretch goal, dB | at least 40 | 45.5 | 44.1 | 47.0 | model, noise estimated |
 | Model duty against transistors at -75, 0 and +75 mV | at most 0.02 | 0.0016 | 0.0067 | 0.0042 | model and extracted core |
 | Decimator words that differ from the model's count | 0 | 0 of 262 | | | Verilator testbench |
 | Unknown decimator outputs after reset | 0 | 0 | | | Icarus testbench |
@@ -71,10 +71,11 @@ The noise in the model is an estimate: ngspice's devices are silent in transient
 | current-path noise, uV rms (estimate from `ipath_noise`) | 18.5 | 19.5 | 19.7 |
 | both, uV rms (estimate) | 31.9 | 32.6 | 35.7 |
 | SNDR without noise, dB (counting residual and distortion) | 56.4 | 54.3 | 55.0 |
-| SNDR with the noise estimate, dB (row `sndr`) | 53.3 | 52.3 | 51.7 |
-| SNDR at 150 mVpp with the noise estimate, dB (row `sndr_stretch`) | 45.4 | 44.2 | 46.9 |
+| SNDR with the noise estimate, mean spectrum of eight records, dB (row `sndr`) | 52.5 | 51.5 | 51.2 |
+| SNDR of single records, least to most, dB | 51.3 to 53.3 | 50.8 to 52.3 | 50.6 to 51.7 |
+| SNDR at 150 mVpp with the noise estimate, dB (row `sndr_stretch`) | 45.5 | 44.1 | 47.0 |
 
-The counting residual moves by about 1 dB with small changes of the period, so the margin of the `sndr` row is about 1.7 dB at its worst corner.
+Each record is 4 s of signal with its own noise seed, and the row takes the mean spectrum of eight, because the noise power in one record's band is itself a random quantity. The counting residual moves by about 1 dB with small changes of the period. The margin of the `sndr` row is 1.2 dB at its worst corner, and every single record stays above 50 dB.
 
 ## Curves
 
@@ -84,7 +85,7 @@ u and the output frequency against a DC input, from the model (lines) and the wh
 
 The model's duty follows the transistors within the model_agreement row at every corner. Its period at ±75 mV differs from the transistors' by up to 8 % at fast, because INV1's delay is taken as a fixed overdrive past the trip point; the period does not enter the duty, which charge balance on P sets.
 
-The decimated output spectrum of the model at tt for a 50 mVpp sine at 10 Hz, 512 words with a Hann window, from the same run:
+The decimated output spectrum of the model at tt for a 50 mVpp sine at 10 Hz, the mean of eight records of 512 words with a Hann window, from the same run:
 
 ![model output spectrum](spectrum.png)
 
