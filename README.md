@@ -78,7 +78,7 @@ The command bench `model` (`python3 -m model bench`, with the blocks listed in i
 
 ## Results
 
-The figures below come from the CI run of commit 22a1c00 (`.ci/run` on a clean clone; the run of commit 28bd84e, whose benches and circuits are the same, gave the same figures), with the kit's models at the three locked corners: tt (0.40 V, 27 C, vddd 1.20 V), slow (ss, 0.36 V, 0 C, worst-case passives, vddd 1.08 V) and fast (ff, 0.44 V, 70 C, best-case passives, vddd 1.32 V). In the transistor rows the core is the extracted layout inside the modulator, and the OTA, bias mirror and level shifter are schematics with estimated wire loads; the offset row is a mismatch run of those schematics at tt, with the core extracted. The SNDR and agreement rows come from the model, with parameters from block benches run at the same corner in the same command, and its noise is an estimate from `.noise`. The logic rows come from the decimator's benches and the stock flow.
+The figures below come from the CI run of commit e7d1338 (`.ci/run` on a clean clone), with the kit's models at the three locked corners: tt (0.40 V, 27 C, vddd 1.20 V), slow (ss, 0.36 V, 0 C, worst-case passives, vddd 1.08 V) and fast (ff, 0.44 V, 70 C, best-case passives, vddd 1.32 V). In the transistor rows the core is the extracted layout inside the modulator, and the OTA, bias mirror and level shifter are schematics with estimated wire loads; the offset row is a mismatch run of those schematics at tt, with the core extracted. The SNDR and agreement rows come from the model, with parameters from block benches run at the same corner in the same command, and its noise is an estimate from `.noise`. The logic rows come from the decimator's benches and the stock flow.
 
 | Row | Source | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|---|
@@ -101,7 +101,7 @@ The figures below come from the CI run of commit 22a1c00 (`.ci/run` on a clean c
 | worst hold slack at slow and fast, 5 % derate, ns | stock flow | at least 0 | 0.126 | | | met |
 | core f0 alone (`signoff/core.toml`), kHz | extracted core | 60 to 120 | 82.8 | 69.7 | 92.7 | met |
 
-`signoff run signoff/ligasdm.toml` and `signoff run signoff/core.toml` both end in SIGNOFF PASS in that run, and the four planted faults are caught: `swapped_ota_inputs` by depth_pos, `small_ota_pair` by sndr (the model's OTA noise estimate rises to 75.5 to 77.5 uV and its SNDR falls to 47.0 to 47.5 dB over the corners), `one_flop_synchroniser` by logic_bench (73 words differ), and `swapped_c3_plates` by LVS of the core.
+`signoff run signoff/ligasdm.toml` and `signoff run signoff/core.toml` both end in SIGNOFF PASS in that run, and the four planted faults are caught: `swapped_ota_inputs` by depth_pos, `small_ota_pair` by sndr (the model's OTA noise estimate rises to 75.5 to 77.5 uV and its SNDR falls to 46.1 to 46.6 dB over the corners), `one_flop_synchroniser` by logic_bench (73 words differ), and `swapped_c3_plates` by LVS of the core.
 
 The vdda and vddd shares of the power at tt are 45.8 nW and 3.3 nW; the OTA takes 26.6 nW of it (`ota_op` of the design committed as d1faa10, whose OTA is unchanged). At zero input u is 0.004, -0.014 and 0.005 at tt, slow and fast, and the duty moved by at most 0.001 between the halves of any dc window. The supply bench's gain is 3.70, 3.93 and 3.06 per volt of input at tt, slow and fast. The 30 offsets lie between -4.18 and 3.76 mV with a mean of 0.16 mV. The sine's second harmonic is -73.9, -68.5 and -60.4 dBc and its third -62.3, -61.5 and -65.2 dBc at tt, slow and fast.
 
@@ -115,7 +115,7 @@ ngspice's devices are silent in transient, so the transistor rows above say noth
 | current path | 19.6 | 18.6 | 19.8 | `ipath_noise` |
 | both | 32.6 | 31.9 | 35.5 | root sum of squares |
 
-Over the 24 crossings of `make crossings` the OTA gives 24.4 to 29.9 uV and the current path 17.7 to 20.3 uV. Against 17.7 mV rms of a 50 mVpp sine, 36 uV alone would leave 54 dB, and the decimator's counting residual comes on top. The model fits a flicker and white spectrum to each bench's density and adds a seeded series of it to the input. In the CI run of commit 22a1c00 its fits give the figures below in 0.5 to 30 Hz, and the SNDR of its words without and with the noise:
+Over the 24 crossings of `make crossings` the OTA gives 24.4 to 29.9 uV and the current path 17.7 to 20.3 uV. Against 17.7 mV rms of a 50 mVpp sine, 36 uV alone would leave 54 dB, and the decimator's counting residual comes on top. The model fits a flicker and white spectrum to each bench's density and adds a seeded series of it to the input. In the CI run of commit e7d1338 its fits give the figures below in 0.5 to 30 Hz, and the SNDR of its words without and with the noise:
 
 | Model, 50 mVpp at 10 Hz | slow | tt | fast |
 |---|---|---|---|
@@ -236,7 +236,9 @@ The start-up bench ramps both supplies from 0 in 10 µs. Every other row bench s
 
 The row benches use `method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 cshunt=1e-16` with ngspice's default truncation-error control and a 100 ns step. At tt, from the operating point, each period's duty agreed within 2e-4 with `trtol=1` and a 20 ns step, which took 1.8 times as many Newton iterations (see `doc/failures.md`). `signoff/core.toml` keeps `trtol=1` for the core bench, whose step limit is 20 ns. The sine bench runs at 2 kHz rather than inside the signal band, to keep CI within its time; each cycle still holds about 40 output periods, and the OTA's second harmonic, which grows with frequency, is larger there than in the band.
 
-Run times on this machine, one ngspice thread a run with nine runs sharing the 8 cores, from the CI run of commit 22a1c00: `dc` 3.5 to 5.5 minutes a corner, `supply` 4 to 5.5, `sine` 7.5 to 9, `startup` 3 to 5, `power` 1.5, each `offset` sample 2 to 3, `model` 3.5 to 4.5 a corner (two simulations at a time), `flow` 3, `decimator` 1 and `reset` 0.25. `signoff run signoff/core.toml` took 5 minutes beside them. `.ci/run` on a clean clone of commit 22a1c00 took 25 minutes on 8 cores, within the 30-minute aim: 21 minutes of row benches and 4.5 of the three planted faults, with the core's checks beside them. The three sine runs start after the thirty offset samples, so they end the row benches, and the model, the decimator's benches and the flow run beside them. signoff gives each planted fault an equal share of the jobs, so `make test` gives signoff/ligasdm.toml nine jobs, three for each fault's three corners. Earlier runs took 32 minutes (commit 3bd7c53, with eight jobs, a 5 ns step limit in the core bench and the model three simulations at a time) and 30 minutes (commit 28bd84e, with nine jobs and the 20 ns limit).
+Run times on this machine, one ngspice thread a run with nine runs sharing the 8 cores, from the CI run of commit e7d1338: `dc` 5 to 7.5 minutes a corner, `supply` 5 to 7.5, `sine` 8 to 10, `startup` 3 to 4.5, `power` 2.5, each `offset` sample 2.5 to 4, `model` 6.5 to 8 a corner (two simulations at a time, at low priority), `flow` 4.5, `decimator` 0.5 and `reset` 0.1. `signoff run signoff/core.toml` took 7 minutes beside them. The three sine runs start after the thirty offset samples, so they end the row benches, and the model, the decimator's benches and the flow run beside them at low priority. signoff gives each planted fault an equal share of the jobs, so `make test` gives signoff/ligasdm.toml nine jobs, three for each fault's three corners.
+
+`.ci/run` on clean clones took 25.2 minutes for commit 22a1c00, 29.3 for commit 4e54c6c (the model's SNDR from eight records) and 32.8 for commit e7d1338, whose benches differ from 4e54c6c's only in the priority of the model and the flow. The machine's speed moved between these runs: the dc bench at slow, which starts first and runs beside the same benches each time, took 200, 251 and 315 seconds. The last run is over the 30-minute aim, which stands in `signoff/pending` as `ci-time`. Earlier runs took 32 minutes (commit 3bd7c53, eight jobs, a 5 ns step limit in the core bench) and 30 minutes (commit 28bd84e).
 
 ## Documents
 

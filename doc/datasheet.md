@@ -38,7 +38,7 @@ Drive the inputs from sources of up to 100 kOhm with about 1 pF a side, sink ire
 
 ## Performance
 
-Each row is held at three corners: tt (0.40 V, 27 C, vddd 1.20 V), slow (ss, 0.36 V, 0 C, worst-case passives, vddd 1.08 V) and fast (ff, 0.44 V, 70 C, best-case passives, vddd 1.32 V). The source column says where a figure comes from. "Extracted core" means the whole modulator on transistors, with the core (oscillator and capacitor array) extracted from its layout and the OTA, bias mirror and level shifter as schematics with estimated wire loads. "Model" means the behavioural model of `model/`, whose parameters come from block benches run at the same corner in the same command. Every figure comes from the CI run of commit 22a1c00 (`.ci/run` on a clean clone, which runs `signoff run signoff/ligasdm.toml` and `signoff run signoff/core.toml`), and both configurations ended in SIGNOFF PASS there.
+Each row is held at three corners: tt (0.40 V, 27 C, vddd 1.20 V), slow (ss, 0.36 V, 0 C, worst-case passives, vddd 1.08 V) and fast (ff, 0.44 V, 70 C, best-case passives, vddd 1.32 V). The source column says where a figure comes from. "Extracted core" means the whole modulator on transistors, with the core (oscillator and capacitor array) extracted from its layout and the OTA, bias mirror and level shifter as schematics with estimated wire loads. "Model" means the behavioural model of `model/`, whose parameters come from block benches run at the same corner in the same command. Every figure comes from the CI run of commit e7d1338 (`.ci/run` on a clean clone, which runs `signoff run signoff/ligasdm.toml` and `signoff run signoff/core.toml`), and both configurations ended in SIGNOFF PASS there.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
@@ -79,7 +79,7 @@ Each record is 4 s of signal with its own noise seed, and the row takes the mean
 
 ## Curves
 
-u and the output frequency against a DC input, from the model (lines) and the whole modulator on transistors with the extracted core (points), made by `make plots`: `signoff sim signoff/ligasdm.toml model --corner slow,tt,fast` of commit 28bd84e, then `python3 -m model.plot`. The model's figures of that run equal those of the CI run, and the transistor points are the model bench's own runs of the whole modulator.
+u and the output frequency against a DC input, from the model (lines) and the whole modulator on transistors with the extracted core (points), made by `make plots`: `signoff sim signoff/ligasdm.toml model --corner slow,tt,fast` of commit 4e54c6c, then `python3 -m model.plot`. The model's figures of that run equal those of the CI run, and the transistor points are the model bench's own runs of the whole modulator.
 
 ![u and frequency against the DC input](transfer.png)
 
