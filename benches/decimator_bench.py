@@ -2,12 +2,9 @@
 
 import argparse
 import re
-import shutil
-import subprocess
 import sys
 import time
 from pathlib import Path
-
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -36,13 +33,6 @@ def run_step(command, log):
     return logic_run.run_step("decimator_bench", command, log, ("decimator_tb:", "model:"), TIMEOUT)
 
 
-def tool_version(tool):
-    flag = "--version" if tool == "verilator" else "-V"
-    result = subprocess.run([tool, flag], capture_output=True, text=True)
-    lines = (result.stdout + result.stderr).splitlines()
-    return lines[0] if lines else "no version"
-
-
 def build_verilator(folder):
     objects = folder / "obj"
     run_step(["verilator", "--binary", "--timing", "--no-sched-zero-delay", "-O3", "-Wno-WIDTH", "-j", "2",
@@ -69,7 +59,7 @@ def main():
 
     tools, build = SIMULATORS[options.simulator]
     folder = run_folder(options.out, tools)
-    progress(f"{shutil.which(tools[0])}, {tool_version(tools[0])}")
+    progress(logic_run.tool_version(tools[0]))
 
     # Make the edge times and the expected words
     seconds = (FIRST_EDGE + (options.words + 1) * count.FRAME + 1) * count.CLOCK_PS * 1e-12

@@ -34,6 +34,8 @@ module decimator_tb;
     longint      frame;
     longint      edges[$];
     int          expected[$];
+    string       lines[$];
+    int          line_numbers[$];
     int          record_words;
     longint      directed_frame;
     longint      quiet_clock;
@@ -75,56 +77,59 @@ module decimator_tb;
         $fatal(1);
     endtask
 
-    // Read the edge file, whole picoseconds of times that end in .5
-    task automatic read_edges(string path);
-        int     handle;
-        string  line;
-        string  text;
-        longint whole;
-        int     number;
+    // Read a file's lines that hold text, with their line numbers
+    task automatic read_lines(string path, string what);
+        int    handle;
+        string line;
+        string text;
+        int    number;
+        lines.delete();
+        line_numbers.delete();
         handle = $fopen(path, "r");
         if (handle == 0)
-            stop_with_error({"cannot open edge file ", path});
+            stop_with_error({"cannot open ", what, " file ", path});
         number = 0;
         while ($fgets(line, handle) > 0) begin
             number++;
             text = trim(line);
-            if (text.len() == 0)
-                continue;
-            whole = -1;
-            if (text.len() >= 3 && text.substr(text.len() - 2, text.len() - 1) == ".5")
-                whole = parse_digits(text.substr(0, text.len() - 3));
-            if (whole < 0)
-                stop_with_error($sformatf("%s line %0d: '%s' is not a picosecond time ending in .5", path, number, text));
-            if (edges.size() > 0 && whole <= edges[edges.size() - 1])
-                stop_with_error($sformatf("%s line %0d: edge times do not increase", path, number));
-            edges.push_back(whole);
+            if (text.len() != 0) begin
+                lines.push_back(text);
+                line_numbers.push_back(number);
+            end
         end
         $fclose(handle);
     endtask
 
+    // Read the edge file, whole picoseconds of times that end in .5
+    task automatic read_edges(string path);
+        string  text;
+        longint whole;
+        read_lines(path, "edge");
+        for (int index = 0; index < lines.size(); index++) begin
+            text = lines[index];
+            whole = -1;
+            if (text.len() >= 3 && text.substr(text.len() - 2, text.len() - 1) == ".5")
+                whole = parse_digits(text.substr(0, text.len() - 3));
+            if (whole < 0)
+                stop_with_error($sformatf("%s line %0d: '%s' is not a picosecond time ending in .5", path,
+                                          line_numbers[index], text));
+            if (edges.size() > 0 && whole <= edges[edges.size() - 1])
+                stop_with_error($sformatf("%s line %0d: edge times do not increase", path, line_numbers[index]));
+            edges.push_back(whole);
+        end
+    endtask
+
     // Read the expected words, one decimal word a line
     task automatic read_words(string path);
-        int     handle;
-        string  line;
-        string  text;
         longint value;
-        int     number;
-        handle = $fopen(path, "r");
-        if (handle == 0)
-            stop_with_error({"cannot open words file ", path});
-        number = 0;
-        while ($fgets(line, handle) > 0) begin
-            number++;
-            text = trim(line);
-            if (text.len() == 0)
-                continue;
-            value = parse_digits(text);
+        read_lines(path, "words");
+        for (int index = 0; index < lines.size(); index++) begin
+            value = parse_digits(lines[index]);
             if (value < 0 || value > 65535)
-                stop_with_error($sformatf("%s line %0d: '%s' is not a 16-bit word", path, number, text));
+                stop_with_error($sformatf("%s line %0d: '%s' is not a 16-bit word", path, line_numbers[index],
+                                          lines[index]));
             expected.push_back(int'(value));
         end
-        $fclose(handle);
     endtask
 
     // Plan the directed cases after the record

@@ -31,6 +31,14 @@ def run_folder(given, tools):
     return folder
 
 
+def tool_version(tool):
+    """Where the tool lies and the first line of its version."""
+    flag = "--version" if tool == "verilator" else "-V"
+    result = subprocess.run([tool, flag], capture_output=True, text=True)
+    lines = (result.stdout + result.stderr).splitlines()
+    return f"{shutil.which(tool)}, {lines[0] if lines else 'no version'}"
+
+
 def run_step(bench, command, log, relay, timeout):
     """Run one tool with its output in log, and relay the lines that start with one of relay."""
     name = Path(command[0]).name

@@ -2,8 +2,6 @@
 
 import argparse
 import re
-import shutil
-import subprocess
 
 import logic_run
 from logic_run import BenchError, run_folder
@@ -26,8 +24,7 @@ def main():
     options = parser.parse_args()
 
     folder = run_folder(options.out, ("iverilog", "vvp"))
-    version = subprocess.run(["iverilog", "-V"], capture_output=True, text=True).stdout.splitlines()
-    progress(f"{shutil.which('iverilog')}, {version[0] if version else 'no version'}")
+    progress(logic_run.tool_version("iverilog"))
 
     # Build and run the test
     image = folder / "reset_tb.vvp"

@@ -1,27 +1,23 @@
 """Model commands"""
 
 import argparse
-import math
 import sys
 
 import numpy as np
 
-from . import asdm, count, noise
+from . import asdm, count
 from .parameters import ParameterError, load
 
 
 def edges(arguments):
+    from .bench import record
+
     parameters = load(arguments.parameters)
-    duration = arguments.seconds
-    series = noise.series(parameters.noise, duration, 8192.0, arguments.seed)
-    rises, falls = asdm.simulate(
-        parameters, lambda time: arguments.amplitude * math.sin(2 * math.pi * arguments.frequency * time),
-        duration, series)
-    times = count.to_half_ps(asdm.edge_list(rises, falls))
-    frames = int((duration / (count.CLOCK_PS * 1e-12) - arguments.first_edge) // count.FRAME) - 1
+    frames = int((arguments.seconds / (count.CLOCK_PS * 1e-12) - arguments.first_edge) // count.FRAME) - 1
     if frames < 1:
         raise ParameterError("the run is shorter than one frame")
-    words = count.words(times, arguments.first_edge, frames)
+    times, words = record(parameters, arguments.amplitude, arguments.seed, frames, arguments.first_edge,
+                          arguments.seconds, arguments.frequency)
     count.write_edges(f"{arguments.out}/edges.txt", times)
     np.savetxt(f"{arguments.out}/words.txt", words, fmt="%d")
     print(f"model: {len(times)} edges and {frames} words in {arguments.out}", file=sys.stderr)

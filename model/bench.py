@@ -112,7 +112,7 @@ def fit_parameters(corner, folder, results):
     ))
     progress(f"P's step {step * 1e3:.2f} mV (core bench's window reads {core['h_mv']:.2f} mV), charge left "
              f"{charge_step * parameters.capacitance * 1e15:.3f} fC a period, C {parameters.capacitance * 1e15:.0f} fF, "
-             f"Gm fit within {residual * 1e12:.1f} pA")
+             f"source over sink {parameters.source / parameters.sink:.4f}, Gm fit within {residual * 1e12:.1f} pA")
     return parameters
 
 
@@ -127,14 +127,19 @@ def transistor_duties(results):
     return duties
 
 
-def record(parameters, amplitude, seed, frames=WORDS + SKIPPED_WORDS, with_noise=True):
-    """Edges and words of the model for a sine at FREQUENCY."""
-    duration = (FIRST_EDGE + frames * count.FRAME + 2) * count.CLOCK_PS * 1e-12
-    series = noise.series(parameters.noise, duration, NOISE_RATE, seed) if with_noise else None
-    rises, falls = asdm.simulate(parameters, lambda time: amplitude * math.sin(2 * math.pi * FREQUENCY * time),
+def record(parameters, amplitude, seed, frames=WORDS + SKIPPED_WORDS, first_edge=FIRST_EDGE, duration=None,
+           frequency=FREQUENCY):
+    """Edges and words of the model for a sine; no noise when seed is None.
+
+    The run lasts duration, or just past the last frame when none is given.
+    """
+    if duration is None:
+        duration = (first_edge + frames * count.FRAME + 2) * count.CLOCK_PS * 1e-12
+    series = None if seed is None else noise.series(parameters.noise, duration, NOISE_RATE, seed)
+    rises, falls = asdm.simulate(parameters, lambda time: amplitude * math.sin(2 * math.pi * frequency * time),
                                  duration, series)
     edges = count.to_half_ps(asdm.edge_list(rises, falls))
-    words = count.words(edges, FIRST_EDGE, frames)
+    words = count.words(edges, first_edge, frames)
     return edges, words
 
 
@@ -178,7 +183,7 @@ def main():
     print(f"noise_uv = {noise.rms(parameters.noise) * 1e6:.2f}")
 
     progress("decimating 50 mVpp at 10 Hz without noise")
-    _, words = record(parameters, AMPLITUDE, 0, with_noise=False)
+    _, words = record(parameters, AMPLITUDE, None)
     counting, _, _ = spectrum.sndr(words[SKIPPED_WORDS:], FREQUENCY)
     print(f"sndr_counting_db = {counting:.2f}")
 
@@ -200,7 +205,7 @@ def main():
 def over_seeds(parameters, amplitude, seeds, folder=None):
     """SNDR of the mean spectrum of one record for each seed, and each record's own SNDR.
 
-    One record's noise in 0.5 to 30 Hz is a handful of bins, so its SNDR moved by 2 dB from seed to seed.
+    The noise power in one record's band is itself random, and a record's SNDR moved by 2 dB from seed to seed.
     """
     powers = []
     spread = []

@@ -1,6 +1,5 @@
 """Datasheet plots from the model bench's runs"""
 
-import re
 import sys
 from pathlib import Path
 
@@ -10,23 +9,17 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from . import asdm  # noqa: E402
+from . import asdm, decks  # noqa: E402
 from .parameters import load  # noqa: E402
 from .spectrum import RATE  # noqa: E402
 
 CORNERS = ("slow", "tt", "fast")
 COLOURS = {"slow": "tab:blue", "tt": "tab:green", "fast": "tab:red"}
 INPUTS = {"neg": -75.0, "zero": 0.0, "pos": 75.0}
-VALUE = re.compile(r"^([a-z_0-9]+) = ([-+0-9.eE]+)$")
 
 
 def printed(folder):
-    values = {}
-    for line in (folder / "command.log").read_text().splitlines():
-        match = VALUE.match(line.strip())
-        if match:
-            values[match.group(1)] = float(match.group(2))
-    return values
+    return decks.values(folder / "command.log")
 
 
 def transfer(runs, target):

@@ -126,7 +126,7 @@ Over the 24 crossings of `make crossings` the OTA gives 24.4 to 29.9 uV and the 
 | SNDR with the noise estimate, mean spectrum of eight records, dB | 51.5 | 52.5 | 51.2 |
 | SNDR of single records, least to most, dB | 50.8 to 52.3 | 51.3 to 53.3 | 50.6 to 51.7 |
 
-The counting residual moved by about 1 dB between runs whose block figures differed by under 0.1 %, because it depends on how the carrier's period falls against the frame. The sndr row's margin is 1.2 dB at fast, and every single record stays above 50 dB.
+The counting residual moved by about 1 dB between `make plots` of commits 3bd7c53 and 28bd84e, whose core bench figures differed by under 0.1 % (a 5 and a 20 ns step limit), because it depends on how the carrier's period falls against the frame. The sndr row's margin is 1.2 dB at fast, and every single record stays above 50 dB.
 
 ### Blocks
 

@@ -75,7 +75,7 @@ The noise in the model is an estimate: ngspice's devices are silent in transient
 | SNDR of single records, least to most, dB | 51.3 to 53.3 | 50.8 to 52.3 | 50.6 to 51.7 |
 | SNDR at 150 mVpp with the noise estimate, dB (row `sndr_stretch`) | 45.5 | 44.1 | 47.0 |
 
-Each record is 4 s of signal with its own noise seed, and the row takes the mean spectrum of eight, because the noise power in one record's band is itself a random quantity. The counting residual moves by about 1 dB with small changes of the period. The margin of the `sndr` row is 1.2 dB at its worst corner, and every single record stays above 50 dB.
+Each record is 4 s of signal with its own noise seed, and the row takes the mean spectrum of eight, because the noise power in one record's band is itself a random quantity. The counting residual moved by about 1 dB between `make plots` of commits 3bd7c53 and 28bd84e, whose core bench figures differed by under 0.1 %. The margin of the `sndr` row is 1.2 dB at its worst corner, and every single record stays above 50 dB.
 
 ## Curves
 
@@ -89,7 +89,7 @@ The decimated output spectrum of the model at tt for a 50 mVpp sine at 10 Hz, th
 
 ![model output spectrum](spectrum.png)
 
-The drawn core, 182 by 124 um, with C3 at the centre of a common-centroid array of MIM units and the switched source, its dummy and the sink side by side (`python3 layout/plot.py`):
+The drawn core, 182 by 124 um (22 592 um2 in `signoff run signoff/core.toml` of the same CI run), with C3 at the centre of a common-centroid array of MIM units and the switched source, its dummy and the sink side by side (`python3 layout/plot.py`):
 
 ![core layout](core_layout.png)
 
@@ -97,7 +97,7 @@ The drawn core, 182 by 124 um, with C3 at the centre of a common-centroid array 
 
 The decimator passes din through two flip-flops, counts the clocks at which the second is high over frames of 128 000 clocks, and at the end of each frame loads the count halved into word and pulses word_valid. The count is a first-order sinc filter of the pulse train, so the carrier's residual and the in-band noise set the SNDR together. Its self-checking bench (`benches/decimator_tb.sv`, bench `decimator`) drives din with the model's edge times at tt and compares every word bit-exactly with the model's own count on the same clock and latency. The bench clock is exactly 61 035 ps, because 61.035 156 25 ns has no exact Verilog time, and every edge that the model writes lies half a picosecond off that grid, so that no edge meets a clock edge.
 
-The flow (`flow/run.sh`, `make flow`) synthesises the decimator with Yosys and takes it through OpenROAD-flow-scripts' stock ihp-sg13g2 platform, repairing at the slow and fast corners. It then times the routed netlist with the flow's parasitics at each corner alone, with the SDC's 5 % derate on cells and nets. The decimator holds 55 flip-flops in about 200 cells. din and rst_n are taken as asynchronous: each is bounded to one clock period and has no hold check, and `word` and `word_valid` are given 30 % of the period as output delay. Routing leaves no violation, the worst setup slack is 41.8 ns (an output into its budget) and the worst hold slack 0.126 ns (din's synchroniser at fast).
+The flow (`flow/run.sh`, `make flow`) synthesises the decimator with Yosys and takes it through OpenROAD-flow-scripts' stock ihp-sg13g2 platform, repairing at the slow and fast corners. It then times the routed netlist with the flow's parasitics at each corner alone, with the SDC's 5 % derate on cells and nets. din and rst_n are taken as asynchronous: each is bounded to one clock period and has no hold check, and `word` and `word_valid` are given 30 % of the period as output delay. In the CI run of commit e7d1338, synthesis gave 207 cells, 55 of them flip-flops, routing left no violation, the worst setup slack was 41.8 ns (a bit of `word` into its output budget, at slow) and the worst hold slack 0.126 ns (din's synchroniser, at fast).
 
 The decimator is not part of the hard IP's power, and neither is the flip-flop that dout drives.
 
