@@ -238,7 +238,7 @@ The row benches use `method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 cshunt=1e
 
 Run times on this machine, one ngspice thread a run with nine runs sharing the 8 cores, from the CI run of commit e7d1338: `dc` 5 to 7.5 minutes a corner, `supply` 5 to 7.5, `sine` 8 to 10, `startup` 3 to 4.5, `power` 2.5, each `offset` sample 2.5 to 4, `model` 6.5 to 8 a corner (two simulations at a time, at low priority), `flow` 4.5, `decimator` 0.5 and `reset` 0.1. `signoff run signoff/core.toml` took 7 minutes beside them. The three sine runs start after the thirty offset samples, so they end the row benches, and the model, the decimator's benches and the flow run beside them at low priority. signoff gives each planted fault an equal share of the jobs, so `make test` gives signoff/ligasdm.toml nine jobs, three for each fault's three corners.
 
-`.ci/run` on clean clones took 25.2 minutes for commit 22a1c00, 29.3 for commit 4e54c6c (the model's SNDR from eight records) and 32.8 for commit e7d1338, whose benches differ from 4e54c6c's only in the priority of the model and the flow. The machine's speed moved between these runs: the dc bench at slow, which starts first and runs beside the same benches each time, took 200, 251 and 315 seconds. The last run is over the 30-minute aim, which stands in `signoff/pending` as `ci-time`. Earlier runs took 32 minutes (commit 3bd7c53, eight jobs, a 5 ns step limit in the core bench) and 30 minutes (commit 28bd84e).
+`.ci/run` on clean clones took 25.2 minutes for commit 22a1c00, 29.3 for commit 4e54c6c (the model's SNDR from eight records), 32.8 for commit e7d1338, whose benches differ from 4e54c6c's only in the priority of the model and the flow, and 33.2 for commit 6d867bb, which only shares code inside the model and the logic benches and gave the same figures. The machine's speed moved between these runs: the dc bench at slow, which starts first and runs beside the same benches each time, took 200, 251, 315 and 305 seconds. The last two runs are over the 30-minute aim, which stands in `signoff/pending` as `ci-time`. Earlier runs took 32 minutes (commit 3bd7c53, eight jobs, a 5 ns step limit in the core bench) and 30 minutes (commit 28bd84e).
 
 ## Documents
 
