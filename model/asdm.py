@@ -51,10 +51,13 @@ def simulate(parameters, signal, duration, noise=None):
     tau2_rise, tau2_fall = p.tau2_rise, p.tau2_fall
     shift_rise, shift_fall = p.shift_rise, p.shift_fall
 
-    # INV1 trips once P is a fixed overdrive past the trip point, so its delay scales as 1/slope. A fixed
-    # delay put the period at +75 and -75 mV the wrong way round against the transistors.
-    overdrive_rise = p.slope_up
-    overdrive_fall = p.slope_down
+    # INV1's delay is a fixed slewing time plus the time P takes to cross a fixed overdrive past the trip
+    # point. The core bench gives tau1 at its own slope, and its runs with a current added to P split it:
+    # the rising edge is nearly all slewing, and the falling edge has 7 to 8 mV of overdrive on top. An
+    # overdrive alone put the period at -75 mV up to 8 % long at fast.
+    fixed_rise, fixed_fall = p.tau1_rise_fixed, p.tau1_fall_fixed
+    overdrive_rise = (tau1_rise - fixed_rise) * p.slope_up
+    overdrive_fall = (tau1_fall - fixed_fall) * p.slope_down
     io = p.io
 
     if noise is None:
@@ -75,7 +78,9 @@ def simulate(parameters, signal, duration, noise=None):
         vin = signal(time) + values[min(int(time * rate), last)]
         slope = rate_up + io(vin) / capacitance
         time += _time_to(level, trip, slope, leak)
-        delay = tau1_rise * overdrive_rise / (slope - leak * trip)
+        delay = fixed_rise + overdrive_rise / (slope - leak * trip)
+        if delay < 0:
+            raise ModelError(f"INV1's rising delay is negative at a slope of {slope:.4g} V/s")
         level = _advance(trip, slope, leak, delay) + step
         level = _advance(level, slope, leak, tau2_rise) + charge_step
         time += delay + tau2_rise
@@ -85,7 +90,9 @@ def simulate(parameters, signal, duration, noise=None):
         vin = signal(time) + values[min(int(time * rate), last)]
         slope = rate_down + io(vin) / capacitance
         time += _time_to(level, trip, slope, leak)
-        delay = tau1_fall * overdrive_fall / (leak * trip - slope)
+        delay = fixed_fall + overdrive_fall / (leak * trip - slope)
+        if delay < 0:
+            raise ModelError(f"INV1's falling delay is negative at a slope of {-slope:.4g} V/s")
         level = _advance(trip, slope, leak, delay) - step
         level = _advance(level, slope, leak, tau2_fall)
         time += delay + tau2_fall

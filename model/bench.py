@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import asdm, count, decks, noise, spectrum
-from .parameters import Parameters, check, save
+from .parameters import Parameters, check, linear, save
 
 sys.path.insert(0, str(decks.ROOT))
 from measure import MeasureError, check_operating_point, measure, read_vectors  # noqa: E402
@@ -21,6 +21,7 @@ SKIPPED_WORDS = 2
 FIRST_EDGE = 3
 INPUTS = {"neg": -0.075, "zero": 0.0, "pos": 0.075}
 NOISE_RATE = 8192.0
+CORE_CURRENTS = {"core_delay_plus": 1.5e-9, "core_delay_minus": -1.5e-9}
 SEEDS = {"typical": range(1, 9), "full_scale": range(11, 19)}
 
 
@@ -41,6 +42,13 @@ def block_jobs(folder):
     # the core bench and the modulator take longest, so they start first
     jobs = [(name, decks.run, (name, deck, folder / name, needs)) for name, deck, needs in blocks]
     jobs[1:1] = [(f"modulator_{name}", modulator, (name, vin, folder)) for name, vin in INPUTS.items()]
+
+    # The core bench again with an ideal current added to P, which moves P's slopes as the OTA does, for
+    # INV1's delay against P's slope. At 1.5 nA the slowest corner still fits four periods after 150 us.
+    deck = blocks[0][1]
+    needs = ["tau1_rise_us", "tau1_fall_us", "slope_up", "slope_down"]
+    jobs[4:4] = [(name, decks.run, (name, deck, folder / name, needs, None, [f"idrive 0 p dc {current!r}"]))
+                 for name, current in CORE_CURRENTS.items()]
     return jobs
 
 
@@ -78,6 +86,10 @@ def fit_parameters(corner, folder, results):
     step = (y_low - tau1_rise - tau2_rise) * slope_up - slope_down * (tau1_fall + tau2_fall)
     charge_step = (y_high - tau1_fall - tau2_fall) * slope_down - step - slope_up * (tau1_rise + tau2_rise)
 
+    # split INV1's delay into a fixed time and an overdrive over P's slope
+    tau1_rise_fixed, rise_spread = fixed_delay(results, "rise", tau1_rise, slope_up)
+    tau1_fall_fixed, fall_spread = fixed_delay(results, "fall", tau1_fall, slope_down)
+
     # fit the OTA's current against its input
     vin, io = read_vectors(folder / "ota_gm" / "ota_gm_curve.txt", count=1)
     io = io[0]
@@ -109,11 +121,36 @@ def fit_parameters(corner, folder, results):
         shift_rise=results["levelshifter"]["delay_rise_ns"] * 1e-9,
         shift_fall=results["levelshifter"]["delay_fall_ns"] * 1e-9,
         noise=parts,
+        tau1_rise_fixed=tau1_rise_fixed,
+        tau1_fall_fixed=tau1_fall_fixed,
     ))
     progress(f"P's step {step * 1e3:.2f} mV (core bench's window reads {core['h_mv']:.2f} mV), charge left "
              f"{charge_step * parameters.capacitance * 1e15:.3f} fC a period, C {parameters.capacitance * 1e15:.0f} fF, "
              f"source over sink {parameters.source / parameters.sink:.4f}, Gm fit within {residual * 1e12:.1f} pA")
+    plus, minus = (results[name] for name in CORE_CURRENTS)
+    added = CORE_CURRENTS["core_delay_plus"] - CORE_CURRENTS["core_delay_minus"]
+    progress(f"INV1 delay, rise {tau1_rise_fixed * 1e6:.3f} us + {(tau1_rise - tau1_rise_fixed) * slope_up * 1e3:.2f} mV "
+             f"over P's slope, fall {tau1_fall_fixed * 1e6:.3f} us + {(tau1_fall - tau1_fall_fixed) * slope_down * 1e3:.2f} "
+             f"mV, within {max(rise_spread, fall_spread) * 1e9:.0f} ns; C from the added current "
+             f"{added / ((plus['slope_up'] - minus['slope_up']) * 1e3) * 1e15:.0f} fF rising and "
+             f"{added / ((minus['slope_down'] - plus['slope_down']) * 1e3) * 1e15:.0f} fF falling")
     return parameters
+
+
+def fixed_delay(results, edge, tau1, slope):
+    """The part of INV1's delay that does not scale with P's slope, from the core bench at three currents.
+
+    The model's delay is fixed + (tau1 - fixed) * slope / s at a slope s, which passes through the plain
+    run's tau1; fixed is its least-squares fit to the runs with a current added. It returns fixed and the
+    largest miss of the fit.
+    """
+    name = "slope_up" if edge == "rise" else "slope_down"
+    slopes = np.array([results[run][name] * 1e3 for run in CORE_CURRENTS])
+    delays = np.array([results[run][f"tau1_{edge}_us"] * 1e-6 for run in CORE_CURRENTS])
+    share = 1 - slope / slopes
+    rest = delays - tau1 * slope / slopes
+    fixed = float(np.sum(share * rest) / np.sum(share ** 2))
+    return fixed, float(np.max(np.abs(fixed * share - rest)))
 
 
 def transistor_duties(results):
@@ -164,15 +201,18 @@ def main():
     # compare the duty at three inputs
     transistors = transistor_duties(results)
     error = 0.0
+    frequency_error = 0.0
     for name, vin in INPUTS.items():
         duty, frequency = asdm.dc_duty(parameters, vin)
         error = max(error, abs(duty - transistors[name][0]))
+        frequency_error = max(frequency_error, abs(frequency / transistors[name][1] - 1))
         progress(f"model at {vin * 1e3:+.0f} mV: duty {duty:.5f}, {frequency / 1e3:.2f} kHz")
         print(f"duty_{name}_model = {duty:.5f}")
         print(f"duty_{name}_transistors = {transistors[name][0]:.5f}")
         print(f"frequency_{name}_model_khz = {frequency / 1e3:.3f}")
         print(f"frequency_{name}_transistors_khz = {transistors[name][1] / 1e3:.3f}")
     print(f"duty_error = {error:.5f}")
+    print(f"frequency_error = {frequency_error:.4f}")
 
     # decimate a 50 mVpp sine, with and without the noise estimate
     progress("the model's noise is an estimate from .noise, since ngspice's devices are silent in transient")
@@ -181,11 +221,17 @@ def main():
     print(f"noise_ota_estimate_uv = {ota * 1e6:.2f}")
     print(f"noise_ipath_estimate_uv = {ipath * 1e6:.2f}")
     print(f"noise_uv = {noise.rms(parameters.noise) * 1e6:.2f}")
+    print(f"sndr_noise_db = {noise.sndr(parameters.noise, AMPLITUDE):.2f}")
 
     progress("decimating 50 mVpp at 10 Hz without noise")
     _, words = record(parameters, AMPLITUDE, None)
     counting, _, _ = spectrum.sndr(words[SKIPPED_WORDS:], FREQUENCY)
     print(f"sndr_counting_db = {counting:.2f}")
+
+    progress("decimating 50 mVpp at 10 Hz without noise, through an OTA of the same gm without compression")
+    _, words = record(linear(parameters), AMPLITUDE, None)
+    counting, _, _ = spectrum.sndr(words[SKIPPED_WORDS:], FREQUENCY)
+    print(f"sndr_linear_db = {counting:.2f}")
 
     progress(f"decimating 50 mVpp at 10 Hz with the noise estimate, seeds {SEEDS['typical'].start} to "
              f"{SEEDS['typical'].stop - 1}")

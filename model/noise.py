@@ -1,5 +1,7 @@
 """Input-referred noise, fitted from .noise"""
 
+import math
+
 import numpy as np
 
 BAND = (0.5, 30.0)
@@ -36,6 +38,17 @@ def rms(parts, band=BAND):
     frequency = np.linspace(band[0], band[1], 20001)
     power = density(parts, frequency)
     return float(np.sqrt(np.sum((power[1:] + power[:-1]) / 2 * np.diff(frequency))))
+
+
+def sndr(parts, amplitude, band=BAND):
+    """SNDR in dB that the fitted noise alone leaves to a sine of the given amplitude."""
+    for name, part in parts.items():
+        if set(part) != {"flicker", "alpha", "white"} or not all(math.isfinite(value) for value in part.values()):
+            raise ValueError(f"the noise fit of {name} lacks flicker, alpha or white, or is not finite")
+    noise = rms(parts, band)
+    if not amplitude > 0 or not noise > 0:
+        raise ValueError("the sine's amplitude and the noise must be positive")
+    return 20 * math.log10(amplitude / math.sqrt(2) / noise)
 
 
 def series(parts, duration, rate, seed):

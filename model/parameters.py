@@ -2,7 +2,7 @@
 
 import json
 import math
-from dataclasses import asdict, dataclass, fields
+from dataclasses import MISSING, asdict, dataclass, fields, replace
 
 
 class ParameterError(Exception):
@@ -33,6 +33,9 @@ class Parameters:
     shift_fall: float
     # noise, input-referred, from ota_noise and ipath_noise: S(f) = flicker / f**alpha + white, V^2/Hz
     noise: dict
+    # INV1, from core_delay with a current added to P: the part of tau1 that does not scale with P's slope
+    tau1_rise_fixed: float = 0.0   # s
+    tau1_fall_fixed: float = 0.0
 
     @property
     def capacitance(self):
@@ -69,10 +72,20 @@ def check(parameters):
     for name in ("step", "slope_up", "slope_down", "source", "sink", "trip"):
         if getattr(parameters, name) <= 0:
             raise ParameterError(f"{name} = {getattr(parameters, name):g} is not positive")
-    for name in ("tau1_rise", "tau1_fall", "tau2_rise", "tau2_fall", "go"):
+    for name in ("tau1_rise", "tau1_fall", "tau2_rise", "tau2_fall", "go", "tau1_rise_fixed", "tau1_fall_fixed"):
         if getattr(parameters, name) < 0:
             raise ParameterError(f"{name} = {getattr(parameters, name):g} is negative")
     return parameters
+
+
+def linear(parameters):
+    """The same modulator with an OTA of io = gm * vin - go * (P - trip), gm fitted at zero input.
+
+    It drops the OTA's offset and compression. It keeps the output conductance, whose term does not depend on
+    the input, and the core and level shifter as they are, so the carrier's period stays that of the full model.
+    """
+    check(parameters)
+    return check(replace(parameters, gm_poly=[0.0, parameters.gm_poly[1]]))
 
 
 def _finite(value):
@@ -96,7 +109,8 @@ def load(path):
     names = {field.name for field in fields(Parameters)}
     if not isinstance(data, dict):
         raise ParameterError(f"{path}: not a table of parameters")
-    missing = sorted(names - set(data))
+    required = {field.name for field in fields(Parameters) if field.default is MISSING}
+    missing = sorted(required - set(data))
     extra = sorted(set(data) - names)
     if missing:
         raise ParameterError(f"{path}: missing {', '.join(missing)}")

@@ -11,8 +11,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import asdm, count, noise, spectrum  # noqa: E402
-from model.parameters import ParameterError, Parameters, load, save  # noqa: E402
+from model import asdm, bench, count, noise, spectrum  # noqa: E402
+from model.parameters import ParameterError, Parameters, linear, load, save  # noqa: E402
 
 IREF = 5e-9
 CAPACITANCE = 0.5e-12
@@ -102,6 +102,99 @@ def test_the_counting_residual_of_an_ideal_modulator():
     assert 50 < value < 80
 
 
+def split_period(parameters, vin):
+    """Period of an ideal modulator whose INV1 delays are a fixed time plus an overdrive over P's slope."""
+    p = parameters
+    up = (IREF + GM * vin) / CAPACITANCE
+    down = (IREF - GM * vin) / CAPACITANCE
+    overdrive_rise = (p.tau1_rise - p.tau1_rise_fixed) * p.slope_up
+    overdrive_fall = (p.tau1_fall - p.tau1_fall_fixed) * p.slope_down
+    past_rise = up * p.tau1_rise_fixed + overdrive_rise
+    past_fall = down * p.tau1_fall_fixed + overdrive_fall
+    return (p.step + past_fall) / up + past_rise / up + (p.step + past_rise) / down + past_fall / down
+
+
+def test_split_inv1_delay_sets_the_period():
+    parameters = ideal(tau1_rise=1.5e-6, tau1_fall=2.2e-6, tau1_rise_fixed=1.2e-6, tau1_fall_fixed=0.9e-6)
+    for vin in (-0.075, 0.0, 0.075):
+        _, frequency = asdm.dc_duty(parameters, vin)
+        print(f"split delays at {vin * 1e3:+.0f} mV: {frequency / 1e3:.3f} kHz")
+        assert abs(frequency * split_period(parameters, vin) - 1) < 1e-6
+
+    # the fixed parts swapped between the edges move the period at +75 mV by more than 1 %
+    swapped = replace(parameters, tau1_rise_fixed=0.9e-6, tau1_fall_fixed=1.2e-6)
+    _, frequency = asdm.dc_duty(swapped, 0.075)
+    assert abs(frequency * split_period(parameters, 0.075) - 1) > 0.01
+
+    # a fixed part longer than the delay with a slow enough P makes the delay negative
+    with pytest.raises(asdm.ModelError):
+        asdm.dc_duty(ideal(tau1_rise=1e-6, tau1_rise_fixed=5e-6), -0.12)
+
+
+def test_fixed_delay_from_the_core_bench():
+    # core bench runs at three slopes, made with 1.1 us fixed and 4 mV over the slope on the rising edge
+    # and 0.7 us and 9 mV on the falling edge
+    def run(up, down):
+        return {"slope_up": up / 1e3, "slope_down": down / 1e3,
+                "tau1_rise_us": (1.1e-6 + 4e-3 / up) * 1e6, "tau1_fall_us": (0.7e-6 + 9e-3 / down) * 1e6}
+    results = {"core_delay_plus": run(8000.0, 4000.0), "core_delay_minus": run(4000.0, 8000.0)}
+    fixed, miss = bench.fixed_delay(results, "rise", 1.1e-6 + 4e-3 / 6000, 6000.0)
+    print(f"fixed part of the rising delay {fixed * 1e6:.4f} us, miss {miss * 1e9:.3f} ns")
+    assert abs(fixed - 1.1e-6) < 1e-12 and miss < 1e-12
+    fixed, _ = bench.fixed_delay(results, "fall", 0.7e-6 + 9e-3 / 6000, 6000.0)
+    assert abs(fixed - 0.7e-6) < 1e-12
+
+    # the edges swapped give the other edge's answer, and a missing run fails
+    fixed, _ = bench.fixed_delay(results, "fall", 1.1e-6 + 4e-3 / 6000, 6000.0)
+    assert abs(fixed - 1.1e-6) > 1e-7
+    del results["core_delay_minus"]
+    with pytest.raises(KeyError):
+        bench.fixed_delay(results, "rise", 1.1e-6 + 4e-3 / 6000, 6000.0)
+
+
+def test_linear_ota_keeps_gm_and_drops_the_rest():
+    compressed = ideal(gm_poly=[2e-11, GM, 4e-8, -2e-6], go=1e-9)
+    straight = linear(compressed)
+    for vin in (-0.075, 0.05):
+        assert abs(straight.io(vin) - GM * vin) < 1e-18
+    assert straight.go == compressed.go
+    assert abs(compressed.io(0.075) - GM * 0.075) > 1e-10
+
+    # its words are those of the ideal modulator, whose OTA is linear
+    words = [bench.record(parameters, 0.025, None, frames=40, frequency=40.0)[1]
+             for parameters in (straight, ideal(go=1e-9), compressed)]
+    print(f"words differ from the ideal modulator's: linear {np.count_nonzero(words[0] != words[1])}, "
+          f"compressed {np.count_nonzero(words[2] != words[1])}")
+    assert np.array_equal(words[0], words[1])
+    assert not np.array_equal(words[2], words[1])
+
+    # no gm, or a negative one, is refused
+    with pytest.raises(ParameterError):
+        linear(ideal(gm_poly=[0.0]))
+    with pytest.raises(ParameterError):
+        linear(ideal(gm_poly=[0.0, -GM]))
+
+
+def test_sndr_that_the_noise_alone_leaves():
+    # 35.7 uV of white noise over 0.5 to 30 Hz against 25 mV of amplitude
+    white = {"ota": {"flicker": 0.0, "alpha": 1.0, "white": 35.7e-6 ** 2 / 29.5}}
+    value = noise.sndr(white, 0.025)
+    print(f"SNDR left by 35.7 uV: {value:.3f} dB")
+    assert abs(value - 53.90) < 0.01
+
+    # flicker alone, 1/f: the power is its coefficient times ln(60)
+    flicker = {"ipath": {"flicker": 1e-9, "alpha": 1.0, "white": 0.0}}
+    expected = 20 * math.log10(0.025 / math.sqrt(2) / math.sqrt(1e-9 * math.log(60)))
+    assert abs(noise.sndr(flicker, 0.025) - expected) < 0.01
+
+    # twice the amplitude is 6 dB more, and a fit without its white floor or without noise fails
+    assert abs(noise.sndr(white, 0.05) - value - 6.02) < 0.01
+    with pytest.raises(ValueError):
+        noise.sndr({"ota": {"flicker": 1e-9, "alpha": 1.0}}, 0.025)
+    with pytest.raises(ValueError):
+        noise.sndr({"ota": {"flicker": 0.0, "alpha": 1.0, "white": 0.0}}, 0.025)
+
+
 def test_noise_fit_and_series():
     frequency = np.logspace(-1, 4, 251)
     density = np.sqrt(1e-10 / frequency + 4e-12)
@@ -138,6 +231,20 @@ def test_parameter_files(tmp_path):
     short.write_text(json.dumps(data))
     with pytest.raises(ParameterError):
         load(short)
+
+    # a file written before INV1's fixed delays loads with none
+    data = asdict(ideal())
+    del data["tau1_rise_fixed"], data["tau1_fall_fixed"]
+    older = tmp_path / "older.json"
+    older.write_text(json.dumps(data))
+    assert load(older) == ideal()
+
+    data = asdict(ideal())
+    data["tau1_fall_fixed"] = -1e-6
+    negative = tmp_path / "negative.json"
+    negative.write_text(json.dumps(data))
+    with pytest.raises(ParameterError):
+        load(negative)
 
     data = asdict(ideal())
     data["slope_up"] = "fast"
