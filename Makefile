@@ -1,26 +1,37 @@
 # ligasdm
 SIGNOFF ?= signoff
 PYTHON ?= python3
-TYPICAL := power dc supply startup sine
+TYPICAL := power dc supply startup sine powerdown wake
 CORES ?= $(shell nproc)
 # signoff shares its jobs equally among the planted faults, and each of the three reruns its row at three
 # corners, so the modulator's job count is rounded up to a multiple of three.
 MODULATOR_CORES ?= $(shell echo $$(( ($(CORES) + 2) / 3 * 3 )))
 
-.PHONY: all typical test unit signoff crossings flow plots clean
+PIP := $(PYTHON) -m pip install --quiet --disable-pip-version-check
+
+.PHONY: all packages typical test unit signoff crossings flow plots clean
 
 all: typical
 
-# whole modulator at typical, one bench after another
-typical:
-	@for bench in $(TYPICAL); do \
-		echo "== $$bench at tt"; \
-		$(SIGNOFF) sim signoff/ligasdm.toml $$bench --corner tt --out build/signoff/typical-$$bench || exit 1; \
-	done
+packages:
+	$(PIP) -r requirements.txt
+
+# whole modulator at typical, up to $(CORES) benches at once
+# Each bench writes its own log, and the logs are printed in order once all have ended.
+typical: layout
+	@mkdir -p build/signoff
+	@printf '%s\n' $(TYPICAL) | xargs -P $(CORES) -n 1 sh -c '\
+		echo "== $$0 at tt started"; \
+		$(SIGNOFF) sim signoff/ligasdm.toml $$0 --corner tt --out build/signoff/typical-$$0 \
+			> build/signoff/typical-$$0.log 2>&1; \
+		status=$$?; echo "== $$0 at tt ended, exit status $$status"; exit $$status'; \
+	status=$$?; \
+	for bench in $(TYPICAL); do echo "== $$bench at tt"; cat build/signoff/typical-$$bench.log; done; \
+	exit $$status
 
 test: unit signoff
 
-unit:
+unit: packages
 	$(PYTHON) -m pytest -q tests
 
 # The core's checks run mostly on one thread, so they run beside the modulator's benches.
@@ -39,7 +50,7 @@ signoff: layout
 
 # block benches at the crossings of process, supply, temperature and passives
 CROSSINGS := $(shell sed -n 's/^name = "\([a-z]*_[0-9]*_[0-9]*c[_a-z]*\)"/\1/p' sizing/crossings.toml)
-CROSSING_BENCHES ?= core_delay levelshifter ota_gm ota_noise ota_distortion ipath_noise
+CROSSING_BENCHES ?= core_delay levelshifter ota_gm ota_noise ota_distortion ota_replica ipath_noise
 
 crossings:
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo "$$corner $$bench"; done; done | \
@@ -52,6 +63,7 @@ flow:
 
 # datasheet plots from the model bench at the three corners
 plots:
+	$(PIP) -r requirements-plots.txt
 	$(SIGNOFF) sim signoff/ligasdm.toml model --corner slow,tt,fast --out build/signoff/plots
 	$(PYTHON) -m model.plot build/signoff/plots/spec/model doc
 
@@ -60,5 +72,5 @@ clean:
 
 # core layout from the kit's PCells; signoff/core.toml reads build/layout/core.gds
 .PHONY: layout
-layout:
+layout: packages
 	$(PYTHON) layout/core.py

@@ -8,7 +8,7 @@ vhalf half 0 {vdd/2}
 iref iref 0 5n
 rref iref 0 1g
 cref iref 0 0.2p
-xbias iref vbp vbn vdda 0 biasmirror
+xbias iref vbp vbn 0 vdda 0 biasmirror
 
 * free-running core, P loaded as by the OTA output
 xcore p y yb vbp vbn vdda 0 core
@@ -83,6 +83,6 @@ let slope_up = (p_up_b-p_up_a)/(up_b-up_a)/1e3
 let slope_down = (p_down_a-p_down_b)/(down_b-down_a)/1e3
 let ia_over_ib = slope_up/slope_down
 print trip_mv f0_khz k_high_us k_low_us y_high_us y_low_us tau1_rise_us tau1_fall_us tau2_rise_ns tau2_fall_ns h_mv p_max p_min slope_up slope_down ia_over_ib
-wrdata core.txt v(p) v(xcore.k) v(y) v(vbp) v(vbn) v(xcore.xosc.xsource.as) v(xcore.xosc.xsource.asb)
+wrdata core.txt v(p) v(xcore.k) v(y) v(vbp) v(vbn)
 .endc
 .end

@@ -13,7 +13,7 @@ vff vff 0 {vddd}
 * periods at 75 mV at slow, where the period is near 21 us. The post prints how far the duty moved between
 * its halves.
 vin vin 0 0
-xmod vin vdda vddd vff dout harness iref0=5n
+xmod vin vdda vddd vff vddd dout harness iref0=5n
 
 .control
 tran 100n 180u

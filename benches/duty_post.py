@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure import MeasureError, check_operating_point, measure, read_values, read_vectors
+from measure import MeasureError, check_operating_point, count_edges, measure, read_values, read_vectors, read_wrdata
 
 
 def progress(text):
@@ -89,13 +89,7 @@ def startup(folder, values):
     _, periods = measure(folder / "dout.txt", threshold=threshold, stop=settled_stop, minimum=2)
     progress(f"settled: period {settled.period * 1e6:.3f} us, duty {settled.duty:.4f}")
 
-    # First two consecutive periods within 10 % of the settled period and 0.05 of its duty
-    good = (abs(periods.period / settled.period - 1) <= 0.1) & (abs(periods.duty - settled.duty) <= 0.05)
-    for index in range(len(good) - 1):
-        if good[index] and good[index + 1]:
-            print(f"two_periods_us = {periods.stop[index + 1] * 1e6:.3f}")
-            return
-    raise MeasureError("no two consecutive settled periods before the settled window")
+    print(f"two_periods_us = {first_settled(periods, settled) * 1e6:.3f}")
 
 
 def average(time, value, start, stop):
@@ -120,7 +114,80 @@ def power(folder, values):
     print(f"total_nw = {analog_nw + core_nw:.4f}")
 
 
-BENCHES = {"power": power, "dc": dc, "supply": supply, "offset": offset, "startup": startup}
+def order(folder, values):
+    threshold, ramp_at, settled_start, settled_stop, minimum = need(
+        values, "threshold", "ramp_at", "settled_start", "settled_stop", "minimum")
+    settled, _ = measure(folder / "dout.txt", threshold=threshold, start=settled_start, stop=settled_stop,
+                         minimum=int(minimum))
+    _, periods = measure(folder / "dout.txt", threshold=threshold, start=ramp_at, stop=settled_stop, minimum=2)
+    progress(f"settled: period {settled.period * 1e6:.3f} us, duty {settled.duty:.4f}")
+    print(f"two_periods_us = {(first_settled(periods, settled) - ramp_at) * 1e6:.3f}")
+
+
+def supply_nw(path, vdda, vddd, start, stop):
+    time, (analog, core) = read_vectors(path, count=2)
+    return -vdda * average(time, analog, start, stop) * 1e9, -vddd * average(time, core, start, stop) * 1e9
+
+
+def edges_in(path, threshold, start, stop):
+    time, value = read_wrdata(path)
+    return count_edges(time, value, threshold, start, stop)
+
+
+def powerdown(folder, values):
+    threshold, vdda, vddd = need(values, "threshold", "vdda", "vddd")
+    off_start, off_stop, ramp_start, ramp_settled, ramp_stop = need(
+        values, "off_start", "off_stop", "ramp_start", "ramp_settled", "ramp_stop")
+
+    # Average both supplies with en low, from the operating point
+    analog, core = supply_nw(folder / "off.txt", vdda, vddd, off_start, off_stop)
+    print(f"off_vdda_nw = {analog:.5f}")
+    print(f"off_vddd_nw = {core:.5f}")
+    print(f"off_nw = {analog + core:.5f}")
+    print(f"off_dout_edges = {edges_in(folder / 'off_dout.txt', threshold, 0.0, off_stop)}")
+
+    # Ramp vdda with en low: no edge, and the off current once it is up
+    print(f"ramp_edges = {edges_in(folder / 'ramp_dout.txt', threshold, 0.0, ramp_stop)}")
+    time, (analog_current, _) = read_vectors(folder / "ramp.txt", count=2)
+    during = (time >= ramp_start) & (time <= ramp_settled)
+    print(f"ramp_peak_na = {-analog_current[during].min() * 1e9:.5f}")
+    analog, core = supply_nw(folder / "ramp.txt", vdda, vddd, ramp_settled, ramp_stop)
+    print(f"ramp_off_nw = {analog + core:.5f}")
+
+
+def first_settled(periods, settled):
+    """End of the first two consecutive periods within 10 % of the settled period and 0.05 of its duty."""
+    good = (abs(periods.period / settled.period - 1) <= 0.1) & (abs(periods.duty - settled.duty) <= 0.05)
+    for index in range(len(good) - 1):
+        if good[index] and good[index + 1]:
+            return periods.stop[index + 1]
+    raise MeasureError("no two consecutive settled periods before the settled window")
+
+
+def wake(folder, values):
+    threshold, vdda, vddd, rise_at, settled_start, settled_stop, fall_at, stop = need(
+        values, "threshold", "vdda", "vddd", "rise_at", "settled_start", "settled_stop", "fall_at", "stop")
+    if not settled_stop < fall_at < stop:
+        raise MeasureError(f"en fell at {fall_at:g} s, outside the run's off window")
+
+    # Two periods from the rise of en
+    settled, _ = measure(folder / "dout.txt", threshold=threshold, start=settled_start, stop=settled_stop, minimum=4)
+    _, periods = measure(folder / "dout.txt", threshold=threshold, start=rise_at, stop=settled_stop, minimum=2)
+    progress(f"settled: period {settled.period * 1e6:.3f} us, duty {settled.duty:.4f}")
+    print(f"two_periods_us = {(first_settled(periods, settled) - rise_at) * 1e6:.3f}")
+
+    # Edges while en is low: before the wake, and after the one fall that follows en
+    quiet = 2e-6
+    time, value = read_wrdata(folder / "dout.txt")
+    off = count_edges(time, value, threshold, time[0], rise_at) + count_edges(time, value, threshold, fall_at + quiet, stop)
+    print(f"off_edges = {off}")
+    print(f"fall_edges = {count_edges(time, value, threshold, fall_at, fall_at + quiet)}")
+    print(f"fall_high = {int(np.interp(fall_at, time, value) > threshold)}")
+    analog, core = supply_nw(folder / "supply.txt", vdda, vddd, stop - 20e-6, stop)
+    print(f"fall_off_nw = {analog + core:.5f}")
+
+
+BENCHES = {"power": power, "dc": dc, "supply": supply, "offset": offset, "startup": startup, "powerdown": powerdown, "wake": wake, "order": order}
 
 if __name__ == "__main__":
     try:

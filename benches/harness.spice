@@ -2,7 +2,7 @@
 * One modulator as a user connects it: each input through 100 kOhm with 1 pF of pad and wiring, iref sunk
 * by a 5 nA source with 1 GOhm and 0.2 pF across it, and dout loading the kit's flip-flop (on its own
 * supply, which is not counted) and 10 fF of wire.
-.subckt harness vdiff vdda vddd vff dout iref0=0
+.subckt harness vdiff vdda vddd vff en dout iref0=0
 vinp sp 0 0.2
 einp sp2 sp vdiff 0 0.5
 rinp sp2 inp 100k
@@ -18,7 +18,7 @@ iref iref 0 pwl(0 {iref0} 10u 5n)
 rref iref 0 1g
 cref iref 0 0.2p
 
-xdut inp inn iref dout vdda vddd 0 asdm
+xdut inp inn iref en dout vdda vddd 0 asdm
 
 xff q qn 0 dout vff vff 0 sg13g2_dfrbp_1
 xwire dout 0 cparasitic c=10f

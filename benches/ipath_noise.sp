@@ -11,7 +11,7 @@ vdda vdda 0 {vdd}
 iref iref 0 dc 5n ac 1
 rref iref 0 1g
 cref iref 0 0.2p
-xbias iref vbp vbn vdda 0 biasmirror
+xbias iref vbp vbn 0 vdda 0 biasmirror
 
 * oscillator held on a slow ramp of P, for the trip point
 * Node P rests where the oscillator's first nMOS trips, not at vdda/2, found as in ota_gm.
@@ -37,7 +37,7 @@ eminus sourcen cm diff 0 -0.5
 rinp sourcep inp 100k
 rinn sourcen inn 100k
 vout out rest 0
-xota inp inn out vbp vdda 0 ota
+xota inp inn out vbp 0 vdda 0 ota
 
 .control
 

@@ -20,7 +20,7 @@ vflop vflop 0 {vddd}
 iref iref 0 5n
 rref iref 0 1g
 cref iref 0 0.2p
-xbias iref vbp vbn vdda 0 biasmirror
+xbias iref vbp vbn 0 vdda 0 biasmirror
 xwirevbn vbn 0 cparasitic c=30f
 
 * input pair, sized as the last inverters of the oscillator
@@ -35,7 +35,7 @@ xn2 y yb 0 0 sg13_lv_nmos w=0.3u l=0.5u
 xwirey y 0 cparasitic c=5f
 
 * level shifter and its load
-xls y yb dout vbn vddd 0 levelshifter
+xls y yb dout vbn 0 vddd 0 levelshifter
 xwire dout 0 cparasitic c=10f
 xflop q qn 0 dout vflop vflop 0 sg13g2_dfrbp_1
 

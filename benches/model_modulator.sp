@@ -14,7 +14,7 @@ vff vff 0 {vddd}
 * one modulator from its operating point
 * The window from 70 to 150 us holds two whole periods at 75 mV at slow, where the period is near 25 us.
 vin vin 0 {vin_dc}
-xmod vin vdda vddd vff dout harness iref0=5n
+xmod vin vdda vddd vff vddd dout harness iref0=5n
 
 .control
 tran 100n 150u

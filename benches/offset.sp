@@ -12,7 +12,7 @@ vff vff 0 {vddd}
 * Each run starts from its own operating point (held_start.spice). Both windows sit at the same time after
 * their starts, so the bias lines' settling is alike in both and drops out of the gain.
 vin vin 0 0
-xmod vin vdda vddd vff dout harness iref0=5n
+xmod vin vdda vddd vff vddd dout harness iref0=5n
 
 .control
 tran 100n 130u

@@ -13,7 +13,7 @@ vsense vdda vdda_ota 0
 iref iref 0 5n
 rref iref 0 1g
 cref iref 0 0.2p
-xbias iref vbp vbn vdda 0 biasmirror
+xbias iref vbp vbn 0 vdda 0 biasmirror
 
 * differential sine of 25 mV amplitude around 0.2 V
 vcm cm 0 0.2
@@ -33,7 +33,7 @@ xheld held kheld yheld ybheld vbp vbn vdda 0 oscillator
 * output held at the trip point
 vout out 0 0.2
 
-xota inp inn out vbp vdda_ota 0 ota
+xota inp inn out vbp 0 vdda_ota 0 ota
 
 .control
 save i(vout) i(vsense) kheld held vdda

@@ -10,7 +10,7 @@ vdda vdda 0 {vdd}
 iref iref 0 5n
 rref iref 0 1g
 cref iref 0 0.2p
-xbias iref vbp vbn vdda 0 biasmirror
+xbias iref vbp vbn 0 vdda 0 biasmirror
 
 * differential input around 0.2 V
 vcm cm 0 0.2
@@ -33,7 +33,7 @@ vtrip rest 0 0.2
 voffset shifted rest 0
 vout out shifted 0
 
-xota inp inn out vbp vdda 0 ota
+xota inp inn out vbp 0 vdda 0 ota
 
 .control
 

@@ -11,7 +11,7 @@ vdda vdda 0 {vdd}
 iref iref 0 5n
 rref iref 0 1g
 cref iref 0 0.2p
-xbias iref vbp vbn vdda 0 biasmirror
+xbias iref vbp vbn 0 vdda 0 biasmirror
 
 * inputs at 0.2 V, the AC drive on the plus side
 vplus sourcep 0 dc 0.2 ac 1
@@ -30,7 +30,7 @@ vtrip rest 0 0.2
 lhold out rest 1e9
 carray out 0 0.7p
 
-xota inp inn out vbp vdda 0 ota
+xota inp inn out vbp 0 vdda 0 ota
 
 .control
 

@@ -14,7 +14,7 @@ vsense vdda vdda_ota 0
 iref iref 0 5n
 rref iref 0 1g
 cref iref 0 0.2p
-xbias iref vbp vbn vdda 0 biasmirror
+xbias iref vbp vbn 0 vdda 0 biasmirror
 
 * inputs
 vcm cm 0 0.2
@@ -26,14 +26,14 @@ rinn cm inn 100k
 * 0 V, so the held oscillator has a steady copy of the supply and the bias mirror.
 vheldsupply heldsupply 0 {vdd}
 iheld heldref 0 5n
-xheldbias heldref heldvbp heldvbn heldsupply 0 biasmirror
+xheldbias heldref heldvbp heldvbn 0 heldsupply 0 biasmirror
 vheld held 0 pwl(0 0.05 250u 0.3)
 xheld held kheld yheld ybheld heldvbp heldvbn heldsupply 0 oscillator
 
 * output held at the trip point
 vout out 0 0.2
 
-xota inp inn out vbp vdda_ota 0 ota
+xota inp inn out vbp 0 vdda_ota 0 ota
 
 .tran 0.5u 600u
 .control

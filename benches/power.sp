@@ -10,7 +10,7 @@ vff vff 0 {vddd}
 
 * zero input, from the operating point (held_start.spice)
 vzero vzero 0 0
-xmod vzero vdda vddd vff dout harness iref0=5n
+xmod vzero vdda vddd vff vddd dout harness iref0=5n
 
 .control
 tran 100n 150u

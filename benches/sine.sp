@@ -13,7 +13,7 @@ vff vff 0 {vddd}
 * on, after the bias lines have settled and the OTA's response to the sine's start has died away. Any
 * drift left in the cycle counts against the SNDR.
 vin vin 0 sin(0 25m 2k)
-xmod vin vdda vddd vff dout harness iref0=5n
+xmod vin vdda vddd vff vddd dout harness iref0=5n
 
 .control
 tran 100n 750u

@@ -8,7 +8,7 @@ vddd vddd 0 pwl(0 0 10u {vddd})
 vff vff 0 {vddd}
 
 vzero vzero 0 0
-xmod vzero vdda vddd vff dout harness
+xmod vzero vdda vddd vff vddd dout harness
 
 .control
 tran 100n 340u

@@ -14,7 +14,7 @@ vff vff 0 {vddd}
 * Each run starts from its own operating point (held_start.spice), so the shift compares two settled
 * states and no step leaves its tail in a window.
 vin vin 0 0
-xmod vin vdda vddd vff dout harness iref0=5n
+xmod vin vdda vddd vff vddd dout harness iref0=5n
 
 .control
 tran 100n 150u

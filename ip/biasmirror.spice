@@ -1,5 +1,5 @@
 * Bias mirror
-.subckt biasmirror iref vbp vbn vdda vss
+.subckt biasmirror iref vbp vbn enb vdda vss
 
 * pin isolation
 * The bench's 0.2 pF pin is kept off the vbp line, so its charge and noise reach the gates through the line's own RC.
@@ -51,6 +51,15 @@ xmn0b10 vbnb_9 vbn vbnb_10 vss sg13_lv_nmos w=3u l=10u
 xmn0b11 vbnb_10 vbn vbnb_11 vss sg13_lv_nmos w=3u l=10u
 xmn0b12 vbnb_11 vbn vss vss sg13_lv_nmos w=3u l=10u
 
+* vbp tie for power-down
+* Off, the pin switch is open and the reference diode's supply is cut, which leaves vbp and the pin side
+* of the isolation resistor on nothing but leakage, and at slow the operating point did not converge. The
+* tie holds them at vss. Running, its gate is at 0 V with vbp across it, and two minimum devices in series
+* leak about 70 pA of IREF at fast and under 1 pA at tt. Tied to the collapsed supply instead, the
+* operating point at slow still failed.
+xmvbptie vbp enb vbp_tie vss sg13_lv_nmos w=0.15u l=0.13u
+xmvbptie2 vbp_tie enb vss vss sg13_lv_nmos w=0.15u l=0.13u
+
 * start-up kick
 * The vbp line carries about 4 pF of gate for noise, which IREF alone slewed for 250 us at slow. At
 * power-up cx holds x low, so xmk pulls vbp down until the small copy xmkc has charged x. After that x
@@ -64,4 +73,10 @@ xmktn t s vss vss sg13_lv_nmos w=0.5u l=1u
 * The kick's source is t, which is at vdda once x is high, so its gate sits 0.3 V below both channel ends.
 * With its source at vss it leaked 1.2 nA into the diode at fast, 25 % of IREF.
 xmk vbp s t vss sg13_lv_nmos w=0.5u l=4u
+* arming
+* While the modulator is off its supply is down, and x could keep part of its charge and fire a weak kick
+* at wake-up. With enb high the switch empties x into the collapsed supply. Running, both its ends sit at
+* vdda, so the nMOS leaks nothing although its gate is at 0 V. Minimum size, because with its gate at
+* 1.32 V and its channel on it draws gate current all the time the modulator is off.
+xmkarm vdda enb x vss sg13_lv_nmos w=0.15u l=0.13u
 .ends biasmirror

@@ -1,5 +1,13 @@
 * Level shifter
-.subckt levelshifter y yb dout vbn vddd vss
+.subckt levelshifter y yb dout vbn enb vddd vss
+
+* power-down header and clamp
+* Off, y and yb both fall to 0 V and the input pair leaks nanoamps at fast with VGS = 0, so the whole
+* shifter hangs from one header, whose 2 um length keeps its own leakage near 30 pA at fast and 1.32 V.
+* The clamp holds dout low whenever enb is high, also with vdda down. It is minimum size, because off
+* its gate sits at 1.32 V over an inverted channel and draws gate current.
+xheader rail enb vddd vddd sg13_lv_pmos w=0.5u l=2u
+xclamp dout enb vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * holders, 2 IREF each
 * W/L of 0.05 is twice that of the bias mirror's vbn stack. Each holder's source is the other input, so it
@@ -12,8 +20,8 @@ xmli inner vbn yb vss sg13_lv_nmos w=0.5u l=10u
 * Wilson mirror
 * The mirror multiplies the leakage on sense and inner by 1 + r, so r = 1. At 0.4 um the diode and xmp3
 * still charge inner quickly at ss, 0 C and 1.08 V; at 0.3 um the fall at vdda 0.44 V moved 8 ns with vddd.
-xmp2 diode diode vddd vddd sg13_lv_pmos w=0.4u l=0.3u
-xmp1 sense diode vddd vddd sg13_lv_pmos w=0.4u l=0.3u
+xmp2 diode diode rail vddd sg13_lv_pmos w=0.4u l=0.3u
+xmp1 sense diode rail vddd sg13_lv_pmos w=0.4u l=0.3u
 xmp3 inner sense diode vddd sg13_lv_pmos w=0.4u l=0.3u
 
 * input pair, gate on one input and source on the other
@@ -34,7 +42,7 @@ xmsi inner sense yb vss sg13_lv_nmos w=0.15u l=0.13u
 
 * output inverter
 * The inner node settles one diode drop below vddd, so the pull-up is a long stacked pair that stays off there.
-xmp4 pull_up inner vddd vddd sg13_lv_pmos w=0.2u l=0.5u
+xmp4 pull_up inner rail vddd sg13_lv_pmos w=0.2u l=0.5u
 xmp5 dout inner pull_up vddd sg13_lv_pmos w=0.2u l=0.5u
 * Stacked minimum devices leak about 0.2 nA at fast and still pull 12 fF down in a few ns.
 xmn4 dout inner pull_down vss sg13_lv_nmos w=0.15u l=0.13u

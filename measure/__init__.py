@@ -3,6 +3,7 @@
 from .edges import (
     DutySummary,
     MeasureError,
+    count_edges,
     Periods,
     crossings,
     measure,

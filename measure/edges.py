@@ -124,7 +124,8 @@ def distinct_times(time, *values):
     return time[last], [np.asarray(value, dtype=float)[last] for value in values]
 
 
-def crossings(time, value, threshold):
+def edge_times(time, value, threshold):
+    """Every threshold crossing, interpolated, and whether each one rises."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if time.ndim != 1 or time.shape != value.shape:
@@ -137,17 +138,32 @@ def crossings(time, value, threshold):
     # A sample exactly at the threshold counts as low, so a signal resting on it adds no edges.
     above = value > threshold
     change = np.flatnonzero(above[1:] != above[:-1])
-    if len(change) == 0:
-        raise MeasureError(
-            f"signal never crosses {threshold:g} V (range {value.min():.4g} to {value.max():.4g} V)"
-        )
 
     # Interpolate between neighbouring samples
     before, after = change, change + 1
     slope = (time[after] - time[before]) / (value[after] - value[before])
-    edge = time[before] + (threshold - value[before]) * slope
-    rising = above[after]
+    return time[before] + (threshold - value[before]) * slope, above[after]
+
+
+def crossings(time, value, threshold):
+    edge, rising = edge_times(time, value, threshold)
+    if len(edge) == 0:
+        value = np.asarray(value, dtype=float)
+        raise MeasureError(
+            f"signal never crosses {threshold:g} V (range {value.min():.4g} to {value.max():.4g} V)"
+        )
     return edge[rising], edge[~rising]
+
+
+def count_edges(time, value, threshold, start, stop):
+    """Threshold crossings inside a window; a signal that never crosses has none."""
+    if start >= stop:
+        raise MeasureError(f"empty window: start {start:g} s is not before stop {stop:g} s")
+    time = np.asarray(time, dtype=float)
+    if len(time) == 0 or time[0] > start or time[-1] < stop:
+        raise MeasureError(f"the record does not cover {start:g} to {stop:g} s")
+    edge, _ = edge_times(time, value, threshold)
+    return int(np.count_nonzero((edge >= start) & (edge <= stop)))
 
 
 def whole_periods(rising, falling):

@@ -193,20 +193,22 @@ The OTA and current-path benches find each corner's trip point on a held oscilla
 Two commands do all the work on a fresh machine with the tools below:
 
 ```
-make          # runs the whole modulator at typical, bench by bench, and prints its figures
+make          # draws the core, then runs the whole modulator's five benches at typical side by side and prints their figures
 make test     # unit tests, then signoff run of signoff/core.toml beside signoff/ligasdm.toml, then signoff/pending
 ```
 
-`make flow` takes the decimator through the stock flow into `build/flow`, and `make plots` runs the model bench at the three corners and redraws `doc/transfer.png` and `doc/spectrum.png` from it (`python3 -m model.plot`).
+Both first install NumPy, pytest and gdstk from PyPI through `requirements.txt` (`make packages`), and both draw the core before any bench that reads it. `make` runs up to as many benches at once as `nproc` gives, keeps each bench's output in `build/signoff/typical-BENCH.log`, prints the logs in order once all have ended, and fails if any bench failed. On a fresh clone with an empty HOME, `make` took 10.5 minutes on this machine (the working tree on commit 3986555 plus this change), while other simulations shared its 8 cores.
+
+`make flow` takes the decimator through the stock flow into `build/flow`, and `make plots` installs matplotlib through `requirements-plots.txt`, runs the model bench at the three corners and redraws `doc/transfer.png` and `doc/spectrum.png` from it (`python3 -m model.plot`).
 
 The project needs:
 
 - `signoff`, the sign-off command, which runs the benches at every corner and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 - ngspice with the IHP SG13G2 kit under `$PDK_ROOT` (models compiled for ngspice).
-- Python 3 with NumPy, pytest and gdstk (pytest and gdstk are installed from PyPI by `.ci/run`), and the klayout module, through which `layout/core.py` makes the kit's PCells. `make plots` also needs matplotlib.
+- Python 3 with pip and the klayout module, through which `layout/core.py` makes the kit's PCells. The Python packages from PyPI are listed in `requirements.txt`, and `make`, `make test` and `.ci/run` install them.
 - Verilator 5 (the logic bench) with a C++ compiler, Icarus Verilog (the reset test and unit tests), and OpenROAD-flow-scripts under `$FLOW_HOME` with its ihp-sg13g2 platform, Yosys with `read_slang` and OpenROAD (the flow).
 
-`make layout` draws the core into `build/layout/core.gds`; `make test` does it first. `signoff run signoff/core.toml` checks the drawn core alone: zero DRC errors in the kit's KLayout deck, an LVS match, capacitance extraction, the planted layout fault, and its f0 row.
+`make layout` draws the core into `build/layout/core.gds`. `signoff run signoff/core.toml` checks the drawn core alone: zero DRC errors in the kit's KLayout deck, an LVS match, capacitance extraction, the planted layout fault, and its f0 row.
 
 `make crossings` runs the core, OTA, current-path and level-shifter block benches at 24 corners outside the locked ones (`sizing/crossings.toml`). `python3 sizing/gmid.py` and `python3 sizing/delay.py` print the gm/ID and inverter-delay tables from which the blocks were sized; their output is made at run time and not kept.
 

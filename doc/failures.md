@@ -98,6 +98,20 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Wide input devices.** Widening the input device on sense to 2 um moved its trigger earlier but slowed yb, and the fall delay at slow grew from 113 to 146 ns. Fix: input devices of 0.35 um / 0.5 um.
 
+## Power-down
+
+**Footers that do not cut.** At ff and 70 C this kit's sg13_lv nMOS passes about 1 nA per um of width at VGS = 0 even at L = 10 um (4.5 nA at 0.5 um, 0.3 nA at 0.13 um), so an nMOS footer with its gate at 0 V leaves nanoamps flowing. A pMOS with its gate 0.9 V above its source passes about 7 pA per um, nearly all of it tunnelling at the drain edge and independent of L. Fix: the analog blocks hang from one pMOS header whose gate swings to vddd, and the level shifter from a pMOS header in the vddd domain.
+
+**Gate current of the enable inverter.** The first enable inverter had sixteen 0.15 um / 10 um nMOS in series to hold its off leakage near 0.1 nA. With en high their 24 um2 of gate sat at 1.2 V over an inverted channel, and the power bench at tt read 27.3 nW from vddd instead of 3.3 (`signoff sim signoff/ligasdm.toml power --corner tt`, 72.6 nW in all). An nMOS in that state draws about 0.45 nA per um2 of gate at tt and 3.8 nA at ff and 70 C. Fix: four minimum nMOS in series (40 pA off at 1.32 V, about 10 pA of gate current on), and every other nMOS whose gate takes vddd levels (the pin switch and shunt, the kick arming switches and the dout clamp) is minimum size. The power bench then read 49.07 nW at tt.
+
+**Pin pulled below ground.** With the pin switch open, the bench's 5 nA sink pulled the iref pin down until a junction clamped it near -0.5 V, which left the pin switch with 1.8 V across its gate and lost the wake bench at fast to "timestep too small" as en rose. Fix: a minimum nMOS shunt, gated by enb, feeds the reference from vss while the modulator is off, and the pin rests at 0 V.
+
+**en stepped by `alter` in a paused run.** The wake bench first moved en by stopping the transient at a chosen time or edge, changing the source with `alter` (a DC value, then a new PWL) and resuming. At fast and slow ngspice then stopped with "timestep too small, trouble with node en" at the edge, while the same edge from a PWL given at the start ran through. Fix: en comes from the bench's own logic on the flip-flop's supply, a PWL for the wake and a flip-flop clocked by dout that takes en down in the middle of a high phase once armed.
+
+**Slow clock into the bench's flip-flop.** Clocked by dout through a 2 us RC alone, the flip-flop took D while its clock decayed and dropped en 0.6 us after dout fell, with dout already low (`wake` at fast, `fall_edges` 0). Fix: two inverters square the delayed clock.
+
+**Operating point with vddd up and vdda down.** The first bench of en rising before vdda held vddd and en at their level from the start, and at tt the operating point, with the level shifter's inputs at 0 V, fell back on a transient start. With vddd and en ramped first and vdda 10 us later, the run at fast stopped with "timestep too small" in that gap. Fix: vddd and en ramp up in the first 10 us, and vdda ramps from 10 us, once they are up.
+
 ## Simulation
 
 **Timestep too small.** Whole-modulator transients stopped with "timestep too small" at level-shifter edges, and at power-up when the bench sank 5 nA from an unpowered pin (iref went to -1.3 V). The failures moved between nodes and between runs, and solver options alone did not remove them. Fix: the bench's IREF ramps with the supplies, vbp and vbn are decoupled at the oscillator, and every simulation uses `abstol=1e-14 chgtol=1e-16 cshunt=1e-16`, because the circuit's currents are nanoamps and its switched charges femtocoulombs. With those settings and the dout feedback of the level shifter removed, most runs end, but 3 of 30 mismatch samples and one run each of startup and dc at fast still stop, which stays open.
