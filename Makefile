@@ -3,9 +3,9 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 TYPICAL := power dc supply startup sine powerdown wake
 CORES ?= $(shell nproc)
-# signoff shares its jobs equally among the planted faults, and each of the three reruns its row at three
-# corners, so the modulator's job count is rounded up to a multiple of three.
-MODULATOR_CORES ?= $(shell echo $$(( ($(CORES) + 2) / 3 * 3 )))
+# signoff shares its jobs equally among the planted faults, and each of the four reruns its row at three
+# corners, so the modulator's job count is rounded up to a multiple of twelve.
+MODULATOR_CORES ?= $(shell echo $$(( ($(CORES) + 11) / 12 * 12 )))
 
 PIP := $(PYTHON) -m pip install --quiet --disable-pip-version-check
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification before design work began, by working concrete cases through it. Each finding below showed a failing case. This table keeps what was found, what was changed, and which bench or test now covers it. A later part that is not built yet is named as such, and its case stands in ``signoff/pending``. Rows F1 to F9 come from the review of the first circuit.
+The plan was read against the specification before design work began, by working concrete cases through it. Each finding below showed a failing case. This table keeps what was found, what was changed, and which bench or test now covers it. A later part that is not built yet is named as such, and its case stands in ``signoff/pending``. Rows F1 to F9 come from the review of the first circuit, rows B1 to B5 from the review of the plan's power-down, margin and macro steps, and rows G1 to G5 from the review of the design that met every row.
 
 .. list-table::
    :header-rows: 1
@@ -112,3 +112,53 @@ The plan was read against the specification before design work began, by working
      - Minor
      - An input pair with each gate on one input and its source on the other sets both edges by y, and vbn-limited holders bound the current only while both inputs are low. The ``levelshifter`` bench gives 4.2, 4.3 and 2.8 ns at slow, tt and fast, and at most 11.4 ns over the crossings.
      - ``levelshifter`` block bench at every corner and crossing.
+   * - B1
+     - With en low while vdda ramps, both start-up kicks fire, because each ends only when a vbp copy charges its capacitor, and the OTA's kick draws up to 1.9 uA. With en rising after a long off, no kick fires and vbp slews on 5 nA for 250 us at slow.
+     - Blocker
+     - The analog blocks hang from a header that en opens, so nothing can fire while en is low, and a minimum nMOS from each kick capacitor to the collapsed supply empties it while enb is high. Running, both ends of that switch sit at vdda. Each kick fires once as en rises.
+     - ``powerdown`` (vdda ramped with en low: ``ramp_edges``, ``ramp_peak_na``, the rail's level) and ``wake`` (two periods after en rises from a long off) at every corner; rows ``off_ramp_quiet``, ``off_ramp_power`` and ``wake``.
+   * - B2
+     - The iref pin reaches vbp through the isolation resistor, so with vbp pulled to vdda the reference sinks its 5 nA from vdda, 1.8 to 2.2 nW.
+     - Blocker
+     - A minimum nMOS gated by en opens the pin, outside every mirror's VSG. A second one, gated by enb, feeds the reference's current from vss while off, because the open pin was pulled below ground and left 1.8 V on the pin switch's gate.
+     - ``powerdown`` keeps iref sunk from the pin; row ``off_power``.
+   * - B3
+     - Gates held at VGS = 0 leak about 3 nW at ff and 70 C. This kit's nMOS passes about 1 nA per um at VGS = 0 there even 10 um long, so footers do not cut either.
+     - Blocker
+     - pMOS headers whose gates swing to vddd: one for every analog block (40 um, L = 0.3 um) and one for the level shifter, with a minimum nMOS clamp on dout. Every nMOS whose gate takes vddd levels is minimum size, because with its channel on it draws gate current.
+     - Row ``off_power`` at every corner; ``off_budget`` prints each block's share at every corner.
+   * - B4
+     - The plan asked for about 25 uV of noise, which its levers do not reach: the OTA's white noise does not fall with a larger tail, because the depth row caps u, and the current path's white part does not fall with area.
+     - Major
+     - The goal split is at most 30 uV of noise and at least 57.5 dB without noise at every corner, and the model prints each part. Three attempts at the 53 dB goal are recorded in ``doc/failures.md``; none reached it (see G3).
+     - Model bench at every corner (``sndr_linear_db``, ``sndr_counting_db``, ``sndr_noise_db``).
+   * - B5
+     - A 0.05 fF coupling limit from every switching net to P cannot hold, since k couples through C3 by design, and it guards nothing for nets synchronous with the loop.
+     - Major
+     - The loop's own nets are judged through f0, the sine and the model on the extracted macro; the 0.05 fF limit stays for nets not synchronous with the loop, kept off P by an obstruction in the abstract.
+     - The macro, not built yet (``macro`` in ``signoff/pending``).
+   * - G1
+     - On a fresh clone with an empty HOME, ``make`` stopped at once for want of ``build/layout/core.gds``, and neither ``make`` nor ``make test`` installed NumPy, pytest or gdstk.
+     - Major
+     - One ``requirements.txt``, installed by a ``packages`` target on which ``layout`` and ``unit`` depend; ``typical`` depends on ``layout`` and runs its benches side by side; ``.ci/run`` installs through ``make packages`` and calls ``make test``.
+     - ``HOME=$(mktemp -d) make`` on a fresh clone (README, "Using the project"); ``.ci/run``, which calls ``make test`` with an empty HOME.
+   * - G2
+     - The OTA's pair-gate replica is a feedback loop (the pair gates, about 9 pF, follow the tail through the diode-connected replica), and its stability was not shown.
+     - Major
+     - A block bench holds the OTA's output at the trip point, waits 5 ms for the pair gates to rest and steps 50 pA into them, up and back down. At slow, tt, fast and the 24 crossings the response is one pole with no ringing (overshoot at most 0.006 %), steps of 3.0 to 6.8 mV, and 1 % settling in 2.3 to 5.8 ms.
+     - ``ota_replica`` at every corner and crossing (``make crossings``).
+   * - G3
+     - The headline row held by 1.2 dB at fast on a noise estimate, and one record of eight read 50.6 dB.
+     - Blocker for the macro
+     - The model prints the counting residual with a linear OTA, the noiseless figure and the noise figure, which showed the counting residual at slow (54.1 dB with a linear OTA) capping the noiseless part. Three attempts at 53 dB were made and recorded (current path at four times the gate area, C3 smaller for f0, OTA mirrors at twice the gate area); none was kept. The goal stays in ``signoff/pending`` with its best figure.
+     - Model bench at every corner; ``doc/failures.md``, "SNDR margin".
+   * - G4
+     - The model's frequency differed from the transistors' by up to 7.9 % at fast and -75 mV, which places the carrier wrongly against the frame.
+     - Minor
+     - INV1's delay is modelled as a fixed slewing time plus an overdrive over P's slope, split by two more core bench runs with 1.5 nA added to or taken from P. The error fell to 2.9, 2.3 and 3.2 % at slow, tt and fast; the 3.2 % at fast is not attributed and stands in ``signoff/pending``. Scaling the period over 8 % moves the counting residual erratically by up to 5 dB (``python3 -m model period``), so the period matters.
+     - Model bench (``frequency_error``); ``tests/test_model.py``.
+   * - G5
+     - ``.ci/run`` took 32.8 and 33.2 minutes against the 30-minute aim, and the power-down benches add to it.
+     - Minor
+     - The README counts the minutes of each bench from the CI run. The job count gives each of the four planted faults three jobs, so each reruns its corners at once.
+     - README, "Benches"; ``ci-time`` in ``signoff/pending``.

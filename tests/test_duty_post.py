@@ -167,3 +167,110 @@ def test_bad_input_fails(tmp_path, case):
     print(errors.strip())
     assert code != 0
     assert not figures
+
+
+
+@pytest.mark.parametrize("analog, core", [(0.05e-9, 0.6e-9), (0.6e-9, 0.05e-9)])
+def test_powerdown_known_answer(tmp_path, analog, core):
+    print(f"powerdown: {analog * 1e9:g} nA at 0.44 V and {core * 1e9:g} nA at 1.32 V, dout flat")
+    time = np.linspace(0, 80e-6, 801)
+    for name in ("off", "ramp"):
+        write_wrdata(tmp_path / f"{name}.txt", time, np.full_like(time, -analog), np.full_like(time, -core))
+        write_wrdata(tmp_path / f"{name}_dout.txt", time, np.full_like(time, 0.01))
+    write_windows(tmp_path, {"threshold": 0.66, "vdda": 0.44, "vddd": 1.32, "off_start": 20e-6, "off_stop": 40e-6,
+                             "ramp_start": 10e-6, "ramp_settled": 60e-6, "ramp_stop": 80e-6})
+    code, figures, errors = run_post(tmp_path, "powerdown")
+    assert code == 0, errors
+    assert figures["off_vdda_nw"] == pytest.approx(0.44 * analog * 1e9, rel=1e-6)
+    assert figures["off_vddd_nw"] == pytest.approx(1.32 * core * 1e9, rel=1e-6)
+    assert figures["off_nw"] == pytest.approx(figures["off_vdda_nw"] + figures["off_vddd_nw"])
+    assert figures["ramp_edges"] == 0
+    assert figures["off_dout_edges"] == 0
+    assert figures["ramp_peak_na"] == pytest.approx(analog * 1e9)
+
+
+def test_powerdown_counts_an_edge(tmp_path):
+    print("powerdown: one pulse on dout during the ramp")
+    time = np.linspace(0, 80e-6, 801)
+    write_wrdata(tmp_path / "off.txt", time, np.full_like(time, -1e-10), np.full_like(time, -1e-10))
+    write_wrdata(tmp_path / "ramp.txt", time, np.full_like(time, -1e-10), np.full_like(time, -1e-10))
+    write_wrdata(tmp_path / "off_dout.txt", time, np.zeros_like(time))
+    pulse_time, pulse = waveform([30e-6], [31e-6])
+    pulse_time = np.concatenate(([0.0], pulse_time, [80e-6]))
+    write_wrdata(tmp_path / "ramp_dout.txt", pulse_time, np.concatenate(([0.0], pulse, [0.0])))
+    write_windows(tmp_path, {"threshold": 0.66, "vdda": 0.44, "vddd": 1.32, "off_start": 20e-6, "off_stop": 40e-6,
+                             "ramp_start": 10e-6, "ramp_settled": 60e-6, "ramp_stop": 80e-6})
+    code, figures, errors = run_post(tmp_path, "powerdown")
+    assert code == 0, errors
+    assert figures["ramp_edges"] == 2
+
+
+@pytest.mark.parametrize("fall_inside", [True, False])
+def test_wake_known_answer(tmp_path, fall_inside):
+    print(f"wake: low for 20 us, three wrong periods, settled ones, en falls {'inside' if fall_inside else 'outside'} a high phase")
+    rise_at = 20e-6
+    plan = [(0.2, 1), (0.8, 1), (0.3, 1), (0.5, 40)]
+    rising, falling = segments(plan, start=rise_at + 5e-6)
+    fall_at = rising[38] + (0.25 if fall_inside else 0.75) * PERIOD
+    keep_rising = rising[rising < fall_at]
+    keep_falling = falling[falling < fall_at]
+    if fall_inside:
+        keep_falling = np.append(keep_falling, fall_at + 30e-9)
+    time, value = waveform(keep_rising, keep_falling)
+    stop = fall_at + 40e-6
+    time = np.concatenate(([0.0], time, [stop]))
+    value = np.concatenate(([0.0], value, [0.0]))
+    write_wrdata(tmp_path / "dout.txt", time, value)
+    supply_time = np.linspace(0, stop, 2001)
+    write_wrdata(tmp_path / "supply.txt", supply_time, np.full_like(supply_time, -1e-10), np.full_like(supply_time, -2e-10))
+    settled_start, settled_stop = rising[25] - 0.1e-6, rising[35] + 0.1e-6
+    write_windows(tmp_path, {"threshold": 0.6, "vdda": 0.4, "vddd": 1.2, "rise_at": rise_at, "settled_start": settled_start,
+                             "settled_stop": settled_stop, "fall_at": fall_at, "stop": stop})
+    code, figures, errors = run_post(tmp_path, "wake")
+    assert code == 0, errors
+    assert figures["two_periods_us"] == pytest.approx((rising[5] - rise_at) * 1e6, rel=1e-5)
+    assert figures["off_edges"] == 0
+    assert figures["fall_edges"] == (1 if fall_inside else 0)
+    assert figures["fall_high"] == (1 if fall_inside else 0)
+    assert figures["fall_off_nw"] == pytest.approx(0.4 * 0.1 + 1.2 * 0.2)
+
+
+def test_wake_sees_an_edge_while_off(tmp_path):
+    print("wake: a pulse on dout before en rises")
+    rise_at = 20e-6
+    rising, falling = segments([(0.5, 40)], start=rise_at + 5e-6)
+    fall_at = rising[38] + 0.75 * PERIOD
+    time, value = waveform(np.concatenate(([5e-6], rising[rising < fall_at])),
+                           np.concatenate(([6e-6], falling[falling < fall_at])))
+    stop = fall_at + 40e-6
+    write_wrdata(tmp_path / "dout.txt", np.concatenate(([0.0], time, [stop])), np.concatenate(([0.0], value, [0.0])))
+    supply_time = np.linspace(0, stop, 2001)
+    write_wrdata(tmp_path / "supply.txt", supply_time, np.full_like(supply_time, -1e-10), np.full_like(supply_time, -1e-10))
+    write_windows(tmp_path, {"threshold": 0.6, "vdda": 0.4, "vddd": 1.2, "rise_at": rise_at,
+                             "settled_start": rising[25] - 0.1e-6, "settled_stop": rising[35] + 0.1e-6,
+                             "fall_at": fall_at, "stop": stop})
+    code, figures, errors = run_post(tmp_path, "wake")
+    assert code == 0, errors
+    assert figures["off_edges"] == 2
+
+
+def test_wake_refuses_a_fall_outside_the_run(tmp_path):
+    print("wake: en falls before the settled window ends")
+    rising, falling = segments([(0.5, 30)], start=25e-6)
+    write_trace(tmp_path, "dout", [(0.5, 30)])
+    write_wrdata(tmp_path / "supply.txt", np.linspace(0, 4e-4, 11), np.zeros(11), np.zeros(11))
+    write_windows(tmp_path, {"threshold": 0.6, "vdda": 0.4, "vddd": 1.2, "rise_at": 20e-6, "settled_start": 1e-4,
+                             "settled_stop": 2e-4, "fall_at": 1.5e-4, "stop": 3e-4})
+    code, figures, errors = run_post(tmp_path, "wake")
+    assert code != 0
+    assert not figures
+
+
+def test_order_counts_from_the_ramp(tmp_path):
+    print("order: two periods counted from the vdda ramp, not from zero")
+    write_trace(tmp_path, "dout", [(0.2, 1), (0.8, 1), (0.3, 1), (0.5, 20)])
+    start, stop = window(15, 8)
+    write_windows(tmp_path, {"threshold": 0.6, "ramp_at": 1e-6, "settled_start": start, "settled_stop": stop, "minimum": 4})
+    code, figures, errors = run_post(tmp_path, "order")
+    assert code == 0, errors
+    assert figures["two_periods_us"] == pytest.approx((2.05e-6 + 5 * PERIOD - 1e-6) * 1e6, rel=1e-5)

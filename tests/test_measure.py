@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # Put the project root on the path
 sys.path.insert(0, str(ROOT))
 
-from measure import MeasureError, fit_sine, fit_sine_uniform, measure, select, summarize, whole_periods
+from measure import MeasureError, count_edges, fit_sine, fit_sine_uniform, measure, select, summarize, whole_periods
 from signals import FALL, RISE, SWING, square_wave, waveform, write_run_log, write_wrdata
 
 def sigma_delta_train(amplitude, frequency, base_period, stop):
@@ -281,3 +281,20 @@ def test_sine_post_refuses_transient_start(tmp_path):
     assert result.returncode != 0
     assert "operating point" in result.stderr
     assert result.stdout == ""
+
+
+def test_count_edges_in_window():
+    print("count_edges: four edges in the window, none in a flat stretch")
+    time, value = waveform(*square_wave(0.5, 10e-6, 4))
+    assert count_edges(time, value, 0.6, 2e-6, 2.05e-6 + 20e-6 - 1e-6) == 4
+    assert count_edges(time, value, 0.6, time[0], 2e-6) == 0
+    flat = np.linspace(0, 1e-4, 11)
+    assert count_edges(flat, np.zeros(11), 0.6, 0, 1e-4) == 0
+
+
+@pytest.mark.parametrize("start, stop", [(-1e-6, 1e-5), (0, 2e-4), (5e-5, 5e-5)])
+def test_count_edges_refuses_a_window_off_the_record(start, stop):
+    print(f"count_edges: window {start:g} to {stop:g} s on a 0 to 100 us record")
+    flat = np.linspace(0, 1e-4, 11)
+    with pytest.raises(MeasureError):
+        count_edges(flat, np.zeros(11), 0.6, start, stop)

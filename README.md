@@ -1,6 +1,6 @@
 # ligasdm
 
-ligasdm is an asynchronous sigma-delta modulator (ASDM), hard IP for a wearable biopotential SoC on IHP SG13G2. It turns a differential input of up to ±75 mV, at 0.2 V common mode, into a 1.2 V pulse train near 80 kHz whose duty cycle is (1 + u)/2, with u proportional to the input. A decimator in the 1.2 V core (`rtl/decimator.sv`, SystemVerilog) counts the high time of that train on a 16.384 MHz clock and gives 16-bit words at 128 S/s. The analog part runs from 0.36 to 0.44 V and takes a 5 nA bias current from a pin. `doc/datasheet.md` is the datasheet.
+ligasdm is an asynchronous sigma-delta modulator (ASDM), hard IP for a wearable biopotential SoC on IHP SG13G2. It turns a differential input of up to ±75 mV, at 0.2 V common mode, into a 1.2 V pulse train near 80 kHz whose duty cycle is (1 + u)/2, with u proportional to the input. A decimator in the 1.2 V core (`rtl/decimator.sv`, SystemVerilog) counts the high time of that train on a 16.384 MHz clock and gives 16-bit words at 128 S/s. The analog part runs from 0.36 to 0.44 V and takes a 5 nA bias current from a pin. A pin `en` at vddd levels turns it off between records, to under 1 nW. `doc/datasheet.md` is the datasheet.
 
 It carries the published 0.25 V modulator of *Asynchronous sigma-delta modulator for biomedical applications in a 130 nm digital CMOS process* (doctoral thesis, in Portuguese; title in translation) to SG13G2. The integrator is a bulk-driven OTA working open loop into a capacitor array. A chain of inverters senses the array and switches the bottom plate of C3, which gives the hysteresis H = C3·VDDA/(C1+C2+C3) without a comparator.
 
@@ -13,6 +13,7 @@ It carries the published 0.25 V modulator of *Asynchronous sigma-delta modulator
                   └── sink IREF, always on
  iref ── biasmirror ── vbp, vbn ── ota tail, source, sink, INV1 pull-ups, level-shifter holders
  y, yb ── levelshifter (1.2 V) ── dout
+ en ── enable ── enb ── headers of vdda_on and of the level shifter, dout clamp, pin switch, kick arming
 ```
 
 ## Blocks
@@ -21,13 +22,14 @@ Each block is one hand-written SPICE subcircuit in `ip/`, on sg13_lv devices and
 
 | Block | File | Ports | Function |
 |---|---|---|---|
-| `ota` | `ip/ota.spice` | inp inn out vbp vdda vss | bulk-driven symmetrical OTA, tail 4.75 IREF, a replica loop that biases the pair gates, output copies at half the mirror current through matched chains, gate-only devices that balance its two mirror paths, start-up kick |
+| `enable` | `ip/enable.spice` | en enb iref iref_on vdda vdda_on vddd vss | enable inverter at 1.2 V, the pMOS header that feeds every analog block from vdda_on, the iref pin switch and its shunt |
+| `ota` | `ip/ota.spice` | inp inn out vbp enb vdda vss | bulk-driven symmetrical OTA, tail 4.75 IREF, a replica loop that biases the pair gates, output copies at half the mirror current through matched chains, gate-only devices that balance its two mirror paths, start-up kick armed by enb |
 | `caparray` | `ip/caparray.spice` | p k vdda vss | C3 of one 4.2 µm MIM unit (about 25 fF), C1 = C2 of eight 4.7 µm units each |
 | `oscillator` | `ip/oscillator.spice` | p k y yb vbp vbn vdda vss | INV1 (two IREF-referenced trip stages and a K driver), INV2, a 2 IREF source switched in its source leg (`isource`), an IREF sink (`isink`) |
 | `core` | `ip/core.spice` | p y yb vbp vbn vdda vss | oscillator and caparray; drawn in `layout/core.py` |
-| `biasmirror` | `ip/biasmirror.spice` | iref vbp vbn vdda vss | pMOS diode on the pin, a 2 IREF vbn branch, dummy switches that match the source's switch, start-up kick |
-| `levelshifter` | `ip/levelshifter.spice` | y yb dout vbn vddd vss | Wilson-mirror level shifter to 1.2 V with a cross-driven input pair and vbn-limited holders |
-| `asdm` | `ip/asdm.spice` | inp inn iref dout vdda vddd vss | top level, with estimated wire loads on the routes between blocks |
+| `biasmirror` | `ip/biasmirror.spice` | iref vbp vbn enb vdda vss | pMOS diode on the pin, a 2 IREF vbn branch, dummy switches that match the source's switch, start-up kick armed by enb, a vbp tie for power-down |
+| `levelshifter` | `ip/levelshifter.spice` | y yb dout vbn enb vddd vss | Wilson-mirror level shifter to 1.2 V with a cross-driven input pair and vbn-limited holders, a power-down header and a dout clamp |
+| `asdm` | `ip/asdm.spice` | inp inn iref en dout vdda vddd vss | top level, with estimated wire loads on the routes between blocks |
 
 ## Ports of `asdm`
 
@@ -35,10 +37,36 @@ Each block is one hand-written SPICE subcircuit in `ip/`, on sg13_lv devices and
 |---|---|---|---|
 | inp, inn | input | 0.2 V common mode | differential input, ±75 mV full scale |
 | iref | input | analog | bias current, 5 nA nominal, sunk from the pin |
-| dout | output | vddd | modulator output |
+| en | input | vddd | high to run, low to power down |
+| dout | output | vddd | modulator output, low while en is low |
 | vdda | supply | 0.36 to 0.44 V | analog supply |
 | vddd | supply | 1.08 to 1.32 V | core supply, level shifter only |
 | vss | ground | | ground and substrate |
+
+## Power-down
+
+Pin `en`, at vddd levels, runs the modulator while it is high. While it is low, nothing but leakage flows from vdda or vddd, the iref pin takes no current from vdda, and dout is held low. `ip/enable.spice` holds the switch:
+
+- an inverter in the vddd domain makes enb from en;
+- a pMOS header (40 um, L = 0.3 um) feeds every analog block from `vdda_on`, so the bias mirror, the OTA and the core all keep the ratios they have on one supply. Its gate swings to vddd while off, 0.9 V past its source;
+- a minimum nMOS opens the iref pin, and a second one feeds the reference's current from vss while off, so the pin rests at 0 V.
+
+The level shifter hangs from a pMOS header of its own in the vddd domain, and a minimum nMOS clamps dout to vss while enb is high, also with vdda down. Both start-up kicks are armed by enb: a minimum nMOS from each kick capacitor to the supply empties it while the supply is cut, so each kick fires once as en rises. Running, both ends of that switch sit at vdda, and it leaks nothing. A two-device tie holds vbp at vss while off, because with the pin open the vbp line floated and the operating point at slow did not converge.
+
+An nMOS footer does not cut at fast: at ff and 70 C this kit's sg13_lv nMOS passes about 1 nA per um of width at VGS = 0, even 10 um long. A pMOS whose gate sits 0.9 V past its source passes about 7 pA per um, most of it tunnelling at the drain edge, and an nMOS with its gate at vddd over an inverted channel draws 0.45 nA per um2 of gate at tt and 3.8 nA at ff. So every cut is a pMOS header, and every nMOS whose gate takes vddd levels is minimum size.
+
+The off current at ff, 70 C, with vdda at 0.44 V and vddd at 1.32 V, by block (`signoff sim signoff/ligasdm.toml off_budget --corner slow,tt,fast`, schematics with the core extracted, gate current into each enb line charged to the block whose gates take it):
+
+| Block | slow, nW | tt, nW | fast, nW |
+|---|---|---|---|
+| enable (header, inverter, pin switch and shunt) | 0.021 | 0.097 | 0.609 |
+| biasmirror | 0.004 | 0.004 | 0.042 |
+| ota | 0.003 | 0.010 | 0.051 |
+| core | 0.001 | 0.005 | 0.073 |
+| levelshifter | 0.004 | 0.002 | 0.064 |
+| total | 0.033 | 0.120 | 0.840 |
+
+Running, the header drops up to about 3 mV at slow, where its VSG is only 0.36 V, so f0 and the supply shift at slow moved by about -2 kHz and +0.7 mV from the design without it (see the results). The pin's shunt and the vbp tie leak about 50 and 70 pA of IREF at fast and under 1 pA at tt.
 
 ## Decimator
 
@@ -58,11 +86,11 @@ If rst_n rises between clock edges a - 1 and a, the count starts at edge a + 2, 
 
 ## Model
 
-`model/` is a behavioural model of the modulator that follows the charge on P edge by edge (`model/asdm.py`). In each half period P moves at the slope that the core bench measured for its current source or sink, plus the OTA's current over P's capacitance. The OTA's current is a polynomial fitted to its Gm curve (`ota_gm`), less its output conductance times P's distance from the trip point. When P passes the trip point, K switches after INV1's delay, which is scaled by the core bench's slope over the slope at that edge, and P steps by H. y switches after INV2's delay, and dout after the level shifter's rise or fall delay. P's step and the charge left on P at each switching are solved from the core bench's y phases. No fixed delay is added to each half period, so the delays lengthen the period and leave the duty as charge balance sets it.
+`model/` is a behavioural model of the modulator that follows the charge on P edge by edge (`model/asdm.py`). In each half period P moves at the slope that the core bench measured for its current source or sink, plus the OTA's current over P's capacitance. The OTA's current is a polynomial fitted to its Gm curve (`ota_gm`), less its output conductance times P's distance from the trip point. When P passes the trip point, K switches after INV1's delay: a fixed slewing time plus the time P takes to cross a fixed overdrive at that edge's slope. The core bench gives the delay at its own slope, and two more runs of it with 1.5 nA added to or taken from P (`core_delay_plus`, `core_delay_minus`) split it. At every corner the rising edge is nearly all slewing, and the falling edge has 7 to 8 mV of overdrive. Then P steps by H. y switches after INV2's delay, and dout after the level shifter's rise or fall delay. P's step and the charge left on P at each switching are solved from the core bench's y phases. No fixed delay is added to each half period, so the delays lengthen the period and leave the duty as charge balance sets it.
 
 The model's noise is an estimate: ngspice's devices are silent in transient, so the model adds a seeded noise series to the input, whose spectrum is a flicker and white fit to the `.noise` spectra of `ota_noise` and `ipath_noise` at that corner. It counts dout's edges as the decimator does and takes the SNDR in 0.5 to 30 Hz from the mean spectrum of eight records of 512 words, each with its own noise seed and a Hann window, because the noise power in one record's band is itself a random quantity, and a single record's SNDR moved by up to 2 dB from seed to seed.
 
-The command bench `model` (`python3 -m model bench`, with the blocks listed in its `cell`) runs `core_delay`, `ota_gm`, `ota_noise`, `ipath_noise` and `levelshifter` at its corner through signoff's header and netlist, and the whole modulator at -75, 0 and +75 mV (`benches/model_modulator.sp`, each from its operating point, window 70 to 150 us), two simulations at a time (`MODEL_JOBS`). A modulator run whose operating point fell back on ngspice's transient start is refused and run once more with dout's low state as a further first guess. It writes `parameters.json`, dout's edges and the words in its run folder, and prints:
+The command bench `model` (`python3 -m model bench`, with the blocks listed in its `cell`) runs `core_delay` (and twice more with ±1.5 nA into P), `ota_gm`, `ota_noise`, `ipath_noise` and `levelshifter` at its corner through signoff's header and netlist, and the whole modulator at -75, 0 and +75 mV (`benches/model_modulator.sp`, each from its operating point, window 70 to 150 us), two simulations at a time (`MODEL_JOBS`). A modulator run whose operating point fell back on ngspice's transient start is refused and run once more with dout's low state as a further first guess. It writes `parameters.json`, dout's edges and the words in its run folder, and prints:
 
 | Figure | Meaning |
 |---|---|
@@ -70,11 +98,14 @@ The command bench `model` (`python3 -m model bench`, with the blocks listed in i
 | sndr_seed_least_db, sndr_seed_most_db | the least and most SNDR of the eight records alone |
 | sndr_full_scale_db | 150 mVpp at 10 Hz, with the noise estimate, seeds 11 to 18 (row `sndr_stretch`) |
 | sndr_counting_db | 50 mVpp at 10 Hz with no noise: the counting residual and distortion |
+| sndr_linear_db | 50 mVpp at 10 Hz with no noise, through an OTA of io = gm·vin − go·(P − trip) with gm at zero input: the counting residual and the core's own distortion |
+| sndr_noise_db | the SNDR that the noise estimate alone leaves to a 50 mVpp sine |
+| frequency_error | largest relative difference of the model's frequency from the transistors' at −75, 0 and +75 mV |
 | noise_uv, noise_ota_estimate_uv, noise_ipath_estimate_uv | the fitted noise in 0.5 to 30 Hz, input-referred |
 | duty_error | largest difference of the model's duty from the transistors' at -75, 0 and +75 mV (row `model_agreement`) |
 | duty_\*_model, duty_\*_transistors, frequency_\*_model_khz, frequency_\*_transistors_khz | duty and frequency at each input |
 
-`python3 -m model edges --parameters FILE ...` writes the edges and words for the decimator's bench. `tests/cases/model_tt.json` is the `parameters.json` that the model bench wrote at tt in the run behind `doc/transfer.png` (see the datasheet); the logic bench reads it, so that it needs no analog simulation.
+`python3 -m model edges --parameters FILE ...` writes the edges and words for the decimator's bench, and `python3 -m model period --parameters FILE` prints the counting residual with the carrier's period stretched over ±8 %. `tests/cases/model_tt.json` is the `parameters.json` that the model bench wrote at tt in the run behind `doc/transfer.png` (see the datasheet); the logic bench reads it, so that it needs no analog simulation.
 
 ## Results
 
@@ -216,7 +247,7 @@ The project needs:
 
 Row benches drive each input through 100 kΩ with 1 pF, sink iref with a 5 nA source in parallel with 1 GΩ and 0.2 pF, and load dout with the kit's `sg13g2_dfrbp_1` on its own supply and 10 fF of wire (`benches/harness.spice`). Output edges are decoded by `measure/` through `benches/duty_post.py` and `benches/sine_post.py`; a missing edge, file or window fails the run.
 
-The start-up bench ramps both supplies from 0 in 10 µs. Every other row bench starts each run from its operating point at its own input and supply, with ngspice's `alter` between runs. While that operating point is found, P is held at a fifth of the supply, below the trip point at every corner, and y and dout are given their low state as a first guess; P is let go at the start. Left free, the operating point was often one of the oscillator's latched states, and held near the trip point it often failed to converge. A run whose log shows ngspice's transient start ("Transient op started") in place of an operating point is refused by the posts. From the operating point, only the bias lines' settling to the oscillator's kicks is left, with a time constant near 60 µs, so the windows start 60 to 70 µs after each start.
+The start-up bench ramps both supplies from 0 in 10 µs. The dc, supply, offset, power and sine benches and the model's modulator runs start each run from its operating point at its own input and supply, with ngspice's `alter` between runs. While that operating point is found, P is held at a fifth of the supply, below the trip point at every corner, the analog supply behind the power-down header at vdda, and y is given its low state as a first guess; P and the supply are let go at the start. Left free, the operating point was often one of the oscillator's latched states, and held near the trip point it often failed to converge. A run whose log shows ngspice's transient start ("Transient op started") in place of an operating point is refused by the posts. From the operating point, only the bias lines' settling to the oscillator's kicks is left, with a time constant near 60 µs, so the windows start 60 to 70 µs after each start.
 
 | Bench | What it runs | Figures |
 |---|---|---|
@@ -226,6 +257,11 @@ The start-up bench ramps both supplies from 0 in 10 µs. Every other row bench s
 | `offset` | runs at zero input and at 25 mV, each window 60 to 130 us, 30 fixed-seed mismatch samples | offset_mv |
 | `startup` | both supplies ramped from 0 in 10 µs | two_periods_us |
 | `sine` | 50 mVpp differential at 2 kHz from the operating point, one cycle from 250 µs, each period's duty at its mid-time | sndr_db |
+| `powerdown` | en low from the operating point, supply currents from 20 to 40 us; then vdda ramped from 0 in 10 µs with en low, currents 40 to 60 us after the ramp | off_nw, off_vdda_nw, off_vddd_nw, ramp_edges, ramp_off_nw, ramp_peak_na, rail levels |
+| `wake` | en low from the operating point (a long off), en up at 20 µs; from 340 µs a flip-flop clocked by dout, delayed 2 µs, takes en down in the middle of a high phase | two_periods_us, off_edges, fall_edges, fall_high, fall_off_nw |
+| `wake_order` | vddd and en ramped from 0 in 10 µs, then vdda from 10 µs in 10 µs | two_periods_us from the vdda ramp |
+| `off_budget` | the blocks with their own sense sources, en low | off power of each block, not rows |
+| `ota_replica` | OTA with its output at the trip point, 50 pA stepped into the pair gates 5 ms after the operating point, up and back down | step, overshoot, 1 % settling; not rows |
 | `ota_op`, `ota_gm`, `ota_noise` | OTA operating point and settling, Gm curve, `.noise` in 0.5 to 30 Hz by device group | block figures, not rows |
 | `ota_distortion` | OTA with its output held at the trip point, a 25 mV amplitude differential sine at 2 kHz, harmonics of io over the last two of four cycles | block figures, not rows |
 | `ipath_noise` | source held on and sink, drains at the trip point, `.noise` of the duty current, input-referred through the OTA's gm | block figures, not rows |

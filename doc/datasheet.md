@@ -8,7 +8,8 @@ ligasdm is an asynchronous sigma-delta modulator for biopotential front ends on 
 |---|---|---|---|
 | inp, inn | input | 0.2 V common mode | differential input, ±75 mV full scale |
 | iref | input | analog | bias current, 5 nA sunk from the pin |
-| dout | output | vddd | modulator output; drive one flip-flop of the core |
+| en | input | vddd | high to run; low to power down |
+| dout | output | vddd | modulator output, low while en is low; drive one flip-flop of the core |
 | vdda | supply | 0.36 to 0.44 V | analog supply |
 | vddd | supply | 1.08 to 1.32 V | core supply, level shifter only |
 | vss | ground | | ground and substrate |
@@ -31,10 +32,16 @@ The decimator `rtl/decimator.sv` has these ports:
 | vddd | 1.08 to 1.32 V | 1.20 V |
 | Temperature | 0 to 70 C | 27 C |
 | iref | 5 nA | 5 nA |
+| en | 0 V (off) or vddd (on), from 1.2 V logic | |
 | Input | ±75 mV differential at 0.2 V common mode, through up to 100 kOhm a side | |
 | Decimator clock | 16.384 MHz | |
 
 Drive the inputs from sources of up to 100 kOhm with about 1 pF a side, sink iref from a current source of at least 1 GOhm, and load dout with one flip-flop and up to 10 fF of wire, as the benches do. The decimator's first word is valid once a whole frame has passed after reset; the start-up row bounds how long the modulator takes to run after both supplies rise.
+
+## Power-down
+
+Take en low to turn the modulator off between records. While en is low, the analog supply of every block is cut by a pMOS header whose gate swings to vddd, the level shifter's supply by a header of its own, the iref pin is opened and the reference's current is fed from vss, and dout is held low, also with vdda down. Both supplies then draw under 1 nW at every corner. Keep sinking iref while off if the reference must stay up; the pin rests at 0 V. Take en high again to wake the modulator: both start-up kicks are armed while en is low, so they fire once as en rises, and the output runs two full periods within 200 us. You may also raise en with vddd before vdda comes up, or take en low at any time: dout falls once and stays low. While vddd is up and vdda is down with en high, dout is not defined.
+
 
 ## Performance
 

@@ -112,6 +112,14 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Operating point with vddd up and vdda down.** The first bench of en rising before vdda held vddd and en at their level from the start, and at tt the operating point, with the level shifter's inputs at 0 V, fell back on a transient start. With vddd and en ramped first and vdda 10 us later, the run at fast stopped with "timestep too small" in that gap. Fix: vddd and en ramp up in the first 10 us, and vdda ramps from 10 us, once they are up.
 
+## SNDR margin
+
+The goal beyond the specification is 53 dB in the `sndr` row at every corner. The model bench now prints the SNDR's parts (model, noise estimated from `.noise`). On the circuits of commit 3986555, in `signoff sim signoff/ligasdm.toml model --corner slow,tt,fast`, they were 54.1, 57.2 and 56.8 dB at slow, tt and fast with a linear OTA and no noise (the counting residual and the core's own distortion), 53.3, 55.7 and 55.2 dB without noise, and 54.7, 54.9 and 53.9 dB for the noise alone, which gave 51.3, 52.4 and 51.5 dB in the row. At slow the counting residual alone caps the noiseless part near 54 dB, so no cut in noise alone reaches 53 dB there. Three attempts were made and recorded. None reached the goal, and none was kept.
+
+**Attempt 1: four times the gate area in the current path.** The switched source became two 80 um / 10 um devices in series, the sink 24 devices of 6 um / 10 um, and the bias mirror's diode and vbn branch the same at the same W/L, with the charge-cancelling dummy scaled to the source's gate; the core was redrawn (515 by 128 um, 2.9 times the area) and passed DRC, LVS and extraction. The current path's noise estimate fell from 18.6 to 12.8 uV at tt (`ipath_noise`, extracted core), but the stacked source left the core bench's operating point on ngspice's transient start at tt and fast, core f0 at fast fell to 58.0 kHz against 60, the dc bench gave 59.1 kHz at slow, start-up took 210 us at slow against 200, and the model at slow gave 44.5 dB, with 44.5 dB even without noise and -4.7 fC left on P a period against -0.5 fC before. Cause: the source's channel charge grows with the square of its length, and the vbp line went from 5.3 to 13 pF. Not kept.
+
+**Attempt 2: a smaller C3 for a higher f0.** C3 went from a 4.2 um to a 3.5 um unit, in `ip/caparray.spice` and `layout/core.py`, on the design with the power-down header. The extracted core gave 77.2, 93.2 and 105.9 kHz at slow, tt and fast (from 69.7, 82.8 and 92.7) and 119.75 kHz at the ff, 0.36 V, 70 C crossing with best-case passives, against 120. The model gave 51.4 dB at slow (53.8 without noise) and 51.6 dB at fast (55.1 without noise), within 0.2 dB of commit 3986555's 51.3 and 51.5 dB, while its frequency error grew to 6.6 % and its duty error at slow to 0.010. Cause: the delays, not C3, set most of the period, so f0 at slow rose only by 11 % while the fastest crossing reached the limit, and the counting residual moves erratically with the period rather than rising with f0. Not kept.
+
 ## Simulation
 
 **Timestep too small.** Whole-modulator transients stopped with "timestep too small" at level-shifter edges, and at power-up when the bench sank 5 nA from an unpowered pin (iref went to -1.3 V). The failures moved between nodes and between runs, and solver options alone did not remove them. Fix: the bench's IREF ramps with the supplies, vbp and vbn are decoupled at the oscillator, and every simulation uses `abstol=1e-14 chgtol=1e-16 cshunt=1e-16`, because the circuit's currents are nanoamps and its switched charges femtocoulombs. With those settings and the dout feedback of the level shifter removed, most runs end, but 3 of 30 mismatch samples and one run each of startup and dc at fast still stop, which stays open.
