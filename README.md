@@ -252,7 +252,7 @@ The start-up bench ramps both supplies from 0 in 10 µs. The dc, supply, offset,
 | Bench | What it runs | Figures |
 |---|---|---|
 | `power` | one modulator at zero input, supply currents over whole periods from 70 to 150 us | total_nw, vdda_nw, vddd_nw |
-| `dc` | runs at 0, +75 and -75 mV, each window 70 to 180 us | f0_khz, u_pos, u_neg, u_zero, drift |
+| `dc` | runs at 0, +75 and -75 mV, each window 70 to 200 us | f0_khz, u_pos, u_neg, u_zero, drift |
 | `supply` | runs at zero input with vdda at 0.36 and 0.44 V, and with 25 mV at 0.44 V for the gain, each window 70 to 150 us | shift_mv, gain_per_v |
 | `offset` | runs at zero input and at 25 mV, each window 60 to 130 us, 30 fixed-seed mismatch samples | offset_mv |
 | `startup` | both supplies ramped from 0 in 10 µs | two_periods_us |

@@ -90,7 +90,7 @@ u and the output frequency against a DC input, from the model (lines) and the wh
 
 ![u and frequency against the DC input](transfer.png)
 
-The model's duty follows the transistors within the model_agreement row at every corner. Its period at ±75 mV differs from the transistors' by up to 8 % at fast, because INV1's delay is taken as a fixed overdrive past the trip point; the period does not enter the duty, which charge balance on P sets.
+The model's duty follows the transistors within the model_agreement row at every corner. In this plot its period at ±75 mV differs from the transistors' by up to 8 % at fast, because that model took INV1's delay as a fixed overdrive past the trip point. The model now splits the delay into a slewing time and an overdrive, and its frequency is within 3.2 % of the transistors' at every corner and input (see the model's figures above). The period does not enter the duty, which charge balance on P sets.
 
 The decimated output spectrum of the model at tt for a 50 mVpp sine at 10 Hz, the mean of eight records of 512 words with a Hann window, from the same run:
 
