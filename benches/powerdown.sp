@@ -1,6 +1,7 @@
 Power-down current
 .include ../ip/asdm.spice
 .include harness.spice
+.include held_off.spice
 
 * supplies at their level, the flip-flop's own supply not counted
 vdda vdda 0 pwl(0 {vdd} 1u {vdd})

@@ -109,32 +109,41 @@ The command bench `model` (`python3 -m model bench`, with the blocks listed in i
 
 ## Results
 
-The figures below come from the CI run of commit e7d1338 (`.ci/run` on a clean clone), with the kit's models at the three locked corners: tt (0.40 V, 27 C, vddd 1.20 V), slow (ss, 0.36 V, 0 C, worst-case passives, vddd 1.08 V) and fast (ff, 0.44 V, 70 C, best-case passives, vddd 1.32 V). In the transistor rows the core is the extracted layout inside the modulator, and the OTA, bias mirror and level shifter are schematics with estimated wire loads; the offset row is a mismatch run of those schematics at tt, with the core extracted. The SNDR and agreement rows come from the model, with parameters from block benches run at the same corner in the same command, and its noise is an estimate from `.noise`. The logic rows come from the decimator's benches and the stock flow.
+The figures below come from the CI run of commit @CI@ (`.ci/run` on a clean clone), with the kit's models at the three locked corners: tt (0.40 V, 27 C, vddd 1.20 V), slow (ss, 0.36 V, 0 C, worst-case passives, vddd 1.08 V) and fast (ff, 0.44 V, 70 C, best-case passives, vddd 1.32 V). In the transistor rows the core is the extracted layout inside the modulator, and the enable switch, OTA, bias mirror and level shifter are schematics with estimated wire loads; the offset row is a mismatch run of those schematics at tt, with the core extracted. The SNDR and agreement rows come from the model, with parameters from block benches run at the same corner in the same command, and its noise is an estimate from `.noise`. The logic rows come from the decimator's benches and the stock flow. The power-down rows are the project's own, in `signoff/ligasdm.toml`.
 
 | Row | Source | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|---|
-| power, total, nW | transistors | at most 60 | 49.1 | | | met |
-| power, stretch, nW | transistors | at most 30 | 49.1 | | | missed (stretch) |
-| f0, kHz | transistors | 60 to 120 | 82.4 | 67.9 | 95.2 | met |
-| depth at +75 mV | transistors | 0.35 to 0.65 | 0.546 | 0.544 | 0.456 | met |
+| power, total, nW | transistors | at most 60 | 49.1 |  |  | met |
+| power, stretch, nW | transistors | at most 30 | 49.1 |  |  | missed (stretch) |
+| f0, kHz | transistors | 60 to 120 | 82.3 | 66.0 | 97.7 | met |
+| depth at +75 mV | transistors | 0.35 to 0.65 | 0.546 | 0.536 | 0.458 | met |
 | depth at -75 mV | transistors | 0.35 to 0.65 | 0.538 | 0.568 | 0.442 | met |
-| supply shift, mV | transistors | at most 5 | 0.16 | 2.33 | 0.11 | met |
-| offset sigma, mV, 30 samples | transistors | at most 5 | 2.08 | | | met |
-| start-up, us | transistors | at most 200 | 156 | 187 | 151 | met |
-| sine SNDR at 50 mVpp and 2 kHz, dB | transistors | at least 50 | 62.1 | 60.8 | 59.0 | met |
-| SNDR of the words at 50 mVpp and 10 Hz, dB | model, noise estimated | at least 50 | 52.5 | 51.5 | 51.2 | met |
-| SNDR of the words at 150 mVpp and 10 Hz, dB | model, noise estimated | at least 40 | 45.5 | 44.1 | 47.0 | met (stretch) |
-| duty error of the model at -75, 0 and +75 mV | model against transistors | at most 0.02 | 0.0016 | 0.0067 | 0.0042 | met |
-| decimator words that differ from the model's count | logic bench | 0 | 0 of 262 | | | met |
-| unknown outputs after reset | Icarus | 0 | 0 | | | met |
-| violations after routing | stock flow | 0 | 0 | | | met |
-| worst setup slack at slow and fast, 5 % derate, ns | stock flow | at least 0 | 41.8 | | | met |
-| worst hold slack at slow and fast, 5 % derate, ns | stock flow | at least 0 | 0.126 | | | met |
+| supply shift, mV | transistors | at most 5 | 1.47 | 1.29 | 1.39 | met |
+| offset sigma, mV, 30 samples | transistors | at most 5 | 1.75 |  |  | met |
+| start-up, us | transistors | at most 200 | 156 | 193 | 148 | met |
+| sine SNDR at 50 mVpp and 2 kHz, dB | transistors | at least 50 | 61.9 | 59.5 | 58.9 | met |
+| SNDR of the words at 50 mVpp and 10 Hz, dB | model, noise estimated | at least 50 | 52.2 | 51.3 | 51.8 | met |
+| SNDR of the words at 150 mVpp and 10 Hz, dB | model, noise estimated | at least 40 | 45.4 | 44.2 | 47.1 | met (stretch) |
+| duty error of the model at -75, 0 and +75 mV | model against transistors | at most 0.02 | 0.0019 | 0.0102 | 0.0019 | met |
+| decimator words that differ from the model's count | logic bench | 0 | 0 of 262 |  |  | met |
+| unknown outputs after reset | Icarus | 0 | 0 |  |  | met |
+| violations after routing | stock flow | 0 | 0 |  |  | met |
+| worst setup slack at slow and fast, 5 % derate, ns | stock flow | at least 0 | 41.8 |  |  | met |
+| worst hold slack at slow and fast, 5 % derate, ns | stock flow | at least 0 | 0.126 |  |  | met |
+| power with en low, nW (`off_power`) | transistors | at most 1 | 0.120 | 0.019 | 0.840 | met |
+| wake from a long off, two periods, us (`wake`) | transistors | at most 200 | 149 | 183 | 143 | met |
+| dout edges while en is low (`off_quiet`) | transistors | 0 | 0 | 0 | 0 | met |
+| dout edges within 2 us of en falling in a high phase (`off_fall`) | transistors | exactly 1 | 1 | 1 | 1 | met |
+| dout edges while vdda ramps with en low (`off_ramp_quiet`) | transistors | 0 | 0 | 0 | 0 | met |
+| power after vdda ramped with en low, nW (`off_ramp_power`) | transistors | at most 1 | 0.120 | 0.019 | 0.840 | met |
+| start-up with en and vddd up before vdda, us (`wake_en_first`) | transistors | at most 200 | 156 | 192 | 147 | met |
 | core f0 alone (`signoff/core.toml`), kHz | extracted core | 60 to 120 | 82.8 | 69.7 | 92.7 | met |
 
-`signoff run signoff/ligasdm.toml` and `signoff run signoff/core.toml` both end in SIGNOFF PASS in that run, and the four planted faults are caught: `swapped_ota_inputs` by depth_pos, `small_ota_pair` by sndr (the model's OTA noise estimate rises to 75.5 to 77.5 uV and its SNDR falls to 46.1 to 46.6 dB over the corners), `one_flop_synchroniser` by logic_bench (73 words differ), and `swapped_c3_plates` by LVS of the core.
+`signoff run signoff/ligasdm.toml` and `signoff run signoff/core.toml` both end in SIGNOFF PASS in that run, and the five planted faults are caught: `swapped_ota_inputs` by depth_pos, `small_ota_pair` by sndr (@SMALL@), `one_flop_synchroniser` by logic_bench (@WORDS@ words differ), `header_gate_on_en` by off_power (@HEADER@), and `swapped_c3_plates` by LVS of the core.
 
-The vdda and vddd shares of the power at tt are 45.8 nW and 3.3 nW; the OTA takes 26.6 nW of it (`ota_op` of the design committed as d1faa10, whose OTA is unchanged). At zero input u is 0.004, -0.014 and 0.005 at tt, slow and fast, and the duty moved by at most 0.001 between the halves of any dc window. The supply bench's gain is 3.70, 3.93 and 3.06 per volt of input at tt, slow and fast. The 30 offsets lie between -4.18 and 3.76 mV with a mean of 0.16 mV. The sine's second harmonic is -73.9, -68.5 and -60.4 dBc and its third -62.3, -61.5 and -65.2 dBc at tt, slow and fast.
+The vdda and vddd shares of the power at tt are 45.8 nW and 3.3 nW. At zero input u is 0.003, -0.019 and 0.006 at tt, slow and fast, and the duty moved by at most 0.001 between the halves of any dc window. The supply bench's gain is 3.74, 3.96 and 3.06 per volt of input at tt, slow and fast. @OFFSETS@ The sine's second harmonic is @HD2@ dBc and its third @HD3@ dBc at tt, slow and fast.
+
+Against the CI run of commit e7d1338, before the power-down pin, f0 at slow fell from 67.9 to 66.0 kHz and u at +75 mV there from 0.544 to 0.536, because the analog header drops up to about 3 mV at slow; the supply shift is 1.47, 1.29 and 1.39 mV where it was 0.16, 2.33 and 0.11, start-up at slow took 193 us where it took 187, and the offset sigma is 1.75 mV where it was 2.08. Power at tt is unchanged at 49.1 nW.
 
 ### Noise
 
@@ -146,16 +155,19 @@ ngspice's devices are silent in transient, so the transistor rows above say noth
 | current path | 19.6 | 18.6 | 19.8 | `ipath_noise` |
 | both | 32.6 | 31.9 | 35.5 | root sum of squares |
 
-Over the 24 crossings of `make crossings` the OTA gives 24.4 to 29.9 uV and the current path 17.7 to 20.3 uV. Against 17.7 mV rms of a 50 mVpp sine, 36 uV alone would leave 54 dB, and the decimator's counting residual comes on top. The model fits a flicker and white spectrum to each bench's density and adds a seeded series of it to the input. In the CI run of commit e7d1338 its fits give the figures below in 0.5 to 30 Hz, and the SNDR of its words without and with the noise:
+Over the 24 crossings of `make crossings` the OTA gives 24.4 to 29.9 uV and the current path 17.7 to 20.3 uV. Against 17.7 mV rms of a 50 mVpp sine, 36 uV alone would leave 54 dB, and the decimator's counting residual comes on top. The model fits a flicker and white spectrum to each bench's density and adds a seeded series of it to the input. In the CI run of commit @CI@ its fits give the figures below in 0.5 to 30 Hz, and the SNDR of its words in parts:
 
 | Model, 50 mVpp at 10 Hz | slow | tt | fast |
 |---|---|---|---|
-| OTA noise, fitted, uV rms (estimate) | 26.2 | 26.1 | 29.7 |
+| OTA noise, fitted, uV rms (estimate) | 26.1 | 26.1 | 29.6 |
 | current-path noise, fitted, uV rms (estimate) | 19.5 | 18.5 | 19.7 |
-| both, uV rms (estimate) | 32.6 | 31.9 | 35.7 |
-| SNDR without noise (counting residual and distortion), dB | 54.3 | 56.4 | 55.0 |
-| SNDR with the noise estimate, mean spectrum of eight records, dB | 51.5 | 52.5 | 51.2 |
-| SNDR of single records, least to most, dB | 50.8 to 52.3 | 51.3 to 53.3 | 50.6 to 51.7 |
+| both, uV rms (estimate) | 32.6 | 31.9 | 35.5 |
+| SNDR with a linear OTA and no noise (counting residual and the core's distortion), dB | 54.7 | 56.8 | 56.9 |
+| SNDR without noise (counting residual and distortion), dB | 55.8 | 56.6 | 57.2 |
+| SNDR that the noise estimate alone leaves, dB | 54.7 | 54.9 | 53.9 |
+| SNDR with the noise estimate, mean spectrum of eight records, dB | 51.3 | 52.2 | 51.8 |
+| SNDR of single records, least to most, dB | 50.7 to 52.1 | 51.2 to 53.4 | 51.2 to 52.5 |
+| frequency error against the transistors, largest of -75, 0 and +75 mV | 5.9 % | 2.3 % | 4.5 % |
 
 The counting residual moved by about 1 dB between `make plots` of commits 3bd7c53 and 28bd84e, whose core bench figures differed by under 0.1 % (a 5 and a 20 ns step limit), because it depends on how the carrier's period falls against the frame. The sndr row's margin is 1.2 dB at fast, and every single record stays above 50 dB.
 
