@@ -150,15 +150,15 @@ The plan was read against the specification before design work began, by working
    * - G3
      - The headline row held by 1.2 dB at fast on a noise estimate, and one record of eight read 50.6 dB.
      - Blocker for the macro
-     - The model prints the counting residual with a linear OTA, the noiseless figure and the noise figure, which showed the counting residual at slow (54.1 dB with a linear OTA) capping the noiseless part. Three attempts at 53 dB were made and recorded (current path at four times the gate area, C3 smaller for f0, OTA mirrors at twice the gate area); none was kept. The goal stays in ``signoff/pending`` with its best figure.
+     - The model prints the counting residual with a linear OTA, the noiseless figure and the noise figure, which showed both parts short at slow in the CI run of commit 8993677 (55.8 dB without noise, 54.7 dB with a linear OTA, 54.7 dB from the noise alone, 51.3 dB in all). Three attempts at 53 dB were made and recorded (current path at four times the gate area, C3 smaller for f0, OTA mirrors at twice the gate area); none was kept. The goal stays in ``signoff/pending`` with its best figure.
      - Model bench at every corner; ``doc/failures.md``, "SNDR margin".
    * - G4
      - The model's frequency differed from the transistors' by up to 7.9 % at fast and -75 mV, which places the carrier wrongly against the frame.
      - Minor
-     - INV1's delay is modelled as a fixed slewing time plus an overdrive over P's slope, split by two more core bench runs with 1.5 nA added to or taken from P. The error fell to 2.9, 2.3 and 3.2 % at slow, tt and fast; the 3.2 % at fast is not attributed and stands in ``signoff/pending``. Scaling the period over 8 % moves the counting residual erratically by up to 5 dB (``python3 -m model period``), so the period matters.
+     - INV1's delay is modelled as a fixed slewing time plus an overdrive over P's slope, split by two more core bench runs with 1.5 nA added to or taken from P. On the circuits of commit 3986555 the error fell to 2.9, 2.3 and 3.2 % at slow, tt and fast; with the power-down header it is 5.9, 2.3 and 4.5 % in the CI run of commit 8993677, and it stands in ``signoff/pending``. Scaling the period over 8 % moves the counting residual erratically by up to 5 dB (``python3 -m model period``), so the period matters.
      - Model bench (``frequency_error``); ``tests/test_model.py``.
    * - G5
      - ``.ci/run`` took 32.8 and 33.2 minutes against the 30-minute aim, and the power-down benches add to it.
      - Minor
-     - The README counts the minutes of each bench from the CI run. The job count gives each of the four planted faults three jobs, so each reruns its corners at once.
-     - README, "Benches"; ``ci-time`` in ``signoff/pending``.
+     - The README counts the minutes of each bench from the CI run; the offset samples take over a third and the model with its planted-fault rerun a quarter. The job count now gives each of the four planted faults three jobs, so each reruns its corners at once, and ``.ci/run`` of commit 8993677 on a clean clone took 24.6 minutes with the power-down benches added. The offset and model benches themselves were not shortened.
+     - README, "Benches".

@@ -66,7 +66,7 @@ The off current at ff, 70 C, with vdda at 0.44 V and vddd at 1.32 V, by block (`
 | levelshifter | 0.004 | 0.002 | 0.064 |
 | total | 0.033 | 0.120 | 0.840 |
 
-Running, the header drops up to about 3 mV at slow, where its VSG is only 0.36 V, so f0 and the supply shift at slow moved by about -2 kHz and +0.7 mV from the design without it (see the results). The pin's shunt and the vbp tie leak about 50 and 70 pA of IREF at fast and under 1 pA at tt.
+Running, the header drops up to about 3 mV at slow, where its VSG is only 0.36 V, and f0 at slow fell by about 2 kHz against the design without the power-down devices; the supply shift also changed at every corner (see the results), for reasons not found. The pin's shunt and the vbp tie add about 50 and 70 pA to the bias diode's current at fast and under 1 pA at tt.
 
 ## Decimator
 
@@ -109,7 +109,7 @@ The command bench `model` (`python3 -m model bench`, with the blocks listed in i
 
 ## Results
 
-The figures below come from the CI run of commit @CI@ (`.ci/run` on a clean clone), with the kit's models at the three locked corners: tt (0.40 V, 27 C, vddd 1.20 V), slow (ss, 0.36 V, 0 C, worst-case passives, vddd 1.08 V) and fast (ff, 0.44 V, 70 C, best-case passives, vddd 1.32 V). In the transistor rows the core is the extracted layout inside the modulator, and the enable switch, OTA, bias mirror and level shifter are schematics with estimated wire loads; the offset row is a mismatch run of those schematics at tt, with the core extracted. The SNDR and agreement rows come from the model, with parameters from block benches run at the same corner in the same command, and its noise is an estimate from `.noise`. The logic rows come from the decimator's benches and the stock flow. The power-down rows are the project's own, in `signoff/ligasdm.toml`.
+The figures below come from the CI run of commit 8993677 (`.ci/run` on a clean clone), with the kit's models at the three locked corners: tt (0.40 V, 27 C, vddd 1.20 V), slow (ss, 0.36 V, 0 C, worst-case passives, vddd 1.08 V) and fast (ff, 0.44 V, 70 C, best-case passives, vddd 1.32 V). In the transistor rows the core is the extracted layout inside the modulator, and the enable switch, OTA, bias mirror and level shifter are schematics with estimated wire loads; the offset row is a mismatch run of those schematics at tt, with the core extracted. The SNDR and agreement rows come from the model, with parameters from block benches run at the same corner in the same command, and its noise is an estimate from `.noise`. The logic rows come from the decimator's benches and the stock flow. The power-down rows are the project's own, in `signoff/ligasdm.toml`.
 
 | Row | Source | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|---|
@@ -130,18 +130,18 @@ The figures below come from the CI run of commit @CI@ (`.ci/run` on a clean clon
 | violations after routing | stock flow | 0 | 0 |  |  | met |
 | worst setup slack at slow and fast, 5 % derate, ns | stock flow | at least 0 | 41.8 |  |  | met |
 | worst hold slack at slow and fast, 5 % derate, ns | stock flow | at least 0 | 0.126 |  |  | met |
-| power with en low, nW (`off_power`) | transistors | at most 1 | 0.120 | 0.019 | 0.840 | met |
+| power with en low, nW (`off_power`) | transistors | at most 1 | 0.120 | 0.020 | 0.840 | met |
 | wake from a long off, two periods, us (`wake`) | transistors | at most 200 | 149 | 183 | 143 | met |
 | dout edges while en is low (`off_quiet`) | transistors | 0 | 0 | 0 | 0 | met |
 | dout edges within 2 us of en falling in a high phase (`off_fall`) | transistors | exactly 1 | 1 | 1 | 1 | met |
 | dout edges while vdda ramps with en low (`off_ramp_quiet`) | transistors | 0 | 0 | 0 | 0 | met |
-| power after vdda ramped with en low, nW (`off_ramp_power`) | transistors | at most 1 | 0.120 | 0.019 | 0.840 | met |
+| power after vdda ramped with en low, nW (`off_ramp_power`) | transistors | at most 1 | 0.120 | 0.020 | 0.840 | met |
 | start-up with en and vddd up before vdda, us (`wake_en_first`) | transistors | at most 200 | 156 | 192 | 147 | met |
-| core f0 alone (`signoff/core.toml`), kHz | extracted core | 60 to 120 | 82.8 | 69.7 | 92.7 | met |
+| core f0 alone (`signoff/core.toml`), kHz | extracted core | 60 to 120 | 82.8 | 69.7 | 94.0 | met |
 
-`signoff run signoff/ligasdm.toml` and `signoff run signoff/core.toml` both end in SIGNOFF PASS in that run, and the five planted faults are caught: `swapped_ota_inputs` by depth_pos, `small_ota_pair` by sndr (@SMALL@), `one_flop_synchroniser` by logic_bench (@WORDS@ words differ), `header_gate_on_en` by off_power (@HEADER@), and `swapped_c3_plates` by LVS of the core.
+`signoff run signoff/ligasdm.toml` and `signoff run signoff/core.toml` both end in SIGNOFF PASS in that run, and the five planted faults are caught: `swapped_ota_inputs` by depth_pos, `small_ota_pair` by sndr (the model's OTA noise estimate rises to 75.5 to 77.5 uV and its SNDR falls to 46.2 to 46.5 dB over the corners), `one_flop_synchroniser` by logic_bench (73 words differ), `header_gate_on_en` by off_power (108.7, 1217 and 3382 nW at slow, tt and fast), and `swapped_c3_plates` by LVS of the core.
 
-The vdda and vddd shares of the power at tt are 45.8 nW and 3.3 nW. At zero input u is 0.003, -0.019 and 0.006 at tt, slow and fast, and the duty moved by at most 0.001 between the halves of any dc window. The supply bench's gain is 3.74, 3.96 and 3.06 per volt of input at tt, slow and fast. @OFFSETS@ The sine's second harmonic is @HD2@ dBc and its third @HD3@ dBc at tt, slow and fast.
+The vdda and vddd shares of the power at tt are 45.8 nW and 3.3 nW. At zero input u is 0.003, -0.019 and 0.006 at tt, slow and fast, and the duty moved by at most 0.001 between the halves of any dc window. The supply bench's gain is 3.74, 3.96 and 3.06 per volt of input at tt, slow and fast. The 30 offsets lie between -4.69 and 3.54 mV with a mean of -0.04 mV. The sine's second harmonic is -73.4, -63.5 and -60.2 dBc and its third -62.2, -61.6 and -65.4 dBc at tt, slow and fast.
 
 Against the CI run of commit e7d1338, before the power-down pin, f0 at slow fell from 67.9 to 66.0 kHz and u at +75 mV there from 0.544 to 0.536, because the analog header drops up to about 3 mV at slow; the supply shift is 1.47, 1.29 and 1.39 mV where it was 0.16, 2.33 and 0.11, start-up at slow took 193 us where it took 187, and the offset sigma is 1.75 mV where it was 2.08. Power at tt is unchanged at 49.1 nW.
 
@@ -155,7 +155,7 @@ ngspice's devices are silent in transient, so the transistor rows above say noth
 | current path | 19.6 | 18.6 | 19.8 | `ipath_noise` |
 | both | 32.6 | 31.9 | 35.5 | root sum of squares |
 
-Over the 24 crossings of `make crossings` the OTA gives 24.4 to 29.9 uV and the current path 17.7 to 20.3 uV. Against 17.7 mV rms of a 50 mVpp sine, 36 uV alone would leave 54 dB, and the decimator's counting residual comes on top. The model fits a flicker and white spectrum to each bench's density and adds a seeded series of it to the input. In the CI run of commit @CI@ its fits give the figures below in 0.5 to 30 Hz, and the SNDR of its words in parts:
+Over the 24 crossings of `make crossings` the OTA gives 24.4 to 29.9 uV and the current path 17.7 to 20.3 uV. Against 17.7 mV rms of a 50 mVpp sine, 36 uV alone would leave 54 dB, and the decimator's counting residual comes on top. The model fits a flicker and white spectrum to each bench's density and adds a seeded series of it to the input. In the CI run of commit 8993677 its fits give the figures below in 0.5 to 30 Hz, and the SNDR of its words in parts:
 
 | Model, 50 mVpp at 10 Hz | slow | tt | fast |
 |---|---|---|---|
@@ -169,28 +169,31 @@ Over the 24 crossings of `make crossings` the OTA gives 24.4 to 29.9 uV and the 
 | SNDR of single records, least to most, dB | 50.7 to 52.1 | 51.2 to 53.4 | 51.2 to 52.5 |
 | frequency error against the transistors, largest of -75, 0 and +75 mV | 5.9 % | 2.3 % | 4.5 % |
 
-The counting residual moved by about 1 dB between `make plots` of commits 3bd7c53 and 28bd84e, whose core bench figures differed by under 0.1 % (a 5 and a 20 ns step limit), because it depends on how the carrier's period falls against the frame. The sndr row's margin is 1.2 dB at fast, and every single record stays above 50 dB.
+The counting residual moved by about 1 dB between `make plots` of commits 3bd7c53 and 28bd84e, whose core bench figures differed by under 0.1 % (a 5 and a 20 ns step limit), because it depends on how the carrier's period falls against the frame; `python3 -m model period` on the parameters of fast moved the noiseless figure by up to 5 dB between 1 % steps of the period. The sndr row's margin is 1.3 dB at slow, and every single record stays above 50 dB. At slow the noiseless figure is 55.8 dB (54.7 dB with a linear OTA, which moves the carrier against the frame) and the noise estimate alone leaves 54.7 dB, so both parts must rise by about 2 dB for the goal of 53 dB at every corner, which stays open after three attempts (`doc/failures.md`, "SNDR margin").
 
 ### Blocks
 
-Schematic unless stated, from `signoff sim signoff/ligasdm.toml BENCH --corner CORNER`; the OTA rows from such runs of the design committed as d1faa10 (`ota_gm`, `ota_op`, `ota_noise`, `ipath_noise` at slow, tt and fast) and `ota_distortion` of the same OTA, the other rows from earlier runs of blocks that have not changed since; the core figures are from `signoff sim signoff/core.toml core_delay --corner slow,tt,fast` on the extracted layout, run again with the 20 ns step limit of commit 28bd84e, which gave the same figures.
+Schematic unless stated, from the block benches that the model bench ran at each corner in the CI run of commit 8993677 (`ota_gm`, `ipath_noise`, `levelshifter`), from `signoff sim signoff/ligasdm.toml ota_op ota_distortion --corner slow,tt,fast` of the same commit (run after CI, outside it), and, for the core, from `signoff run signoff/core.toml` in the same CI run on the extracted layout.
 
 | Figure | slow | tt | fast | Bench |
 |---|---|---|---|---|
-| core f0 alone, kHz (extracted) | 69.7 | 82.8 | 92.7 | `core_delay` |
+| core f0 alone, kHz (extracted) | 69.7 | 82.8 | 94.0 | `core_delay` |
 | INV1 trip point, mV (extracted) | 232 | 174 | 122 | `core_delay` |
-| tau1 rise / fall, us (extracted) | 1.19 / 2.95 | 1.59 / 2.40 | 1.47 / 2.14 | `core_delay` |
+| tau1 rise / fall, us (extracted) | 1.19 / 2.95 | 1.59 / 2.40 | 1.48 / 2.08 | `core_delay` |
 | tau2, ns (extracted) | 328 | 35 | 15 | `core_delay` |
-| OTA u at +75 / -75 mV, io over 5 nA | 0.568 / 0.566 | 0.562 / 0.562 | 0.490 / 0.502 | `ota_gm` |
-| OTA second / third harmonic of io at 2 kHz, dBc | -65.0 / -61.9 | -61.8 / -62.7 | -74.8 / -66.0 | `ota_distortion` |
-| OTA io at zero input, nA | 0.004 | 0.001 | -0.031 | `ota_gm` |
+| OTA u at +75 / -75 mV, io over 5 nA | 0.568 / 0.566 | 0.562 / 0.562 | 0.497 / 0.509 | `ota_gm` |
+| OTA second / third harmonic of io at 2 kHz, dBc | -65.0 / -61.9 | -61.8 / -62.7 | -74.7 / -66.0 | `ota_distortion` |
+| OTA io at zero input, nA | 0.004 | 0.001 | -0.030 | `ota_gm` |
 | OTA output conductance, nS | 1.0 | 0.9 | 8.8 | `ota_gm` |
-| OTA power, nW | 23.8 | 26.6 | 33.5 | `ota_op` |
-| OTA \|io\| under IREF/2 / within 0.1 nA, us | 84 / 156 | 69 / 128 | 74 / 137 | `ota_op` |
-| source / sink current, nA | 10.05 / 5.02 | 10.30 / 5.13 | 10.78 / 5.35 | `ipath_noise` |
-| level shifter skew, ns | 4.5 | 4.4 | 2.8 | `levelshifter` |
-| level shifter static current high / low, nA | 0.06 / 0.09 | 0.08 / 0.11 | 0.36 / 0.37 | `levelshifter` |
-| level shifter energy per edge (mean), fJ | 13.6 | 18.9 | 25.4 | `levelshifter` |
+| OTA power, nW | 23.8 | 26.6 | 33.8 | `ota_op` |
+| OTA \|io\| under IREF/2 / within 0.1 nA, us | 84 / 156 | 70 / 128 | 74 / 137 | `ota_op` |
+| OTA replica loop, 50 pA step into the pair gates: step, mV / 1 % settling, ms | 2.98 / 2.5 | 6.25 / 5.2 | 5.50 / 4.7 | `ota_replica` |
+| source / sink current, nA | 10.05 / 5.02 | 10.30 / 5.13 | 10.92 / 5.41 | `ipath_noise` |
+| level shifter skew, ns | 5.3 | 4.5 | 3.3 | `levelshifter` |
+| level shifter static current high / low, nA | 0.07 / 0.11 | 0.16 / 0.19 | 1.02 / 0.74 | `levelshifter` |
+| level shifter energy per edge (mean), fJ | 13.6 | 18.6 | 24.8 | `levelshifter` |
+
+The replica loop's figures come from `signoff sim signoff/ligasdm.toml ota_replica --corner slow,tt,fast` with the bias mirror before its vbp tie. Its response is one pole with no ringing, with at most 0.006 % overshoot over the three corners and the 24 crossings (steps of 3.0 to 6.8 mV, settling in 2.3 to 5.8 ms), so the loop is stable everywhere. The vbp tie and the pin shunt of the power-down add about 70 and 50 pA to the diode's current at fast, which raised the source and sink currents there by about 1.3 % and core f0 alone from 92.7 to 94.0 kHz. The level shifter's static current at fast rose from 0.36 / 0.37 nA with its power-down header and clamp, mostly the clamp's leakage from dout while dout is high.
 
 The drawn core is 182 by 124 um (22 592 um2, from `signoff run signoff/core.toml`), with C3 at the centre of a 5 by 5 common-centroid array of MIM units inside a ring of dummies, and the switched source, its dummy and the sink side by side in one orientation. `doc/core_layout.png` shows it (made by `python3 layout/plot.py`).
 
@@ -198,7 +201,7 @@ The drawn core is 182 by 124 um (22 592 um2, from `signoff run signoff/core.toml
 
 ### Crossings
 
-`make crossings` runs the block benches at 24 crossings of process (ss, ff, sf, fs), supply (0.36, 0.44 V), temperature (0, 70 C) and passives (worst and best case), with the core extracted. The OTA columns come from `make crossings CROSSING_BENCHES="ota_gm ota_distortion"` and `make crossings CROSSING_BENCHES=ota_noise` on the OTA with balanced mirror paths (7 minutes on 8 jobs); the core, current-path and level-shifter columns from the last whole run, whose blocks are unchanged since (16 minutes on 6 jobs). That run's core bench had a 5 ns step limit, now 20 ns; the crossings were not run again after that change, which at slow, tt and fast left the core's figures unchanged to three digits.
+`make crossings` runs the block benches at 24 crossings of process (ss, ff, sf, fs), supply (0.36, 0.44 V), temperature (0, 70 C) and passives (worst and best case), with the core extracted. The OTA columns come from `make crossings CROSSING_BENCHES="ota_gm ota_distortion"` and `make crossings CROSSING_BENCHES=ota_noise` on the OTA with balanced mirror paths (7 minutes on 8 jobs); the core, current-path and level-shifter columns from the last whole run, whose blocks are unchanged since (16 minutes on 6 jobs). That run's core bench had a 5 ns step limit, now 20 ns; the crossings were not run again after that change, which at slow, tt and fast left the core's figures unchanged to three digits. The columns below were not run again after the power-down devices came in (the enable switch, the kick arming switches, the vbp tie and the level shifter's header and clamp), which moved the level shifter's figures at fast and the source current by about 1 % at fast; only `ota_replica` was run at the crossings since (see Blocks).
 
 | Crossing | core f0, kHz | INV1 trip, mV | OTA u at +75 / -75 mV | OTA io at zero input, nA | OTA second harmonic at 2 kHz, dBc | OTA noise estimate, uV | current path noise estimate, uV | level shifter skew, ns | static current high / low, nA | energy per edge, fJ |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -236,11 +239,11 @@ The OTA and current-path benches find each corner's trip point on a held oscilla
 Two commands do all the work on a fresh machine with the tools below:
 
 ```
-make          # draws the core, then runs the whole modulator's five benches at typical side by side and prints their figures
+make          # draws the core, then runs the whole modulator's seven row benches at typical side by side and prints their figures
 make test     # unit tests, then signoff run of signoff/core.toml beside signoff/ligasdm.toml, then signoff/pending
 ```
 
-Both first install NumPy, pytest and gdstk from PyPI through `requirements.txt` (`make packages`), and both draw the core before any bench that reads it. `make` runs up to as many benches at once as `nproc` gives, keeps each bench's output in `build/signoff/typical-BENCH.log`, prints the logs in order once all have ended, and fails if any bench failed. On a fresh clone with an empty HOME, `make` took 10.5 minutes on this machine (the working tree on commit 3986555 plus this change), while other simulations shared its 8 cores.
+Both first install NumPy, pytest and gdstk from PyPI through `requirements.txt` (`make packages`), and both draw the core before any bench that reads it. `make` runs up to as many benches at once as `nproc` gives, keeps each bench's output in `build/signoff/typical-BENCH.log`, prints the logs in order once all have ended, and fails if any bench failed. On a fresh clone of commit 8993677 with an empty HOME, `make` ended with every row met in 4.1 minutes on this machine's 8 cores, with nothing else running (the Python packages were already installed, so pip only checked them).
 
 `make flow` takes the decimator through the stock flow into `build/flow`, and `make plots` installs matplotlib through `requirements-plots.txt`, runs the model bench at the three corners and redraws `doc/transfer.png` and `doc/spectrum.png` from it (`python3 -m model.plot`).
 
@@ -286,9 +289,30 @@ The start-up bench ramps both supplies from 0 in 10 µs. The dc, supply, offset,
 
 The row benches use `method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 cshunt=1e-16` with ngspice's default truncation-error control and a 100 ns step. At tt, from the operating point, each period's duty agreed within 2e-4 with `trtol=1` and a 20 ns step, which took 1.8 times as many Newton iterations (see `doc/failures.md`). `signoff/core.toml` keeps `trtol=1` for the core bench, whose step limit is 20 ns. The sine bench runs at 2 kHz rather than inside the signal band, to keep CI within its time; each cycle still holds about 40 output periods, and the OTA's second harmonic, which grows with frequency, is larger there than in the band.
 
-Run times on this machine, one ngspice thread a run with nine runs sharing the 8 cores, from the CI run of commit e7d1338: `dc` 5 to 7.5 minutes a corner, `supply` 5 to 7.5, `sine` 8 to 10, `startup` 3 to 4.5, `power` 2.5, each `offset` sample 2.5 to 4, `model` 6.5 to 8 a corner (two simulations at a time, at low priority), `flow` 4.5, `decimator` 0.5 and `reset` 0.1. `signoff run signoff/core.toml` took 7 minutes beside them. The three sine runs start after the thirty offset samples, so they end the row benches, and the model, the decimator's benches and the flow run beside them at low priority. signoff gives each planted fault an equal share of the jobs, so `make test` gives signoff/ligasdm.toml nine jobs, three for each fault's three corners.
+Minutes of each bench in the CI run of commit 8993677, summed over its runs, each run one ngspice thread, with twelve runs sharing the 8 cores (from each run folder's file times, so a run that waited for a core counts its wait):
 
-`.ci/run` on clean clones took 25.2 minutes for commit 22a1c00, 29.3 for commit 4e54c6c (the model's SNDR from eight records), 32.8 for commit e7d1338, whose benches differ from 4e54c6c's only in the priority of the model and the flow, and 33.2 for commit 6d867bb, which only shares code inside the model and the logic benches and gave the same figures. The machine's speed moved between these runs: the dc bench at slow, which starts first and runs beside the same benches each time, took 200, 251, 315 and 305 seconds. The last two runs are over the 30-minute aim, which stands in `signoff/pending` as `ci-time`. Earlier runs took 32 minutes (commit 3bd7c53, eight jobs, a 5 ns step limit in the core bench) and 30 minutes (commit 28bd84e).
+| Bench | Runs | Minutes in all | Minutes a run |
+|---|---|---|---|
+| `offset` | 30 | 85.9 | 2.2 to 3.4 |
+| `model` | 3 corners, 10 simulations each | 41.8 | 7.5 to 8.2 a corner |
+| `sine` | 3 | 18.3 | 5.0 to 6.7 |
+| `dc` | 3 | 18.0 | 5.0 to 6.9 |
+| `supply` | 3 | 16.2 | 4.5 to 6.0 |
+| `wake` | 3 | 11.7 | 3.2 to 4.7 |
+| `startup` | 3 | 9.6 | 2.8 to 3.5 |
+| `wake_order` | 3 | 6.5 | 1.7 to 2.6 |
+| `flow` | 1 | 5.2 | |
+| `power` | 1 | 2.0 | |
+| `powerdown` | 3 | 0.4 | 0.1 to 0.2 |
+| `decimator`, `reset` | 1 each | 0.5 | |
+| fault `small_ota_pair` (model) | 3 corners | 19.9 | 3.7 to 4.8 a corner |
+| fault `swapped_ota_inputs` (dc) | 3 | 10.3 | 2.8 to 4.3 |
+| fault `header_gate_on_en` (powerdown) | 3 | 0.7 | 0.2 to 0.3 |
+| fault `one_flop_synchroniser` (decimator) | 1 | 0.5 | |
+
+The thirty offset samples take over a third of the machine, and the model at three corners, with its rerun under the planted fault, a quarter. `signoff run signoff/core.toml` took 7 minutes beside them. signoff gives each planted fault an equal share of the jobs, so `make test` gives signoff/ligasdm.toml twelve jobs, three for each of the four faults' three corners.
+
+`.ci/run` on a clean clone took 24.6 minutes for commit 8993677, within the 30-minute aim, with the power-down benches and their fault added. Earlier runs took 25.2 minutes (commit 22a1c00), 29.3 (4e54c6c), 32.8 (e7d1338) and 33.2 (6d867bb) with nine jobs, and 27.8 minutes for commit 699d4cc, the same benches as 8993677 run while other simulations shared the machine, which failed because the planted header fault lost its operating point at slow (see `doc/failures.md`). The machine's speed moves from run to run: the dc bench at slow took 200 to 315 seconds in the runs before.
 
 ## Documents
 

@@ -45,44 +45,52 @@ Take en low to turn the modulator off between records. While en is low, the anal
 
 ## Performance
 
-Each row is held at three corners: tt (0.40 V, 27 C, vddd 1.20 V), slow (ss, 0.36 V, 0 C, worst-case passives, vddd 1.08 V) and fast (ff, 0.44 V, 70 C, best-case passives, vddd 1.32 V). The source column says where a figure comes from. "Extracted core" means the whole modulator on transistors, with the core (oscillator and capacitor array) extracted from its layout and the OTA, bias mirror and level shifter as schematics with estimated wire loads. "Model" means the behavioural model of `model/`, whose parameters come from block benches run at the same corner in the same command. Every figure comes from the CI run of commit e7d1338 (`.ci/run` on a clean clone, which runs `signoff run signoff/ligasdm.toml` and `signoff run signoff/core.toml`), and both configurations ended in SIGNOFF PASS there.
+Each row is held at three corners: tt (0.40 V, 27 C, vddd 1.20 V), slow (ss, 0.36 V, 0 C, worst-case passives, vddd 1.08 V) and fast (ff, 0.44 V, 70 C, best-case passives, vddd 1.32 V). The source column says where a figure comes from. "Extracted core" means the whole modulator on transistors, with the core (oscillator and capacitor array) extracted from its layout and the OTA, bias mirror and level shifter as schematics with estimated wire loads. "Model" means the behavioural model of `model/`, whose parameters come from block benches run at the same corner in the same command. Every figure comes from the CI run of commit 8993677 (`.ci/run` on a clean clone, which runs `signoff run signoff/ligasdm.toml` and `signoff run signoff/core.toml`), and both configurations ended in SIGNOFF PASS there. The power-down rows are the project's own, beyond the specification.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| Total power, nW | at most 60 | 49.1 | | | extracted core |
-| Total power, stretch goal, nW | at most 30 | 49.1 (missed) | | | extracted core |
-| f0 at zero input, kHz | 60 to 120 | 82.4 | 67.9 | 95.2 | extracted core |
-| u at +75 mV | 0.35 to 0.65 | 0.546 | 0.544 | 0.456 | extracted core |
+| Total power, nW | at most 60 | 49.1 |  |  | extracted core |
+| Total power, stretch goal, nW | at most 30 | 49.1 (missed) |  |  | extracted core |
+| f0 at zero input, kHz | 60 to 120 | 82.3 | 66.0 | 97.7 | extracted core |
+| u at +75 mV | 0.35 to 0.65 | 0.546 | 0.536 | 0.458 | extracted core |
 | u at -75 mV, magnitude | 0.35 to 0.65 | 0.538 | 0.568 | 0.442 | extracted core |
-| Input-referred shift for vdda 0.36 to 0.44 V, mV | at most 5 | 0.16 | 2.33 | 0.11 | extracted core |
-| Offset sigma, 30 mismatch samples, mV | at most 5 | 2.08 | | | extracted core, schematic mismatch |
-| Start-up to the second full period, us | at most 200 | 156 | 187 | 151 | extracted core |
-| Sine SNDR, 50 mVpp at 2 kHz, per-period decode, dB | at least 50 | 62.1 | 60.8 | 59.0 | extracted core |
-| SNDR of the words, 50 mVpp at 10 Hz, 0.5 to 30 Hz, dB | at least 50 | 52.5 | 51.5 | 51.2 | model, noise estimated |
-| SNDR of the words, 150 mVpp at 10 Hz, stretch goal, dB | at least 40 | 45.5 | 44.1 | 47.0 | model, noise estimated |
-| Model duty against transistors at -75, 0 and +75 mV | at most 0.02 | 0.0016 | 0.0067 | 0.0042 | model and extracted core |
-| Decimator words that differ from the model's count | 0 | 0 of 262 | | | Verilator testbench |
-| Unknown decimator outputs after reset | 0 | 0 | | | Icarus testbench |
-| Decimator violations after routing | 0 | 0 | | | stock OpenROAD flow |
-| Decimator setup slack, worst of slow and fast, 5 % derate, ns | at least 0 | 41.8 | | | stock OpenROAD flow |
-| Decimator hold slack, worst of slow and fast, 5 % derate, ns | at least 0 | 0.126 | | | stock OpenROAD flow |
-| Core alone, f0, kHz | 60 to 120 | 82.8 | 69.7 | 92.7 | extracted core |
+| Input-referred shift for vdda 0.36 to 0.44 V, mV | at most 5 | 1.47 | 1.29 | 1.39 | extracted core |
+| Offset sigma, 30 mismatch samples, mV | at most 5 | 1.75 |  |  | extracted core, schematic mismatch |
+| Start-up to the second full period, us | at most 200 | 156 | 193 | 148 | extracted core |
+| Sine SNDR, 50 mVpp at 2 kHz, per-period decode, dB | at least 50 | 61.9 | 59.5 | 58.9 | extracted core |
+| SNDR of the words, 50 mVpp at 10 Hz, 0.5 to 30 Hz, dB | at least 50 | 52.2 | 51.3 | 51.8 | model, noise estimated |
+| SNDR of the words, 150 mVpp at 10 Hz, stretch goal, dB | at least 40 | 45.4 | 44.2 | 47.1 | model, noise estimated |
+| Model duty against transistors at -75, 0 and +75 mV | at most 0.02 | 0.0019 | 0.0102 | 0.0019 | model and extracted core |
+| Decimator words that differ from the model's count | 0 | 0 of 262 |  |  | Verilator testbench |
+| Unknown decimator outputs after reset | 0 | 0 |  |  | Icarus testbench |
+| Decimator violations after routing | 0 | 0 |  |  | stock OpenROAD flow |
+| Decimator setup slack, worst of slow and fast, 5 % derate, ns | at least 0 | 41.8 |  |  | stock OpenROAD flow |
+| Decimator hold slack, worst of slow and fast, 5 % derate, ns | at least 0 | 0.126 |  |  | stock OpenROAD flow |
+| Core alone, f0, kHz | 60 to 120 | 82.8 | 69.7 | 94.0 | extracted core |
+| Power with en low, nW | at most 1 | 0.120 | 0.020 | 0.840 | extracted core |
+| Power after vdda ramps with en low, nW | at most 1 | 0.120 | 0.020 | 0.840 | extracted core |
+| Wake from a long off to the second full period, us | at most 200 | 149 | 183 | 143 | extracted core |
+| Start-up with en and vddd up before vdda, us | at most 200 | 156 | 192 | 147 | extracted core |
+| dout edges while en is low, and while vdda ramps with en low | 0 | 0, 0 | 0, 0 | 0, 0 | extracted core |
+| dout edges within 2 us of en falling in a high phase | exactly 1 | 1 | 1 | 1 | extracted core |
 
-The power splits into 45.8 nW from vdda and 3.3 nW from vddd at tt. The sine's second harmonic is -73.9, -68.5 and -60.4 dBc and its third -62.3, -61.5 and -65.2 dBc at tt, slow and fast. The decimator's rows have no analog corner, and the flow times its routed netlist at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries.
+The power splits into 45.8 nW from vdda and 3.3 nW from vddd at tt. The sine's second harmonic is -73.4, -63.5 and -60.2 dBc and its third -62.2, -61.6 and -65.4 dBc at tt, slow and fast. With en low, nearly all of the remaining current at fast is gate current at the edges of the analog header and of the minimum nMOS whose gates take vddd levels, drawn from vddd. The decimator's rows have no analog corner, and the flow times its routed netlist at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries.
 
 The noise in the model is an estimate: ngspice's devices are silent in transient, so the model adds a seeded noise series whose spectrum is fitted to `.noise` of the OTA and of the current path (switched source, sink and vbn branch) at that corner. The table below splits the model's SNDR into its parts.
 
 | Model figure, at 50 mVpp and 10 Hz unless stated | tt | slow | fast |
 |---|---|---|---|
-| OTA noise, uV rms in 0.5 to 30 Hz (estimate from `ota_noise`) | 26.1 | 26.2 | 29.7 |
+| OTA noise, uV rms in 0.5 to 30 Hz (estimate from `ota_noise`) | 26.1 | 26.1 | 29.6 |
 | current-path noise, uV rms (estimate from `ipath_noise`) | 18.5 | 19.5 | 19.7 |
-| both, uV rms (estimate) | 31.9 | 32.6 | 35.7 |
-| SNDR without noise, dB (counting residual and distortion) | 56.4 | 54.3 | 55.0 |
-| SNDR with the noise estimate, mean spectrum of eight records, dB (row `sndr`) | 52.5 | 51.5 | 51.2 |
-| SNDR of single records, least to most, dB | 51.3 to 53.3 | 50.8 to 52.3 | 50.6 to 51.7 |
-| SNDR at 150 mVpp with the noise estimate, dB (row `sndr_stretch`) | 45.5 | 44.1 | 47.0 |
+| both, uV rms (estimate) | 31.9 | 32.6 | 35.5 |
+| SNDR with a linear OTA and no noise, dB (counting residual and the core's distortion) | 56.8 | 54.7 | 56.9 |
+| SNDR without noise, dB (counting residual and distortion) | 56.6 | 55.8 | 57.2 |
+| SNDR that the noise estimate alone leaves, dB | 54.9 | 54.7 | 53.9 |
+| SNDR with the noise estimate, mean spectrum of eight records, dB (row `sndr`) | 52.2 | 51.3 | 51.8 |
+| SNDR of single records, least to most, dB | 51.2 to 53.4 | 50.7 to 52.1 | 51.2 to 52.5 |
+| SNDR at 150 mVpp with the noise estimate, dB (row `sndr_stretch`) | 45.4 | 44.2 | 47.1 |
 
-Each record is 4 s of signal with its own noise seed, and the row takes the mean spectrum of eight, because the noise power in one record's band is itself a random quantity. The counting residual moved by about 1 dB between `make plots` of commits 3bd7c53 and 28bd84e, whose core bench figures differed by under 0.1 %. The margin of the `sndr` row is 1.2 dB at its worst corner, and every single record stays above 50 dB.
+Each record is 4 s of signal with its own noise seed, and the row takes the mean spectrum of eight, because the noise power in one record's band is itself a random quantity. The counting residual moves erratically with the carrier's period: stretching the period over 8 % in the model moved the noiseless figure by up to 5 dB between 1 % steps (`python3 -m model period`). The margin of the `sndr` row is 1.3 dB at its worst corner (slow), and every single record stays above 50 dB. The goal of 53 dB at every corner, beyond the specification, is not met; three attempts are recorded in `doc/failures.md`.
 
 ## Curves
 
@@ -120,6 +128,7 @@ ligasdm carries the modulator of *Asynchronous sigma-delta modulator for biomedi
 | Current sources | two IREF sources steered to P or to auxiliary loads | a 2 IREF source switched in its source leg against a constant IREF sink | Steering switches leaked at fast and starved at slow with 0.1 V of drive; a switched sink dumped its channel charge into P |
 | Level shifter | none | Wilson-mirror level shifter with a cross-driven input pair and vbn-limited holders | dout drives the 1.2 V core, and a current-limited shifter must not linger at mid-rail |
 | Noise sizing | unit transistors of 0.4 to 2 um a side (section 4.1) | about 14 000 um2 of gate in the OTA and 400 to 720 um2 a device in the current path | 50 dB at 50 mVpp leaves about 40 uV rms of noise in band, and flicker falls only with gate area |
+| Power-down | none | pin `en` with pMOS headers on the analog supply and on the level shifter, a dout clamp and kicks armed by enb | The SoC turns the modulator off between records, and at ff and 70 C only cut paths keep it under 1 nW |
 | Decimator | output sampled at 25 MHz by the test set-up | counting decimator in SystemVerilog, 16-bit words at 128 S/s | The SoC needs words, and a count of high clocks is the simplest filter for a duty-cycle code |
 
 The thesis's complete model (section 3.3) adds a fixed delay to each half period and so predicts a compression of u. Charge balance on P rules that out, because P returns to the same voltage each period whatever the loop delays, and the model of `model/` follows the charge on P edge by edge instead.

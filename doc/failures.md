@@ -116,7 +116,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 ## SNDR margin
 
-The goal beyond the specification is 53 dB in the `sndr` row at every corner. The model bench now prints the SNDR's parts (model, noise estimated from `.noise`). On the circuits of commit 3986555, in `signoff sim signoff/ligasdm.toml model --corner slow,tt,fast`, they were 54.1, 57.2 and 56.8 dB at slow, tt and fast with a linear OTA and no noise (the counting residual and the core's own distortion), 53.3, 55.7 and 55.2 dB without noise, and 54.7, 54.9 and 53.9 dB for the noise alone, which gave 51.3, 52.4 and 51.5 dB in the row. At slow the counting residual alone caps the noiseless part near 54 dB, so no cut in noise alone reaches 53 dB there. Three attempts were made and recorded. None reached the goal, and none was kept.
+The goal beyond the specification is 53 dB in the `sndr` row at every corner. The model bench now prints the SNDR's parts (model, noise estimated from `.noise`). On the circuits of commit 3986555, in `signoff sim signoff/ligasdm.toml model --corner slow,tt,fast`, they were 54.1, 57.2 and 56.8 dB at slow, tt and fast with a linear OTA and no noise (the counting residual and the core's own distortion), 53.3, 55.7 and 55.2 dB without noise, and 54.7, 54.9 and 53.9 dB for the noise alone, which gave 51.3, 52.4 and 51.5 dB in the row. At slow the noiseless part near 54 dB leaves no room for 53 dB with any noise cut alone. In the CI run of commit 8993677, with the power-down pin, the parts are 54.7, 56.8 and 56.9 dB with a linear OTA, 55.8, 56.6 and 57.2 dB without noise and 54.7, 54.9 and 53.9 dB for the noise alone, for 51.3, 52.2 and 51.8 dB in the row. Three attempts were made and recorded. None reached the goal, and none was kept.
 
 **Attempt 1: four times the gate area in the current path.** The switched source became two 80 um / 10 um devices in series, the sink 24 devices of 6 um / 10 um, and the bias mirror's diode and vbn branch the same at the same W/L, with the charge-cancelling dummy scaled to the source's gate; the core was redrawn (515 by 128 um, 2.9 times the area) and passed DRC, LVS and extraction. The current path's noise estimate fell from 18.6 to 12.8 uV at tt (`ipath_noise`, extracted core), but the stacked source left the core bench's operating point on ngspice's transient start at tt and fast, core f0 at fast fell to 58.0 kHz against 60, the dc bench gave 59.1 kHz at slow, start-up took 210 us at slow against 200, and the model at slow gave 44.5 dB, with 44.5 dB even without noise and -4.7 fC left on P a period against -0.5 fC before; at tt and fast the model bench gave no figure. Cause: with the two-device source, the operating points of the core bench and of the modulator fell back on ngspice's transient start, which neither a larger dummy, a pull-down on the stack's middle node, nodesets nor more iterations made reliable, so the bias lines were still moving through the windows (vbp at tt from 107 to 176 mV over 240 us), and the vbp line's gate went from 5.3 to 13 pF (ac run at tt). The larger source's channel charge, which the comment puts at four times the old 2 fC, was not measured alone. Not kept.
 
