@@ -55,8 +55,8 @@ xmn0b12 vbnb_11 vbn vss vss sg13_lv_nmos w=3u l=10u
 * Off, the pin switch is open and the reference diode's supply is cut, which leaves vbp and the pin side
 * of the isolation resistor on nothing but leakage, and at slow the operating point did not converge. The
 * tie holds them at vss. Running, its gate is at 0 V with vbp across it, and two minimum devices in series
-* leak about 70 pA of IREF at fast and under 1 pA at tt. Tied to the collapsed supply instead, the
-* operating point at slow still failed.
+* add about 70 pA to the diode's current at fast and under 1 pA at tt. Tied to the collapsed supply
+* instead, the operating point at slow still failed.
 xmvbptie vbp enb vbp_tie vss sg13_lv_nmos w=0.15u l=0.13u
 xmvbptie2 vbp_tie enb vss vss sg13_lv_nmos w=0.15u l=0.13u
 

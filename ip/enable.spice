@@ -25,8 +25,8 @@ xheader vdda_on enb vdda vdda sg13_lv_pmos w=40u l=0.3u ng=4
 xpin iref_on en iref vss sg13_lv_nmos w=0.15u l=0.13u
 * The reference keeps sinking its current while the modulator is off, which would pull the open pin
 * below ground until a junction clamps it and leave xpin with 1.8 V across its gate. The shunt feeds that
-* current from vss instead, so the pin rests at 0 V. Two minimum devices in series leak under 50 pA of
-* IREF at fast while running; a single one made the operating point of the row benches fail at tt.
+* current from vss instead, so the pin rests at 0 V. Running, two minimum devices in series add about
+* 70 pA to the diode's current at fast; a single one made the operating point of the row benches fail at tt.
 xpinshunt iref enb shunt vss sg13_lv_nmos w=0.15u l=0.13u
 xpinshunt2 shunt enb vss vss sg13_lv_nmos w=0.15u l=0.13u
 .ends enable

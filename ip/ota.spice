@@ -19,8 +19,8 @@ xpairn loadn pg tail inn sg13_lv_pmos w=200u l=10u ng=20
 * inputs, where with the gates at vss they sat 80 mV below at fast. The forward bias raises the bulk gm/I at
 * tt and fast, so u at slow is 1.16 times u at fast rather than about 1.4. The replica current, IREF/4,
 * comes from one more vbp finger through a 1 um / 120 um nMOS diode, which stays near 0.1 V at fast.
-* The pair gates carry about 9 pF, so this loop settles with a time constant near 1 ms (ota_replica), but its effect on u over
-* that time is only about 2 %.
+* The pair gates carry about 9 pF, so this loop settles with a time constant near 1 ms (ota_replica),
+* but its effect on u over that time is only about 2 %.
 xreplica pg pg tail tail sg13_lv_pmos w=32u l=10u ng=4
 xpgsource pgref vbp vdda vdda sg13_lv_pmos w=5u l=10u
 xpgref1 pgref pgref pgref_1 vss sg13_lv_nmos w=1u l=10u

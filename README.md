@@ -66,7 +66,7 @@ The off current at ff, 70 C, with vdda at 0.44 V and vddd at 1.32 V, by block (`
 | levelshifter | 0.004 | 0.002 | 0.064 |
 | total | 0.033 | 0.120 | 0.840 |
 
-Running, the header drops up to about 3 mV at slow, where its VSG is only 0.36 V, and f0 at slow fell by about 2 kHz against the design without the power-down devices; the supply shift also changed at every corner (see the results), for reasons not found. The pin's shunt and the vbp tie add about 50 and 70 pA to the bias diode's current at fast and under 1 pA at tt.
+Running, the header drops up to about 3 mV at slow, where its VSG is only 0.36 V, and f0 at slow fell by about 2 kHz against the design without the power-down devices; the supply shift also changed at every corner (see the results), for reasons not found. The pin's shunt and the vbp tie each add about 70 pA to the bias diode's current at fast and under 1 pA at tt.
 
 ## Decimator
 
@@ -193,7 +193,7 @@ Schematic unless stated, from the block benches that the model bench ran at each
 | level shifter static current high / low, nA | 0.07 / 0.11 | 0.16 / 0.19 | 1.02 / 0.74 | `levelshifter` |
 | level shifter energy per edge (mean), fJ | 13.6 | 18.6 | 24.8 | `levelshifter` |
 
-The replica loop's figures come from `signoff sim signoff/ligasdm.toml ota_replica --corner slow,tt,fast` with the bias mirror before its vbp tie. Its response is one pole with no ringing, with at most 0.006 % overshoot over the three corners and the 24 crossings (steps of 3.0 to 6.8 mV, settling in 2.3 to 5.8 ms), so the loop is stable everywhere. The vbp tie and the pin shunt of the power-down add about 70 and 50 pA to the diode's current at fast, which raised the source and sink currents there by about 1.3 % and core f0 alone from 92.7 to 94.0 kHz. The level shifter's static current at fast rose from 0.36 / 0.37 nA with its power-down header and clamp, mostly the clamp's leakage from dout while dout is high.
+The replica loop's figures come from `signoff sim signoff/ligasdm.toml ota_replica --corner slow,tt,fast` with the bias mirror before its vbp tie. Its response is one pole with no ringing, with at most 0.006 % overshoot over the three corners and the 24 crossings (steps of 3.0 to 6.8 mV, settling in 2.3 to 5.8 ms), so the loop is stable everywhere. The power-down's vbp tie adds about 70 pA to the bias diode's current at fast (in the modulator the pin shunt adds as much again), which in these block benches raised the source and sink currents there by about 1.3 % and core f0 alone from 92.7 to 94.0 kHz. The level shifter's static current at fast rose from 0.36 / 0.37 nA with its power-down header and clamp, mostly the clamp's leakage from dout while dout is high.
 
 The drawn core is 182 by 124 um (22 592 um2, from `signoff run signoff/core.toml`), with C3 at the centre of a 5 by 5 common-centroid array of MIM units inside a ring of dummies, and the switched source, its dummy and the sink side by side in one orientation. `doc/core_layout.png` shows it (made by `python3 layout/plot.py`).
 
