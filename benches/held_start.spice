@@ -6,8 +6,9 @@
 * after which ngspice starts from a short transient that the posts refuse. The bias lines then settle to
 * the oscillator's kicks with a time constant near 60 us, which leaves the duty within about 0.002 of its
 * final value from 70 us on.
-* The analog supply behind the power-down header is held at vdda as well. Found through the header, the
-* operating point fell back on the transient start in 8 of 30 offset samples and in two of the dc bench's
-* three runs at tt; the header then drops microvolts to a few millivolts within nanoseconds of the start.
+* The analog supply behind the power-down header is held at vdda as well. Left free, the operating point
+* fell back on the transient start in 8 of 30 offset samples and in two of the dc bench's three runs at
+* tt (with a single-device pin shunt, since stacked); held, in none. Let go at the start, the supply
+* falls by the header's drop, microvolts to a few millivolts.
 .ic v(xmod.xdut.p)={0.2*vdd} v(xmod.xdut.vdda_on)={vdd}
 .nodeset v(xmod.xdut.y)=0

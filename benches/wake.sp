@@ -24,7 +24,6 @@ ren en_set en 10k
 cen en 0 1p
 
 * first guesses for the logic while the operating point is found
-* The operating point at slow did not converge without them.
 .nodeset v(en)=0 v(en_set)=0 v(armed)=0 v(armed_n)={vddd} v(delayed)=0 v(delayed_n)={vddd} v(clock)=0 v(dout)=0
 
 vzero vzero 0 0

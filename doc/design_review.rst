@@ -120,7 +120,7 @@ The plan was read against the specification before design work began, by working
    * - B2
      - The iref pin reaches vbp through the isolation resistor, so with vbp pulled to vdda the reference sinks its 5 nA from vdda, 1.8 to 2.2 nW.
      - Blocker
-     - A minimum nMOS gated by en opens the pin, outside every mirror's VSG. A second one, gated by enb, feeds the reference's current from vss while off, because the open pin was pulled below ground and left 1.8 V on the pin switch's gate.
+     - A minimum nMOS gated by en opens the pin, outside every mirror's VSG. A shunt of two minimum nMOS, gated by enb, feeds the reference's current from vss while off, because the open pin was pulled below ground and left 1.8 V on the pin switch's gate.
      - ``powerdown`` keeps iref sunk from the pin; row ``off_power``.
    * - B3
      - Gates held at VGS = 0 leak about 3 nW at ff and 70 C. This kit's nMOS passes about 1 nA per um at VGS = 0 there even 10 um long, so footers do not cut either.

@@ -49,7 +49,7 @@ Pin `en`, at vddd levels, runs the modulator while it is high. While it is low, 
 
 - an inverter in the vddd domain makes enb from en;
 - a pMOS header (40 um, L = 0.3 um) feeds every analog block from `vdda_on`, so the bias mirror, the OTA and the core all keep the ratios they have on one supply. Its gate swings to vddd while off, 0.9 V past its source;
-- a minimum nMOS opens the iref pin, and a second one feeds the reference's current from vss while off, so the pin rests at 0 V.
+- a minimum nMOS opens the iref pin, and a shunt of two minimum nMOS in series feeds the reference's current from vss while off, so the pin rests at 0 V.
 
 The level shifter hangs from a pMOS header of its own in the vddd domain, and a minimum nMOS clamps dout to vss while enb is high, also with vdda down. Both start-up kicks are armed by enb: a minimum nMOS from each kick capacitor to the supply empties it while the supply is cut, so each kick fires once as en rises. Running, both ends of that switch sit at vdda, and it leaks nothing. A two-device tie holds vbp at vss while off, because with the pin open the vbp line floated and the operating point at slow did not converge.
 
@@ -262,7 +262,7 @@ The project needs:
 
 Row benches drive each input through 100 kΩ with 1 pF, sink iref with a 5 nA source in parallel with 1 GΩ and 0.2 pF, and load dout with the kit's `sg13g2_dfrbp_1` on its own supply and 10 fF of wire (`benches/harness.spice`). Output edges are decoded by `measure/` through `benches/duty_post.py` and `benches/sine_post.py`; a missing edge, file or window fails the run.
 
-The start-up bench ramps both supplies from 0 in 10 µs. The dc, supply, offset, power and sine benches and the model's modulator runs start each run from its operating point at its own input and supply, with ngspice's `alter` between runs. While that operating point is found, P is held at a fifth of the supply, below the trip point at every corner, the analog supply behind the power-down header at vdda, and y is given its low state as a first guess; P and the supply are let go at the start. Left free, the operating point was often one of the oscillator's latched states, and held near the trip point it often failed to converge. A run whose log shows ngspice's transient start ("Transient op started") in place of an operating point is refused by the posts. From the operating point, only the bias lines' settling to the oscillator's kicks is left, with a time constant near 60 µs, so the windows start 60 to 70 µs after each start.
+The start-up bench ramps both supplies from 0 in 10 µs. The dc, supply, offset, power and sine benches and the model's modulator runs start each run from its operating point at its own input and supply, with ngspice's `alter` between runs. While that operating point is found, P is held at a fifth of the supply, below the trip point at every corner, the analog supply behind the power-down header at vdda, and y is given its low state as a first guess; P and the supply are let go at the start. Left free, the operating point was often one of the oscillator's latched states, and held near the trip point it often failed to converge. A run whose log shows ngspice's transient start ("Transient op started") in place of an operating point is refused by the posts. From the operating point, only the bias lines' settling to the oscillator's kicks is left, with a time constant near 60 µs, so the windows start 60 to 70 µs after each start. The power-down bench holds the supply behind the header at 0 V while its operating point is found (`benches/held_off.spice`), because found free at slow it turned on small changes of the netlist; the wake bench finds its operating point with en low unaided.
 
 | Bench | What it runs | Figures |
 |---|---|---|
