@@ -112,7 +112,7 @@ The drawn core, 182 by 124 um (22 592 um2 in `signoff run signoff/core.toml` of 
 
 The decimator passes din through two flip-flops, counts the clocks at which the second is high over frames of 128 000 clocks, and at the end of each frame loads the count halved into word and pulses word_valid. The count is a first-order sinc filter of the pulse train, so the carrier's residual and the in-band noise set the SNDR together. Its self-checking bench (`benches/decimator_tb.sv`, bench `decimator`) drives din with the model's edge times at tt and compares every word bit-exactly with the model's own count on the same clock and latency. The bench clock is exactly 61 035 ps, because 61.035 156 25 ns has no exact Verilog time, and every edge that the model writes lies half a picosecond off that grid, so that no edge meets a clock edge.
 
-The flow (`flow/run.sh`, `make flow`) synthesises the decimator with Yosys and takes it through OpenROAD-flow-scripts' stock ihp-sg13g2 platform, repairing at the slow and fast corners. It then times the routed netlist with the flow's parasitics at each corner alone, with the SDC's 5 % derate on cells and nets. din and rst_n are taken as asynchronous: each is bounded to one clock period and has no hold check, and `word` and `word_valid` are given 30 % of the period as output delay. In the CI run of commit e7d1338, synthesis gave 207 cells, 55 of them flip-flops, routing left no violation, the worst setup slack was 41.8 ns (a bit of `word` into its output budget, at slow) and the worst hold slack 0.126 ns (din's synchroniser, at fast).
+The flow (`flow/run.sh`, `make flow`) synthesises the decimator with Yosys and takes it through OpenROAD-flow-scripts' stock ihp-sg13g2 platform, repairing at the slow and fast corners. It then times the routed netlist with the flow's parasitics at each corner alone, with the SDC's 5 % derate on cells and nets. din and rst_n are taken as asynchronous: each is bounded to one clock period and has no hold check, and `word` and `word_valid` are given 30 % of the period as output delay. In the CI run of commit e7d1338, synthesis gave 207 cells, 55 of them flip-flops, routing left no violation, the worst setup slack was 41.8 ns (a bit of `word` into its output budget, at slow) and the worst hold slack 0.126 ns (din's synchroniser, at fast). The CI run of commit 8993677 gave the same slacks.
 
 The decimator is not part of the hard IP's power, and neither is the flip-flop that dout drives.
 
