@@ -84,12 +84,7 @@ def offset(folder, values):
 
 def startup(folder, values):
     threshold, settled_start, settled_stop, minimum = need(values, "threshold", "settled_start", "settled_stop", "minimum")
-    settled, _ = measure(folder / "dout.txt", threshold=threshold, start=settled_start, stop=settled_stop,
-                         minimum=int(minimum))
-    _, periods = measure(folder / "dout.txt", threshold=threshold, stop=settled_stop, minimum=2)
-    progress(f"settled: period {settled.period * 1e6:.3f} us, duty {settled.duty:.4f}")
-
-    print(f"two_periods_us = {first_settled(periods, settled) * 1e6:.3f}")
+    two_periods(folder, threshold, 0.0, settled_start, settled_stop, int(minimum))
 
 
 def average(time, value, start, stop):
@@ -105,10 +100,7 @@ def power(folder, values):
     progress(f"{summary.count} whole periods, {summary.frequency / 1e3:.2f} kHz")
 
     # Average each supply current over the same whole periods
-    time, (analog, core) = read_vectors(folder / "supply.txt", count=2)
-    first, last = float(periods.start[0]), float(periods.stop[-1])
-    analog_nw = -vdda * average(time, analog, first, last) * 1e9
-    core_nw = -vddd * average(time, core, first, last) * 1e9
+    analog_nw, core_nw = supply_nw(folder / "supply.txt", vdda, vddd, float(periods.start[0]), float(periods.stop[-1]))
     print(f"vdda_nw = {analog_nw:.4f}")
     print(f"vddd_nw = {core_nw:.4f}")
     print(f"total_nw = {analog_nw + core_nw:.4f}")
@@ -117,11 +109,7 @@ def power(folder, values):
 def order(folder, values):
     threshold, ramp_at, settled_start, settled_stop, minimum = need(
         values, "threshold", "ramp_at", "settled_start", "settled_stop", "minimum")
-    settled, _ = measure(folder / "dout.txt", threshold=threshold, start=settled_start, stop=settled_stop,
-                         minimum=int(minimum))
-    _, periods = measure(folder / "dout.txt", threshold=threshold, start=ramp_at, stop=settled_stop, minimum=2)
-    progress(f"settled: period {settled.period * 1e6:.3f} us, duty {settled.duty:.4f}")
-    print(f"two_periods_us = {(first_settled(periods, settled) - ramp_at) * 1e6:.3f}")
+    two_periods(folder, threshold, ramp_at, settled_start, settled_stop, int(minimum))
 
 
 def supply_nw(path, vdda, vddd, start, stop):
@@ -155,12 +143,19 @@ def powerdown(folder, values):
     print(f"ramp_off_nw = {analog + core:.5f}")
 
 
-def first_settled(periods, settled):
-    """End of the first two consecutive periods within 10 % of the settled period and 0.05 of its duty."""
+def two_periods(folder, threshold, begin, settled_start, settled_stop, minimum):
+    """Print the time from begin to the end of the first two settled periods of dout."""
+    settled, _ = measure(folder / "dout.txt", threshold=threshold, start=settled_start, stop=settled_stop,
+                         minimum=minimum)
+    _, periods = measure(folder / "dout.txt", threshold=threshold, start=begin, stop=settled_stop, minimum=2)
+    progress(f"settled: period {settled.period * 1e6:.3f} us, duty {settled.duty:.4f}")
+
+    # First two consecutive periods within 10 % of the settled period and 0.05 of its duty
     good = (abs(periods.period / settled.period - 1) <= 0.1) & (abs(periods.duty - settled.duty) <= 0.05)
     for index in range(len(good) - 1):
         if good[index] and good[index + 1]:
-            return periods.stop[index + 1]
+            print(f"two_periods_us = {(periods.stop[index + 1] - begin) * 1e6:.3f}")
+            return
     raise MeasureError("no two consecutive settled periods before the settled window")
 
 
@@ -171,10 +166,7 @@ def wake(folder, values):
         raise MeasureError(f"en fell at {fall_at:g} s, outside the run's off window")
 
     # Two periods from the rise of en
-    settled, _ = measure(folder / "dout.txt", threshold=threshold, start=settled_start, stop=settled_stop, minimum=4)
-    _, periods = measure(folder / "dout.txt", threshold=threshold, start=rise_at, stop=settled_stop, minimum=2)
-    progress(f"settled: period {settled.period * 1e6:.3f} us, duty {settled.duty:.4f}")
-    print(f"two_periods_us = {(first_settled(periods, settled) - rise_at) * 1e6:.3f}")
+    two_periods(folder, threshold, rise_at, settled_start, settled_stop, 4)
 
     # Edges while en is low: before the wake, and after the one fall that follows en
     quiet = 2e-6
@@ -187,7 +179,8 @@ def wake(folder, values):
     print(f"fall_off_nw = {analog + core:.5f}")
 
 
-BENCHES = {"power": power, "dc": dc, "supply": supply, "offset": offset, "startup": startup, "powerdown": powerdown, "wake": wake, "order": order}
+BENCHES = {"power": power, "dc": dc, "supply": supply, "offset": offset, "startup": startup, "order": order,
+           "powerdown": powerdown, "wake": wake}
 
 if __name__ == "__main__":
     try:

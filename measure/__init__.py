@@ -3,8 +3,8 @@
 from .edges import (
     DutySummary,
     MeasureError,
-    count_edges,
     Periods,
+    count_edges,
     crossings,
     measure,
     read_values,
