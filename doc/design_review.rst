@@ -145,12 +145,12 @@ The plan was read against the specification before design work began, by working
    * - G2
      - The OTA's pair-gate replica is a feedback loop (the pair gates, about 9 pF, follow the tail through the diode-connected replica), and its stability was not shown.
      - Major
-     - A block bench holds the OTA's output at the trip point, waits 5 ms for the pair gates to rest and steps 50 pA into them, up and back down. At slow, tt, fast and the 24 crossings the response is one pole with no ringing (overshoot at most 0.006 %), steps of 3.0 to 6.8 mV, and 1 % settling in 2.3 to 5.8 ms.
+     - A block bench holds the OTA's output at the trip point, waits 5 ms for the pair gates to rest and steps 50 pA into them, up and back down. In `signoff sim` of ``ota_replica`` at slow, tt, fast and the 24 crossings (schematic, bias mirror partly before its vbp tie) the response is one pole with no ringing (overshoot at most 0.006 %), steps of 3.0 to 6.8 mV, and 1 % settling in 2.3 to 5.8 ms.
      - ``ota_replica`` at every corner and crossing (``make crossings``).
    * - G3
      - The headline row held by 1.2 dB at fast on a noise estimate, and one record of eight read 50.6 dB.
      - Blocker for the macro
-     - The model prints the counting residual with a linear OTA, the noiseless figure and the noise figure, which showed both parts short at slow in the CI run of commit 8993677 (55.8 dB without noise, 54.7 dB with a linear OTA, 54.7 dB from the noise alone, 51.3 dB in all). Three attempts at 53 dB were made and recorded (current path at four times the gate area, C3 smaller for f0, OTA mirrors at twice the gate area); none was kept. The goal stays in ``signoff/pending`` with its best figure.
+     - The model prints the counting residual with a linear OTA, the noiseless figure and the noise figure, which showed both parts short at slow in the CI run of commit 8993677 (55.8 dB without noise, 54.7 dB with a linear OTA, 54.7 dB from the noise estimate alone, 51.3 dB in all, all from the model). Three attempts at 53 dB were made and recorded (current path at four times the gate area, C3 smaller for f0, OTA mirrors at twice the gate area); none was kept. The goal stays in ``signoff/pending`` with its best figure.
      - Model bench at every corner; ``doc/failures.md``, "SNDR margin".
    * - G4
      - The model's frequency differed from the transistors' by up to 7.9 % at fast and -75 mV, which places the carrier wrongly against the frame.

@@ -114,15 +114,17 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Planted fault lost to the operating point at slow.** In the CI run of commit 699d4cc the planted fault `header_gate_on_en` made the power-down bench's operating point at slow fall back on the transient start, so `off_power` had no value there and signoff did not count the fault as caught, although the bench read 1217 and 3382 nW at tt and fast. The same happened to a header ten times too wide and to the level shifter with its header bypassed. With en low, the analog supply sits within a few mV of 0 V on leakage alone at ss and 0 C, and the operating point there turned on small changes of the netlist. Fix: the power-down bench holds that supply at 0 V while its operating point is found (`benches/held_off.spice`); the fault then read 108.7, 1217 and 3382 nW at slow, tt and fast, and the design's off power moved by under 2 %. The wake bench keeps its free operating point, because with the held start its run at slow stopped with "timestep too small" at the fall of en.
 
+**Windows and time-out after the header.** In the CI run of commit 7a4b220 the dc bench at slow found only three whole periods at -75 mV in its 70 to 180 us window, because the header's drop at slow stretched the period there to about 23 us, and the model bench at fast passed its 15-minute time-out while other simulations loaded the machine. Fix: the dc windows end at 200 us, and the model bench may take 30 minutes; the CI run of commit 8993677 then took 7.5 to 8.2 minutes a corner for the model.
+
 ## SNDR margin
 
 The goal beyond the specification is 53 dB in the `sndr` row at every corner. The model bench now prints the SNDR's parts (model, noise estimated from `.noise`). On the circuits of commit 3986555, in `signoff sim signoff/ligasdm.toml model --corner slow,tt,fast`, they were 54.1, 57.2 and 56.8 dB at slow, tt and fast with a linear OTA and no noise (the counting residual and the core's own distortion), 53.3, 55.7 and 55.2 dB without noise, and 54.7, 54.9 and 53.9 dB for the noise alone, which gave 51.3, 52.4 and 51.5 dB in the row. At slow the noiseless part near 54 dB leaves no room for 53 dB with any noise cut alone. In the CI run of commit 8993677, with the power-down pin, the parts are 54.7, 56.8 and 56.9 dB with a linear OTA, 55.8, 56.6 and 57.2 dB without noise and 54.7, 54.9 and 53.9 dB for the noise alone, for 51.3, 52.2 and 51.8 dB in the row. Three attempts were made and recorded. None reached the goal, and none was kept.
 
-**Attempt 1: four times the gate area in the current path.** The switched source became two 80 um / 10 um devices in series, the sink 24 devices of 6 um / 10 um, and the bias mirror's diode and vbn branch the same at the same W/L, with the charge-cancelling dummy scaled to the source's gate; the core was redrawn (515 by 128 um, 2.9 times the area) and passed DRC, LVS and extraction. The current path's noise estimate fell from 18.6 to 12.8 uV at tt (`ipath_noise`, extracted core), but the stacked source left the core bench's operating point on ngspice's transient start at tt and fast, core f0 at fast fell to 58.0 kHz against 60, the dc bench gave 59.1 kHz at slow, start-up took 210 us at slow against 200, and the model at slow gave 44.5 dB, with 44.5 dB even without noise and -4.7 fC left on P a period against -0.5 fC before; at tt and fast the model bench gave no figure. Cause: with the two-device source, the operating points of the core bench and of the modulator fell back on ngspice's transient start, which neither a larger dummy, a pull-down on the stack's middle node, nodesets nor more iterations made reliable, so the bias lines were still moving through the windows (vbp at tt from 107 to 176 mV over 240 us), and the vbp line's gate went from 5.3 to 13 pF (ac run at tt). The larger source's channel charge, which the comment puts at four times the old 2 fC, was not measured alone. Not kept.
+**Attempt 1: four times the gate area in the current path.** The switched source became two 80 um / 10 um devices in series, the sink 24 devices of 6 um / 10 um, and the bias mirror's diode and vbn branch the same at the same W/L, with the charge-cancelling dummy scaled to the source's gate; the core was redrawn (515 by 128 um, 2.9 times the area) and passed DRC, LVS and extraction. In `signoff sim` runs of a scratch copy (core extracted, other blocks schematic, model with noise estimated from `.noise`), the current path's noise estimate fell from 18.6 to 12.8 uV at tt (`ipath_noise`), but the stacked source left the core bench's operating point on ngspice's transient start at tt and fast, core f0 at fast fell to 58.0 kHz against 60, the dc bench gave 59.1 kHz at slow, start-up took 210 us at slow against 200, and the model at slow gave 44.5 dB, with 44.5 dB even without noise and -4.7 fC left on P a period against -0.5 fC before; at tt and fast the model bench gave no figure. Cause: with the two-device source, the operating points of the core bench and of the modulator fell back on ngspice's transient start, which neither a larger dummy, a pull-down on the stack's middle node, nodesets nor more iterations made reliable, so the bias lines were still moving through the windows (vbp at tt from 107 to 176 mV over 240 us), and the vbp line's gate went from 5.3 to 13 pF (ac run at tt). The larger source's channel charge, which the comment puts at four times the old 2 fC, was not measured alone. Not kept.
 
-**Attempt 2: a smaller C3 for a higher f0.** C3 went from a 4.2 um to a 3.5 um unit, in `ip/caparray.spice` and `layout/core.py`, on the design with the power-down header. The extracted core gave 77.2, 93.2 and 105.9 kHz at slow, tt and fast (from 69.7, 82.8 and 92.7) and 119.75 kHz at the ff, 0.36 V, 70 C crossing with best-case passives, against 120. The model gave 51.4 dB at slow (53.8 without noise) and 51.6 dB at fast (55.1 without noise), within 0.2 dB of commit 3986555's 51.3 and 51.5 dB, while its frequency error grew to 6.6 % and its duty error at slow to 0.010. Cause: the delays, not C3, set most of the period, so f0 at slow rose only by 11 % while the fastest crossing reached the limit, and the counting residual moves erratically with the period rather than rising with f0. Not kept.
+**Attempt 2: a smaller C3 for a higher f0.** C3 went from a 4.2 um to a 3.5 um unit, in `ip/caparray.spice` and `layout/core.py`, on the design with the power-down header. In `signoff sim` runs of a scratch copy, the extracted core gave 77.2, 93.2 and 105.9 kHz at slow, tt and fast (from 69.7, 82.8 and 92.7) and 119.75 kHz at the ff, 0.36 V, 70 C crossing with best-case passives, against 120. The model gave 51.4 dB at slow (53.8 without noise) and 51.6 dB at fast (55.1 without noise), within 0.2 dB of commit 3986555's 51.3 and 51.5 dB, while its frequency error grew to 6.6 % and its duty error at slow to 0.010. Cause: the delays, not C3, set most of the period, so f0 at slow rose only by 11 % while the fastest crossing reached the limit, and the counting residual moves erratically with the period rather than rising with f0. Not kept.
 
-**Attempt 3: twice the gate area in the OTA's mirrors.** Every mirror device of the OTA (loads, feeds, pMOS diodes, return and source copies, sink mirror and the two balance devices) got twice its gate area at the same W/L, the input pair, tail and replica unchanged. The OTA's noise estimate fell from 26.0, 25.9 and 29.5 uV to 23.1, 23.0 and 26.2 uV at slow, tt and fast (`ota_noise`), and the model gave 51.75, 52.52 and 51.37 dB (noise 30.6, 29.8 and 33.4 uV; 54.8, 56.3 and 54.4 dB without noise). The OTA's second harmonic at 2 kHz rose to -52.3, -50.9 and -54.1 dBc (`ota_distortion`), because the balance devices no longer cancel the mirror paths' poles at twice the capacitance, its io at zero input at fast to -0.12 nA, and the mirror nodes settled to 0.1 nA of io in 319 us at slow instead of 156. With the 1 um kick devices start-up took 280 us at slow, and with 10 um kick devices the bench's figure passed (182 us) while the duty was still moving through its settled window; the wake bench stopped with "timestep too small" with every kick width tried. Cause: flicker falls only as the square root of area, while the mirror nodes' charge time and the path balance scale with it, and the noise part is not what limits slow. Not kept.
+**Attempt 3: twice the gate area in the OTA's mirrors.** Every mirror device of the OTA (loads, feeds, pMOS diodes, return and source copies, sink mirror and the two balance devices) got twice its gate area at the same W/L, the input pair, tail and replica unchanged. In `signoff sim` runs of a scratch copy (OTA schematic, core extracted), the OTA's noise estimate fell from 26.0, 25.9 and 29.5 uV to 23.1, 23.0 and 26.2 uV at slow, tt and fast (`ota_noise`), and the model, with noise estimated from `.noise`, gave 51.75, 52.52 and 51.37 dB (noise 30.6, 29.8 and 33.4 uV; 54.8, 56.3 and 54.4 dB without noise). The OTA's second harmonic at 2 kHz rose to -52.3, -50.9 and -54.1 dBc (`ota_distortion`), because the balance devices no longer cancel the mirror paths' poles at twice the capacitance, its io at zero input at fast to -0.12 nA, and the mirror nodes settled to 0.1 nA of io in 319 us at slow instead of 156. With the 1 um kick devices start-up took 280 us at slow, and with 10 um kick devices the bench's figure passed (182 us) while the duty was still moving through its settled window; the wake bench stopped with "timestep too small" with every kick width tried. Cause: flicker falls only as the square root of area, while the mirror nodes' charge time and the path balance scale with it, and the noise part is not what limits slow. Not kept.
 
 ## Simulation
 
