@@ -145,7 +145,7 @@ The plan was read against the specification before design work began, by working
    * - G2
      - The OTA's pair-gate replica is a feedback loop (the pair gates, about 9 pF, follow the tail through the diode-connected replica), and its stability was not shown.
      - Major
-     - A block bench holds the OTA's output at the trip point, waits 5 ms for the pair gates to rest and steps 50 pA into them, up and back down. In `signoff sim` of ``ota_replica`` at slow, tt, fast and the 24 crossings (schematic, bias mirror partly before its vbp tie) the response is one pole with no ringing (overshoot at most 0.006 %), steps of 3.0 to 6.8 mV, and 1 % settling in 2.3 to 5.8 ms.
+     - A block bench holds the OTA's output at the trip point, waits 5 ms for the pair gates to rest and steps 50 pA into them, up and back down. In ``signoff sim`` of ``ota_replica`` at slow, tt, fast and the 24 crossings (schematic, bias mirror partly before its vbp tie) the response is one pole with no ringing (overshoot at most 0.006 %), steps of 3.0 to 6.8 mV, and 1 % settling in 2.3 to 5.8 ms.
      - ``ota_replica`` at every corner and crossing (``make crossings``).
    * - G3
      - The headline row held by 1.2 dB at fast on a noise estimate, and one record of eight read 50.6 dB.
