@@ -312,7 +312,7 @@ Minutes of each bench in the CI run of commit 8993677, summed over its runs, eac
 
 The thirty offset samples take over a third of the machine, and the model at three corners, with its rerun under the planted fault, a quarter. `signoff run signoff/core.toml` took 7 minutes beside them. signoff gives each planted fault an equal share of the jobs, so `make test` gives signoff/ligasdm.toml twelve jobs, three for each of the four faults' three corners.
 
-`.ci/run` on a clean clone took 24.6 minutes for commit 8993677, within the 30-minute aim, with the power-down benches and their fault added, and 24.8 minutes for commit 8b97ed8, which changes only comments, with the same figures. Earlier runs took 25.2 minutes (commit 22a1c00), 29.3 (4e54c6c), 32.8 (e7d1338) and 33.2 (6d867bb) with nine jobs, and 27.8 minutes for commit 699d4cc, the same benches as 8993677 run while other simulations shared the machine, which failed because the planted header fault lost its operating point at slow (see `doc/failures.md`). The machine's speed moves from run to run: the dc bench at slow took 200 to 315 seconds in the runs before.
+`.ci/run` on a clean clone took 24.6 minutes for commit 8993677, within the 30-minute aim, with the power-down benches and their fault added, and 24.8 minutes for commit 8b97ed8, which changes only comments, and 24.0 minutes for commit 4d1d7ff, which also shares code among the posts, both with the same figures. Earlier runs took 25.2 minutes (commit 22a1c00), 29.3 (4e54c6c), 32.8 (e7d1338) and 33.2 (6d867bb) with nine jobs, and 27.8 minutes for commit 699d4cc, the same benches as 8993677 run while other simulations shared the machine, which failed because the planted header fault lost its operating point at slow (see `doc/failures.md`). The machine's speed moves from run to run: the dc bench at slow took 200 to 315 seconds in the runs before.
 
 ## Documents
 
