@@ -30,6 +30,18 @@ def window_duty(folder, trace, threshold, start, stop, minimum):
     return summary
 
 
+def window_drift(folder, values, threshold, names):
+    # Compare each window's halves to show the run had settled
+    drift = 0.0
+    for name in names:
+        start, stop = need(values, f"{name}_start", f"{name}_stop")
+        middle = 0.5 * (start + stop)
+        first, _ = measure(folder / f"dout_{name}.txt", threshold=threshold, start=start, stop=middle, minimum=1)
+        second, _ = measure(folder / f"dout_{name}.txt", threshold=threshold, start=middle, stop=stop, minimum=1)
+        drift = max(drift, abs(second.duty - first.duty))
+    return drift
+
+
 def dc(folder, values):
     threshold, minimum = need(values, "threshold", "minimum")
     summaries = {}
@@ -37,15 +49,8 @@ def dc(folder, values):
         start, stop = need(values, f"{name}_start", f"{name}_stop")
         summaries[name] = window_duty(folder, f"dout_{name}", threshold, start, stop, int(minimum))
 
-    # Compare each window's halves to show the OTA had settled
     # At 75 mV at slow a half window holds as few as one whole period.
-    drift = 0.0
-    for name in ("zero", "pos", "neg"):
-        start, stop = need(values, f"{name}_start", f"{name}_stop")
-        middle = 0.5 * (start + stop)
-        first, _ = measure(folder / f"dout_{name}.txt", threshold=threshold, start=start, stop=middle, minimum=1)
-        second, _ = measure(folder / f"dout_{name}.txt", threshold=threshold, start=middle, stop=stop, minimum=1)
-        drift = max(drift, abs(second.duty - first.duty))
+    drift = window_drift(folder, values, threshold, ("zero", "pos", "neg"))
     print(f"f0_khz = {summaries['zero'].frequency / 1e3:.4f}")
     print(f"u_pos = {2 * summaries['pos'].duty - 1:.5f}")
     print(f"u_neg = {1 - 2 * summaries['neg'].duty:.5f}")
@@ -75,6 +80,7 @@ def supply(folder, values):
     print(f"gain_per_v = {gain:.5f}")
     print(f"shift_mv = {abs(shift) * 1e3:.4f}")
     print(f"shift_signed_mv = {shift * 1e3:.4f}")
+    print(f"drift = {window_drift(folder, values, threshold, duties):.5f}")
 
 
 def offset(folder, values):

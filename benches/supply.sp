@@ -3,26 +3,32 @@ Input-referred shift for an analog supply step
 .include harness.spice
 .include held_start.spice
 
-.param step = 25m
+.param input = 0
 
-* vdda at 0.36 V, then at 0.44 V; vddd follows the corner
-vdda vdda 0 0.36
+* analog supply set by vdd for each run; vddd follows the corner
+vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vff vff 0 {vddd}
 
 * zero input at each supply end, then the step for the gain at 0.44 V
-* Each run starts from its own operating point (held_start.spice), so the shift compares two settled
-* states and no step leaves its tail in a window.
-vin vin 0 0
+* Each run starts from its own operating point, with the held start's supply behind the header at that
+* run's vdda. The supply is changed with alterparam and reset, because alter leaves the .ic where it was,
+* and a run held at the other supply end settled over about 0.4 ms at slow. The post prints how far the
+* duty moved between the halves of each window.
+vin vin 0 {input}
 xmod vin vdda vddd vff vddd dout harness iref0=5n
 
 .control
+alterparam vdd = 0.36
+reset
 tran 100n 150u
 wrdata dout_low_zero.txt v(dout)
-alter vdda dc = 0.44
+alterparam vdd = 0.44
+reset
 tran 100n 150u
 wrdata dout_high_zero.txt v(dout)
-alter vin dc = 25m
+alterparam input = 25m
+reset
 tran 100n 150u
 wrdata dout_high_step.txt v(dout)
 let threshold = v(vff)[0]/2

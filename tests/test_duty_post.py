@@ -100,6 +100,19 @@ def test_supply_shift_known_answer(tmp_path, high_zero, sign):
     assert figures["gain_per_v"] == pytest.approx(gain, rel=1e-3)
     assert figures["shift_signed_mv"] == pytest.approx(sign * 0.005 / gain * 1e3, rel=1e-3)
     assert figures["shift_mv"] == pytest.approx(abs(figures["shift_signed_mv"]))
+    assert figures["drift"] == pytest.approx(0, abs=1e-4)
+
+
+def test_supply_drift_seen(tmp_path):
+    print("supply: duty moving from 0.50 to 0.52 inside the 0.36 V window")
+    write_runs(tmp_path, ("low_zero", "high_zero", "high_step"), [(0.50, 4), (0.52, 4), (0.50, 8), (0.56, 8)])
+    values = {"threshold": 0.6, "minimum": 5, "step": 25e-3}
+    for index, name in enumerate(("low_zero", "high_zero", "high_step")):
+        values[f"{name}_start"], values[f"{name}_stop"] = window(8 * index + 1, 6)
+    write_windows(tmp_path, values)
+    code, figures, errors = run_post(tmp_path, "supply")
+    assert code == 0, errors
+    assert figures["drift"] == pytest.approx(0.02, abs=2e-3)
 
 
 @pytest.mark.parametrize("zero, expected", [(0.49, 5.0), (0.51, -5.0)])
