@@ -26,11 +26,11 @@ xwirevbn vbn 0 cparasitic c=30f
 vpulse pulse 0 pulse(0 {vdd} {start} 20n 20n {period/2-20n} {period})
 rsource pulse k 100k
 xwirek k 0 cparasitic c=50f
-xp1 yb k vdrive vdrive sg13_lv_pmos w=2u l=0.13u
-xn1 yb k 0 0 sg13_lv_nmos w=0.3u l=0.5u
+xp1 yb k vdrive vdrive sg13_lv_pmos w=4u l=0.5u
+xn1 yb k 0 0 sg13_lv_nmos w=1u l=0.5u
 xwireyb yb 0 cparasitic c=5f
-xp2 y yb vdrive vdrive sg13_lv_pmos w=2u l=0.13u
-xn2 y yb 0 0 sg13_lv_nmos w=0.3u l=0.5u
+xp2 y yb vdrive vdrive sg13_lv_pmos w=4u l=0.5u
+xn2 y yb 0 0 sg13_lv_nmos w=1u l=0.5u
 xwirey y 0 cparasitic c=5f
 
 * level shifter and its load

@@ -15,13 +15,13 @@ xmp0 iref vbp sp0 vdda sg13_lv_pmos w=20u l=10u ng=4
 * The oscillator's IREF source is switched in its source leg, which costs VSG at slow, about 9 % of its
 * current per 3 mV. The same switch at the same current density sits in this leg and in the vbn branch,
 * so the drop cancels at every corner.
-xmp0s sp0 vss vdda vdda sg13_lv_pmos w=5u l=0.5u
+xmp0s sp0 vss vdda vdda sg13_lv_pmos w=15u l=0.5u ng=3
 
 * vbn branch at 2 IREF
 * Its flicker reaches the sink and counts twice against the source's, so it has eight fingers and
 * carries 2 IREF into two stacks, each the sink's stack.
 xmp1 vbn vbp sp1 vdda sg13_lv_pmos w=40u l=10u ng=8
-xmp1s sp1 vss vdda vdda sg13_lv_pmos w=10u l=0.5u
+xmp1s sp1 vss vdda vdda sg13_lv_pmos w=30u l=0.5u ng=6
 * A narrow nMOS 120 um long keeps VGS near 0.1 V at fast, where a wide one leaks 5 nA at VGS = 0 and drops
 * out of saturation. The models stop at L = 10 um, so each stack has twelve devices. The two stacks are
 * copies of the sink's own stack, because a single 6 um wide stack gave the 3 um sink only 0.67 times

@@ -14,9 +14,12 @@ xmpa out vbp as vdda sg13_lv_pmos w=40u l=10u ng=8
 * 2 fC, and because that charge comes once a period it varies with u squared and gave -44 dBc of second
 * harmonic. The pull-down holds as at vss, where the source is off with its VSG reversed.
 * The pull-up is wide because it sits in series with the source: at W/L = 4 it dropped tens of mV at
-* slow, and its flicker then set most of the current path's noise. The bias mirror's dummy switches,
+* slow, and its flicker then set most of the current path's noise. At slow its VSG of vdda leaves it in
+* weak inversion, and at 10 um it took 0.4 us to lift as at 0.36 V against 0.05 us at 0.44 V. The source
+* then lost 2.8 fC a period at the low supply end only, which moved the duty with vdda by 5.3 mV of input.
+* Six 5 um fingers charge as three times faster. The bias mirror's dummy switches, in the same fingers
 * at the same current density, match its remaining drop.
-xmpsw as y vdda vdda sg13_lv_pmos w=10u l=0.5u
+xmpsw as y vdda vdda sg13_lv_pmos w=30u l=0.5u ng=6
 * Two long nMOS in series keep the pull-down's leakage from as well under 1 % of 2 IREF at fast.
 xmnswa as y as_2 vss sg13_lv_nmos w=0.3u l=1u
 xmnswb as_2 y vss vss sg13_lv_nmos w=0.3u l=1u
@@ -26,7 +29,7 @@ xmnswb as_2 y vss vss sg13_lv_nmos w=0.3u l=1u
 * every vbp copy by 10 % for microseconds. A dummy of the same fingers, with its channel node driven the
 * other way, returns the charge to vbp at the same moment.
 xmpadum asb vbp asb vdda sg13_lv_pmos w=15u l=10u ng=3
-xmpdw asb yb vdda vdda sg13_lv_pmos w=10u l=0.5u
+xmpdw asb yb vdda vdda sg13_lv_pmos w=30u l=0.5u ng=6
 xmndwa asb yb asb_2 vss sg13_lv_nmos w=0.3u l=1u
 xmndwb asb_2 yb vss vss sg13_lv_nmos w=0.3u l=1u
 .ends isource
@@ -91,11 +94,13 @@ xmp4 k n3 vdda vdda sg13_lv_pmos w=8u l=0.5u
 xmn4 k n3 vss vss sg13_lv_nmos w=0.5u l=0.5u
 
 * INV2
-* y drives the source's 10 um switch and the level shifter, about 40 fF with wiring.
+* y drives the source's 30 um switch and the level shifter, and yb the dummy's. y falls to turn the
+* source on, and at 0.3 um its pull-down took 0.2 us to do so at slow and 0.36 V; 1 um nMOS pull-downs
+* drive y and yb alike.
 xmp5 yb k vdda vdda sg13_lv_pmos w=4u l=0.5u
-xmn5 yb k vss vss sg13_lv_nmos w=0.3u l=0.5u
+xmn5 yb k vss vss sg13_lv_nmos w=1u l=0.5u
 xmp6 y yb vdda vdda sg13_lv_pmos w=4u l=0.5u
-xmn6 y yb vss vss sg13_lv_nmos w=0.3u l=0.5u
+xmn6 y yb vss vss sg13_lv_nmos w=1u l=0.5u
 
 xsource p y yb vbp vdda vss isource
 xsink p vbn vss isink

@@ -92,7 +92,8 @@ print("asdm.py: placing the blocks")
 ota = Block("ota", MARGIN, MARGIN)
 core_x = ota.x1 + CORRIDOR
 bias = Block("biasmirror", core_x, MARGIN)
-core = Block("core", core_x, bias.y1 + 4.75)
+# The gap keeps the capacitor array's Metal4 lines off the row of the OTA's output, where P leaves it.
+core = Block("core", core_x, bias.y1 + 6.75)
 enable = Block("enable", bias.x1 + 6.0, MARGIN)
 # The level shifter sits inside the core's outline, right of its capacitor array and above its rows, where the
 # core draws nothing; the route check below sees only Metal4 and Metal5, and the macro's DRC and LVS the rest.

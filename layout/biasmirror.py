@@ -48,14 +48,14 @@ def size(name):
 unit = size("xmp0")["w"] / size("xmp0")["ng"]
 assert unit == size("xmp1")["w"] / size("xmp1")["ng"]
 assert PATTERN.count("A") == size("xmp0")["ng"] and PATTERN.count("B") == size("xmp1")["ng"]
-switch_unit = size("xmp0s")["w"]
+switch_unit = size("xmp0s")["w"] / size("xmp0s")["ng"]
 stack_a = sorted((n for n in DEVICES if n.startswith("xmn0a")), key=lambda n: int(n[5:]))
 stack_b = sorted((n for n in DEVICES if n.startswith("xmn0b")), key=lambda n: int(n[5:]))
 tie = ["xmvbptie", "xmvbptie2"]
 
 variants = {
     "finger": ("pmos", unit, size("xmp0")["l"], 1),
-    "xmp0s": ("pmos", switch_unit, size("xmp0s")["l"], 1),
+    "xmp0s": ("pmos", size("xmp0s")["w"], size("xmp0s")["l"], size("xmp0s")["ng"]),
     "xmp1s": ("pmos", size("xmp1s")["w"], size("xmp1s")["l"], round(size("xmp1s")["w"] / switch_unit)),
     "stack": ("nmos", size(stack_a[0])["w"], size(stack_a[0])["l"], 1),
     "tie": ("nmos", size(tie[0])["w"], size(tie[0])["l"], 1),
