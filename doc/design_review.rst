@@ -168,10 +168,10 @@ The plan was read against the specification before design work began, by working
      - A minimum nMOS gated by enb empties the analog supply within about a microsecond of en falling, so every off wakes as from a long off and both kicks fire. Before the fix the multi-off bench at slow found no two settled periods within 210 us after a 25 us off (``doc/failures.md``, "Wake after a short off").
      - Row ``wake_any_off``: ``wake_any`` at every corner, a long off and offs of 1, 5, 25 and 100 us in one run, on the extracted macro.
    * - H2
-     - The supply shift went from 0.16 to 1.47 mV at tt with the power-down devices, for no stated reason.
+     - The supply shift rose from 0.16 to 1.47 mV at tt with the power-down devices.
      - Minor
-     - One analysis at tt, with the supply bench's runs lengthened to 400 us: holding the supply behind the header at vdda while the operating point is found leaves a settling error in the 70 to 150 us windows that differs between the supply ends (1.47 mV there, 0.19 mV from 250 us); found free, the same windows read 0.21 mV. The shift is the bench's settling, not the circuit's supply sensitivity, and the hold stays for the operating points it secures (``doc/failures.md``, "Supply shift after the power-down header").
-     - ``supply`` row at every corner; the analysis runs named in ``doc/failures.md``.
+     - Runs are held at their own supply, which showed 5.3 mV at slow; wider source switches give 2.0 mV (``doc/failures.md``).
+     - ``supply`` row at every corner.
    * - H3
      - The model's frequency was off by 5.9 % at slow, possibly because its block benches run without the header's drop.
      - Minor
@@ -180,7 +180,7 @@ The plan was read against the specification before design work began, by working
    * - H4
      - ``doc/transfer.png`` showed the model before INV1's delay was split, and the replica loop's crossing runs were made while the bias mirror changed.
      - Minor
-     - ``make plots`` (commit a1045f3) and ``make crossings CORES=6`` (commit e0b0604, 168 runs in 10 minutes) were run again on the drawn blocks' extractions; the transfer plot now shows the model with INV1's split delay against the extracted macro, and the crossings table in the README replaces the one from before the power-down devices. Three crossing cases stand in ``signoff/pending``: the core alone at 120.6 kHz at ff, 0.36 V, 70 C, the level shifter's skew moving 24.8 ns between supply ends, and the replica bench's rest check at sf, 0.44 V, 70 C.
+     - ``make plots`` (commit a1045f3) and ``make crossings CORES=6`` (commit e0b0604, 168 runs in 10 minutes) were run again on the drawn blocks' extractions; the transfer plot now shows the model with INV1's split delay against the extracted macro, and the crossings table in the README replaces the one from before the power-down devices. Three crossing cases stand in ``signoff/pending``, with figures from ``make crossings`` of commit ad7b121: the core alone at 122.5 kHz at ff, 0.36 V, 70 C, the level shifter's skew moving 16.3 ns between supply ends, and the replica bench's rest check at ss, 0.44 V, 70 C.
      - ``make plots``; ``make crossings`` (outside CI).
    * - M1
      - Magic extracts one instance a finger, which takes the modulator from about 240 to about 470 MOS and doubles the time of every whole-modulator bench.
@@ -190,7 +190,7 @@ The plan was read against the specification before design work began, by working
    * - M2
      - One row a mirror makes the OTA about 450 by 145 um, and the macro would pass 0.11 mm2.
      - Major
-     - The OTA's mirror rows are folded into two-dimensional common-centroid groups: 213 by 231 um (49 131 um2, against 55 000). Bias mirror 3 806 um2, enable switch 363 um2 and level shifter 821 um2; the macro is 420.2 by 234.6 um (98 600 um2).
+     - The OTA's mirror rows are folded into two-dimensional common-centroid groups: 213 by 231 um (49 131 um2, against 55 000). Bias mirror 3 918 um2, enable switch 363 um2 and level shifter 821 um2; the macro is 425.5 by 234.6 um (99 840 um2).
      - Each block's area from its own configuration (``signoff run signoff/ota.toml`` and the others); row ``macro_area`` in ``signoff/asdm.toml``.
    * - M5
      - The 0.1 fF rule on vbp fails on the unchanged core (yb to vbp 0.37 fF) and misses its largest couplings.

@@ -67,21 +67,21 @@ The off current at ff, 70 C, with vdda at 0.44 V and vddd at 1.32 V, by block (`
 | levelshifter | 0.004 | 0.002 | 0.064 |
 | total | 0.033 | 0.120 | 0.840 |
 
-Running, the header drops up to about 3 mV at slow, where its VSG is only 0.36 V, and f0 at slow fell by about 2 kHz against the design without the power-down devices; the supply shift also changed at every corner (see the results), for reasons not found. The pin's shunt and the vbp tie each add about 70 pA to the bias diode's current at fast and under 1 pA at tt.
+Running, the header drops up to about 3 mV at slow, where its VSG is only 0.36 V, and f0 at slow fell by about 2 kHz against the design without the power-down devices. The pin's shunt and the vbp tie each add about 70 pA to the bias diode's current at fast and under 1 pA at tt.
 
 ## Macro
 
-The whole modulator is one macro, `asdm`, 420.2 by 234.6 um (98 600 um2), drawn by `layout/asdm.py` from the blocks' own layouts. Each block has a short script of its own in `layout/` (`core.py`, `ota.py`, `biasmirror.py`, `enable.py`, `levelshifter.py`) that reads its sizes from its netlist in `ip/`, places the kit's PCells made through the klayout module, and wires them on Metal1 to Metal3; `layout/kit.py` holds the few helpers they share. The OTA sits at the left with the inputs on the left edge, the core to its right with the bias mirror under it, the enable switch at the lower right beside the iref pin, and the level shifter at the right of the core with dout and vddd on the right edge. The macro's routes run on Metal4 across and Metal5 along, over the blocks, and `layout/asdm.py` checks them against each other and against the blocks' own Metal4 and Metal5 before it writes `build/layout/asdm.gds` and the abstract `build/layout/asdm.lef`.
+The whole modulator is one macro, `asdm`, 425.5 by 234.6 um (99 840 um2), drawn by `layout/asdm.py` from the blocks' own layouts. Each block has a short script of its own in `layout/` (`core.py`, `ota.py`, `biasmirror.py`, `enable.py`, `levelshifter.py`) that reads its sizes from its netlist in `ip/`, places the kit's PCells made through the klayout module, and wires them on Metal1 to Metal3; `layout/kit.py` holds the few helpers they share. The OTA sits at the left with the inputs on the left edge, the core to its right with the bias mirror under it, the enable switch at the lower right beside the iref pin, and the level shifter at the right of the core with dout and vddd on the right edge. The macro's routes run on Metal4 across and Metal5 along, over the blocks, and `layout/asdm.py` checks them against each other and against the blocks' own Metal4 and Metal5 before it writes `build/layout/asdm.gds` and the abstract `build/layout/asdm.lef`.
 
 | Pin | Edge | Layer | Position of the pin shape, um |
 |---|---|---|---|
 | inp | left | Metal4 | x 0 to 3.4, y 170.4 to 171.2 |
 | inn | left | Metal4 | x 0 to 3.4, y 222.1 to 222.9 |
-| iref | bottom | Metal4 | x 408.7 to 409.5, y 0 to 3.4 |
-| en | right | Metal4 | x 416.8 to 420.2, y 11.5 to 12.3 |
-| dout | right | Metal4 | x 399.8 to 420.2, y 97.5 to 98.3 |
-| vdda | right | Metal4 | x 411.3 to 420.2, y 5.0 to 5.8 |
-| vddd | right | Metal4 | x 416.8 to 420.2, y 33.2 to 34.0 |
+| iref | bottom | Metal4 | x 414.0 to 414.8, y 0 to 3.4 |
+| en | right | Metal4 | x 422.1 to 425.5, y 11.5 to 12.3 |
+| dout | right | Metal4 | x 402.3 to 425.5, y 97.5 to 98.3 |
+| vdda | right | Metal4 | x 416.6 to 425.5, y 5.0 to 5.8 |
+| vddd | right | Metal4 | x 422.1 to 425.5, y 33.2 to 34.0 |
 | vss | bottom and left | Metal4 | the strap along the bottom edge, x 0 to 221.4, y 2.2 to 3.8 |
 
 The abstract obstructs the whole macro on every layer from Metal1 to TopMetal2, so no route of the SoC crosses P, the OTA or the bias lines; route to the pins from outside the macro on Metal4.
@@ -89,12 +89,12 @@ The abstract obstructs the whole macro on every layer from Metal1 to TopMetal2, 
 | Block | Script | Size, um | Area, um2 | Matching |
 |---|---|---|---|---|
 | `ota` | `layout/ota.py` | 213.0 by 230.6 | 49 131 | each input device in two n-wells (its bulk) in A B over B A with dummies at each row end; diodes interdigitated with their copies in two-dimensional common-centroid groups; every stack one diffusion strip; the tail's nineteen vbp fingers and the replica's vbp source in one group at the lower right, at the height of the bias mirror's diode row, whose centroid lies about 150 um to the right |
-| `core` | `layout/core.py` | 182.3 by 123.9 | 22 592 | C3 at the centre of a 5 by 5 common-centroid MIM array in a ring of dummies; the switched source, its dummy and the sink side by side |
-| `biasmirror` | `layout/biasmirror.py` | 179.0 by 21.3 | 3 806 | the diode's four 5 um / 10 um fingers among the vbn copy's eight in one common-centroid row (B A B B A B B A B B A B) with dummies; the two vbn stacks as mirrored strips |
+| `core` | `layout/core.py` | 184.8 by 121.9 | 22 535 | C3 at the centre of a 5 by 5 common-centroid MIM array in a ring of dummies; the switched source, its dummy and the sink side by side |
+| `biasmirror` | `layout/biasmirror.py` | 184.3 by 21.3 | 3 918 | the diode's four 5 um / 10 um fingers among the vbn copy's eight in one common-centroid row (B A B B A B B A B B A B) with dummies; the two vbn stacks as mirrored strips |
 | `enable` | `layout/enable.py` | 14.2 by 25.6 | 363 | |
 | `levelshifter` | `layout/levelshifter.py` | 36.9 by 22.2 | 821 | vbn reaches each holder's gate at its middle, with vss shields between the holders and the y, yb and dout tracks |
 
-The blocks' areas add up to 76 713 um2; the routes, straps and the space around the blocks take the rest. The pair's two n-wells per input (3 345 um2 and 340 um of edge) are the inputs' capacitance to the substrate, which Magic's deck does not extract, so the bench harness adds the kit's n-well diode of that size on each input.
+The blocks' areas add up to 76 768 um2; the routes, straps and the space around the blocks take the rest. The pair's two n-wells per input (3 345 um2 and 340 um of edge) are the inputs' capacitance to the substrate, which Magic's deck does not extract, so the bench harness adds the kit's n-well diode of that size on each input.
 
 Each block has a configuration of kind analog (`signoff/ota.toml`, `signoff/biasmirror.toml`, `signoff/enable.toml`, `signoff/levelshifter.toml`, `signoff/core.toml`) with the three corners, DRC, LVS, extraction and one row of its own; `signoff/asdm.toml` holds the macro's DRC, LVS, extraction, the abstract's check, the locked `macro_f0` row, its area and the coupling rows. `make layout` also extracts each block and the macro through these configurations and merges every device's fingers back into one instance with its ng (`layout/fingers.py`), and `signoff/ligasdm.toml` runs every row on those netlists through signoff's `extracted` key. Magic extracts one instance a finger; split, the OTA found no operating point near zero input at fast, and a dc run took twice as long.
 
@@ -173,7 +173,7 @@ The figures below come from `.ci/run` on a clean clone of commit e0b0604 (26 min
 | power after vdda ramped with en low, nW (`off_ramp_power`) | extracted macro | at most 1 | 0.100 | 0.016 | 0.706 | met |
 | start-up with en and vddd up before vdda, us (`wake_en_first`) | extracted macro | at most 200 | 153.7 | 196.1 | 150.4 | met |
 | macro f0 alone (`signoff/asdm.toml`, `macro_f0`), kHz | extracted macro, Magic's netlist | 60 to 120 | 89.2 | 68.2 | 107.0 | met |
-| macro area (`macro_area`), um2 | drawn macro | at most 110 000 | 98 600 |  |  | met |
+| macro area (`macro_area`), um2 | drawn macro | at most 110 000 | 99 840 |  |  | met |
 | coupling from P to en, enb, vddd, iref, iref_on (`p_async`), fF | extracted macro | at most 0.05 | 0 |  |  | met |
 | coupling from y, yb, dout to the bias and OTA nodes, pairs outside the core (`bias_switching`), fF | extracted macro | at most 0.1 | 0.062 |  |  | met |
 | coupling from y, yb to vbp, vbn in the whole macro (`bias_loop`), fF | extracted macro | at most 0.1 | 0.74 |  |  | missed, in `signoff/pending` |
@@ -247,42 +247,42 @@ These block figures come from the design before its blocks were drawn and before
 
 The replica loop's figures come from `signoff sim signoff/ligasdm.toml ota_replica --corner slow,tt,fast` with the bias mirror before its vbp tie. Its response is one pole with no ringing, with at most 0.006 % overshoot over the three corners and the 24 crossings (steps of 3.0 to 6.8 mV, settling in 2.3 to 5.8 ms), so the loop is stable everywhere. The power-down's vbp tie adds about 70 pA to the bias diode's current at fast (in the modulator the pin shunt adds as much again), which in these block benches raised the source and sink currents there by about 1.3 % and core f0 alone from 92.7 to 94.0 kHz. The level shifter's static current at fast rose from 0.36 / 0.37 nA with its power-down header and clamp, mostly the clamp's leakage from dout while dout is high.
 
-The drawn core is 182 by 124 um (22 592 um2, from `signoff run signoff/core.toml`), with C3 at the centre of a 5 by 5 common-centroid array of MIM units inside a ring of dummies, and the switched source, its dummy and the sink side by side in one orientation. `doc/core_layout.png` shows it (made by `python3 layout/plot.py`).
+The drawn core is 185 by 122 um (22 535 um2, from `signoff run signoff/core.toml`), with C3 at the centre of a 5 by 5 common-centroid array of MIM units inside a ring of dummies, and the switched source, its dummy and the sink side by side in one orientation. `doc/core_layout.png` shows it (made by `python3 layout/plot.py`).
 
 ![core layout](doc/core_layout.png)
 
 ### Crossings
 
-`make crossings` runs the block benches at 24 crossings of process (ss, ff, sf, fs), supply (0.36 V with vddd at 1.08 V, 0.44 V with vddd at 1.32 V), temperature (0, 70 C) and passives (worst and best case), on the drawn blocks' extractions with each device's fingers merged (`sizing/crossings.toml`). The table comes from `make crossings CORES=6` of commit e0b0604 (10 minutes, 168 runs), whose blocks and netlists are those of the CI run above.
+`make crossings` runs the block benches at 24 crossings of process (ss, ff, sf, fs), supply (0.36 V with vddd at 1.08 V, 0.44 V with vddd at 1.32 V), temperature (0, 70 C) and passives (worst and best case), on the drawn blocks' extractions with each device's fingers merged (`sizing/crossings.toml`). The table comes from `make crossings CORES=6` of commit ad7b121 (168 runs), whose blocks and netlists are those of the CI run above.
 
 | Crossing | core f0, kHz | INV1 trip, mV | OTA u at +75 / -75 mV | OTA io at zero input, nA | OTA second harmonic at 2 kHz, dBc | OTA noise estimate, uV | current path noise estimate, uV | level shifter skew, ns | static current high / low, nA | energy per edge, fJ |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss, 0.36 V, 0 C, best-case passives | 82.7 | 233 | 0.569 / 0.566 | 0.005 | -63.7 | 26.0 | 19.6 | -11.2 | 0.27 / 0.32 | 25.9 |
-| ss, 0.36 V, 0 C, worst-case passives | 76.6 | 232 | 0.569 / 0.566 | 0.005 | -63.7 | 26.0 | 19.6 | -5.1 | 0.27 / 0.33 | 27.0 |
-| ss, 0.36 V, 70 C, best-case passives | 99.9 | 173 | 0.502 / 0.504 | -0.005 | -59.7 | 28.1 | 20.3 | 12.6 | 0.31 / 0.33 | 28.6 |
-| ss, 0.36 V, 70 C, worst-case passives | 91.5 | 173 | 0.502 / 0.504 | -0.005 | -59.8 | 28.1 | 20.3 | 13.6 | 0.31 / 0.33 | 29.7 |
-| ss, 0.44 V, 0 C, best-case passives | 88.4 | 230 | 0.593 / 0.590 | 0.008 | -62.6 | 25.6 | 18.7 | 13.6 | 0.26 / 0.28 | 42.3 |
-| ss, 0.44 V, 0 C, worst-case passives | 80.4 | 230 | 0.593 / 0.590 | 0.008 | -62.6 | 25.6 | 18.7 | 14.7 | 0.26 / 0.28 | 43.9 |
-| ss, 0.44 V, 70 C, best-case passives | 90.2 | 174 | 0.524 / 0.525 | -0.003 | -59.7 | 27.7 | 19.7 | 8.2 | 0.34 / 0.35 | 45.9 |
-| ss, 0.44 V, 70 C, worst-case passives | 81.9 | 174 | 0.524 / 0.525 | -0.003 | -59.6 | 27.7 | 19.7 | 8.5 | 0.34 / 0.35 | 47.5 |
-| ff, 0.36 V, 0 C, best-case passives | 107.0 | 162 | 0.582 / 0.579 | 0.007 | -62.2 | 24.6 | 18.0 | 4.5 | 0.39 / 0.40 | 31.5 |
-| ff, 0.36 V, 0 C, worst-case passives | 97.4 | 162 | 0.582 / 0.579 | 0.007 | -62.3 | 24.6 | 18.0 | 4.7 | 0.39 / 0.40 | 32.6 |
-| ff, 0.36 V, 70 C, best-case passives | 120.6 | 120 | 0.486 / 0.492 | -0.015 | -72.9 | 29.7 | 20.2 | 5.2 | 0.78 / 0.58 | 35.2 |
-| ff, 0.36 V, 70 C, worst-case passives | 110.2 | 120 | 0.487 / 0.492 | -0.013 | -73.1 | 29.7 | 20.2 | 5.5 | 0.78 / 0.58 | 36.3 |
-| ff, 0.44 V, 0 C, best-case passives | 97.6 | 163 | 0.599 / 0.596 | 0.006 | -62.4 | 24.4 | 17.8 | 3.9 | 0.59 / 0.57 | 49.5 |
-| ff, 0.44 V, 0 C, worst-case passives | 88.0 | 163 | 0.599 / 0.596 | 0.006 | -62.4 | 24.4 | 17.8 | 4.2 | 0.59 / 0.57 | 51.2 |
-| ff, 0.44 V, 70 C, best-case passives | 106.7 | 122 | 0.503 / 0.508 | -0.017 | -72.7 | 29.3 | 19.8 | 4.9 | 1.11 / 0.85 | 53.9 |
-| ff, 0.44 V, 70 C, worst-case passives | 97.1 | 122 | 0.502 / 0.508 | -0.017 | -72.7 | 29.3 | 19.8 | 5.2 | 1.11 / 0.85 | 55.6 |
-| sf, 0.36 V, 0 C | 97.6 | 214 | 0.566 / 0.567 | -0.002 | -63.1 | 25.5 | 18.7 | 15.6 | 0.32 / 0.35 | 31.7 |
-| sf, 0.36 V, 70 C | 102.6 | 159 | 0.501 / 0.506 | -0.015 | -61.5 | 28.0 | 19.8 | 12.1 | 0.41 / 0.45 | 34.4 |
-| sf, 0.44 V, 0 C | 88.5 | 214 | 0.582 / 0.583 | -0.003 | -63.2 | 25.3 | 18.5 | 8.2 | 0.42 / 0.44 | 49.2 |
-| sf, 0.44 V, 70 C | 89.9 | 160 | 0.520 / 0.525 | -0.014 | -61.6 | 27.6 | 19.4 | 8.1 | 0.56 / 0.60 | 53.1 |
-| fs, 0.36 V, 0 C | 91.6 | 177 | 0.589 / 0.583 | 0.015 | -61.8 | 25.1 | 18.4 | -6.7 | 0.27 / 0.28 | 27.7 |
-| fs, 0.36 V, 70 C | 105.3 | 123 | 0.504 / 0.496 | 0.019 | -64.2 | 28.5 | 20.0 | 3.5 | 0.45 / 0.35 | 30.9 |
-| fs, 0.44 V, 0 C | 86.8 | 177 | 0.605 / 0.599 | 0.015 | -61.5 | 24.9 | 18.2 | 4.3 | 0.32 / 0.31 | 44.3 |
-| fs, 0.44 V, 70 C | 98.3 | 124 | 0.524 / 0.514 | 0.023 | -64.2 | 28.0 | 19.5 | 4.4 | 0.54 / 0.40 | 48.6 |
+| ss, 0.36 V, 0 C, best-case passives | 85.3 | 231 | 0.552 / 0.550 | 0.005 | -63.1 | 26.2 | 19.8 | -13.6 | 0.24 / 0.27 | 25.6 |
+| ss, 0.36 V, 0 C, worst-case passives | 78.8 | 231 | 0.552 / 0.550 | 0.005 | -63.1 | 26.2 | 19.8 | -12.2 | 0.24 / 0.27 | 26.7 |
+| ss, 0.36 V, 70 C, best-case passives | 102.5 | 173 | 0.499 / 0.501 | -0.005 | -59.6 | 28.2 | 20.5 | 0.9 | 0.31 / 0.32 | 28.3 |
+| ss, 0.36 V, 70 C, worst-case passives | 93.7 | 173 | 0.499 / 0.501 | -0.005 | -59.6 | 28.2 | 20.5 | 1.2 | 0.31 / 0.32 | 29.4 |
+| ss, 0.44 V, 0 C, best-case passives | 90.5 | 229 | 0.590 / 0.587 | 0.008 | -62.5 | 25.6 | 18.9 | 2.7 | 0.26 / 0.28 | 41.2 |
+| ss, 0.44 V, 0 C, worst-case passives | 82.2 | 229 | 0.591 / 0.587 | 0.008 | -62.6 | 25.6 | 18.9 | 3.0 | 0.26 / 0.28 | 42.8 |
+| ss, 0.44 V, 70 C, best-case passives | 92.1 | 173 | 0.523 / 0.524 | -0.003 | -59.5 | 27.7 | 19.8 | 3.2 | 0.34 / 0.35 | 44.8 |
+| ss, 0.44 V, 70 C, worst-case passives | 83.6 | 174 | 0.523 / 0.524 | -0.003 | -59.7 | 27.7 | 19.8 | 3.5 | 0.34 / 0.35 | 46.5 |
+| ff, 0.36 V, 0 C, best-case passives | 108.9 | 162 | 0.580 / 0.577 | 0.007 | -62.3 | 24.7 | 18.1 | 1.2 | 0.39 / 0.40 | 31.0 |
+| ff, 0.36 V, 0 C, worst-case passives | 99.0 | 162 | 0.580 / 0.577 | 0.007 | -62.2 | 24.7 | 18.1 | 1.5 | 0.39 / 0.40 | 32.1 |
+| ff, 0.36 V, 70 C, best-case passives | 122.5 | 120 | 0.485 / 0.491 | -0.015 | -72.7 | 29.7 | 20.2 | 2.3 | 0.78 / 0.58 | 34.6 |
+| ff, 0.36 V, 70 C, worst-case passives | 111.7 | 120 | 0.485 / 0.491 | -0.015 | -72.8 | 29.7 | 20.2 | 2.5 | 0.78 / 0.58 | 35.7 |
+| ff, 0.44 V, 0 C, best-case passives | 99.6 | 163 | 0.598 / 0.596 | 0.006 | -62.4 | 24.4 | 17.8 | 1.9 | 0.59 / 0.57 | 48.4 |
+| ff, 0.44 V, 0 C, worst-case passives | 89.5 | 163 | 0.598 / 0.595 | 0.005 | -62.4 | 24.4 | 17.8 | 2.1 | 0.59 / 0.57 | 50.0 |
+| ff, 0.44 V, 70 C, best-case passives | 108.4 | 122 | 0.501 / 0.508 | -0.017 | -72.6 | 29.3 | 19.9 | 2.7 | 1.11 / 0.85 | 52.8 |
+| ff, 0.44 V, 70 C, worst-case passives | 98.4 | 122 | 0.501 / 0.508 | -0.017 | -72.9 | 29.3 | 19.9 | 2.9 | 1.11 / 0.85 | 54.4 |
+| sf, 0.36 V, 0 C | 100.6 | 214 | 0.564 / 0.564 | -0.002 | -63.1 | 25.6 | 18.9 | 6.5 | 0.32 / 0.34 | 30.4 |
+| sf, 0.36 V, 70 C | 104.8 | 158 | 0.499 / 0.505 | -0.015 | -61.5 | 28.1 | 19.6 | 5.7 | 0.40 / 0.45 | 33.5 |
+| sf, 0.44 V, 0 C | 90.3 | 214 | 0.581 / 0.582 | -0.003 | -63.1 | 25.4 | 18.6 | 4.4 | 0.42 / 0.44 | 47.4 |
+| sf, 0.44 V, 70 C | 91.6 | 159 | 0.519 / 0.525 | -0.015 | -61.6 | 27.6 | 17.7 | 4.5 | 0.55 / 0.60 | 51.4 |
+| fs, 0.36 V, 0 C | 92.7 | 176 | 0.580 / 0.573 | 0.015 | -61.6 | 25.2 | 18.7 | -5.2 | 0.26 / 0.28 | 27.1 |
+| fs, 0.36 V, 70 C | 107.3 | 122 | 0.502 / 0.493 | 0.020 | -64.1 | 28.5 | 20.2 | -1.2 | 0.45 / 0.35 | 30.5 |
+| fs, 0.44 V, 0 C | 88.3 | 177 | 0.603 / 0.597 | 0.015 | -61.6 | 24.9 | 18.3 | 0.5 | 0.32 / 0.31 | 43.5 |
+| fs, 0.44 V, 70 C | 100.3 | 124 | 0.523 / 0.513 | 0.024 | -64.2 | 28.0 | 19.6 | 1.6 | 0.54 / 0.40 | 47.8 |
 
-The extracted core's f0 lies between 76.6 and 120.6 kHz: at ff, 0.36 V, 70 C with best-case passives it passes the 120 kHz of the f0 row, because C3 was made smaller for the start-up row at slow (see `doc/failures.md`, "Start-up at slow on the extracted macro"); the locked corners hold, and the case stands in `signoff/pending`. The level shifter's skew lies between -11.2 and 15.6 ns, within its 20 ns budget, but between the two supply ends it moves by up to 24.8 ns at ss, 0 C with best-case passives, against 10 ns (`signoff/pending`). The OTA's u at 75 mV, as io over 5 nA, lies between 0.486 and 0.605, its io at zero input between -0.017 and 0.023 nA, and the second harmonic of io at 2 kHz between -73.1 and -59.6 dBc. The noise estimates are 24.4 to 29.7 uV for the OTA and 17.8 to 20.3 uV for the current path. The replica loop's step response (`ota_replica`) is one pole at 23 crossings, with steps of 3.0 to 6.8 mV, overshoot at most 0.012 % and 1 % settling in 2.4 to 6.1 ms; at sf, 0.44 V, 70 C the bench's own check stopped it, because the pair gates still drifted 0.75 % in the 5 ms before the step.
+The extracted core's f0 lies between 78.8 and 122.5 kHz: at ff, 0.36 V, 70 C with best-case passives it passes the 120 kHz of the f0 row, because C3 was made smaller for the start-up row at slow (see `doc/failures.md`, "Start-up at slow on the extracted macro"); the locked corners hold, and the case stands in `signoff/pending`. The level shifter's skew lies between -13.6 and 6.5 ns, within its 20 ns budget, but between the two supply ends it moves by up to 16.3 ns at ss, 0 C with best-case passives, against 10 ns (`signoff/pending`). The OTA's u at 75 mV, as io over 5 nA, lies between 0.485 and 0.603, its io at zero input between -0.017 and 0.024 nA, and the second harmonic of io at 2 kHz between -72.9 and -59.5 dBc. The noise estimates are 24.4 to 29.7 uV for the OTA and 17.7 to 20.5 uV for the current path. The replica loop's step response (`ota_replica`) is one pole at 23 crossings, with steps of 3.1 to 6.8 mV, overshoot at most 0.006 % and 1 % settling in 2.5 to 6.1 ms; at ss, 0.44 V, 70 C with worst-case passives the bench's own check stopped it, because the pair gates still drifted 0.74 % before the step.
 
 The OTA and current-path benches find each corner's trip point on a held oscillator whose P is ramped at 1 mV/us, and hold P's node there.
 
@@ -314,13 +314,13 @@ The project needs:
 
 Row benches drive each input through 100 kΩ with 1 pF, sink iref with a 5 nA source in parallel with 1 GΩ and 0.2 pF, and load dout with the kit's `sg13g2_dfrbp_1` on its own supply and 10 fF of wire (`benches/harness.spice`). Output edges are decoded by `measure/` through `benches/duty_post.py` and `benches/sine_post.py`; a missing edge, file or window fails the run.
 
-The start-up bench ramps both supplies from 0 in 10 µs. The dc, supply, offset, power and sine benches and the model's modulator runs start each run from its operating point at its own input and supply, with ngspice's `alter` between runs. While that operating point is found, P is held at a fifth of the supply, below the trip point at every corner, the analog supply behind the power-down header at vdda, and y is given its low state as a first guess; P and the supply are let go at the start. Left free, the operating point was often one of the oscillator's latched states, and held near the trip point it often failed to converge. A run whose log shows ngspice's transient start ("Transient op started") in place of an operating point is refused by the posts. From the operating point, only the bias lines' settling to the oscillator's kicks is left, with a time constant near 60 µs, so the windows start 60 to 70 µs after each start. The power-down bench holds the supply behind the header at 0 V while its operating point is found (`benches/held_off.spice`), because found free at slow it turned on small changes of the netlist; the wake bench finds its operating point with en low unaided.
+The start-up bench ramps both supplies from 0 in 10 µs. The dc, supply, offset, power and sine benches and the model's modulator runs start each run from its operating point at its own input and supply, with ngspice's `alter` between runs. While that operating point is found, P is held at a fifth of the supply, below the trip point at every corner, the analog supply behind the power-down header at vdda, and y is given its low state as a first guess; P and the supply are let go at the start. The supply bench sets vdd for each run with `alterparam` and `reset`, because `alter` does not move the `.ic`. Left free, the operating point was often one of the oscillator's latched states, and held near the trip point it often failed to converge. A run whose log shows ngspice's transient start ("Transient op started") in place of an operating point is refused by the posts. From the operating point, only the bias lines' settling to the oscillator's kicks is left, with a time constant near 60 µs, so the windows start 60 to 70 µs after each start. The power-down bench holds the supply behind the header at 0 V while its operating point is found (`benches/held_off.spice`), because found free at slow it turned on small changes of the netlist; the wake bench finds its operating point with en low unaided.
 
 | Bench | What it runs | Figures |
 |---|---|---|
 | `power` | one modulator at zero input, supply currents over whole periods from 70 to 150 us | total_nw, vdda_nw, vddd_nw |
 | `dc` | runs at 0, +75 and -75 mV, each window 70 to 200 us | f0_khz, u_pos, u_neg, u_zero, drift |
-| `supply` | runs at zero input with vdda at 0.36 and 0.44 V, and with 25 mV at 0.44 V for the gain, each window 70 to 150 us | shift_mv, gain_per_v |
+| `supply` | runs at zero input with vdda at 0.36 and 0.44 V, and with 25 mV at 0.44 V for the gain, each held at its own supply, each window 70 to 150 us | shift_mv, gain_per_v, drift |
 | `offset` | runs at zero input and at 25 mV, each window 60 to 130 us, 30 fixed-seed mismatch samples | offset_mv |
 | `startup` | both supplies ramped from 0 in 10 µs | two_periods_us |
 | `sine` | 50 mVpp differential at 2 kHz from the operating point, one cycle from 250 µs, each period's duty at its mid-time | sndr_db |

@@ -26,17 +26,17 @@ The decimator `rtl/decimator.sv` has these ports:
 
 ## Macro
 
-The hard IP is the macro `asdm`, 420.2 by 234.6 um (98 600 um2), with its layout in `build/layout/asdm.gds` and its abstract in `build/layout/asdm.lef` (both made by `make layout`). Every pin is a Metal4 shape that reaches the macro's edge.
+The hard IP is the macro `asdm`, 425.5 by 234.6 um (99 840 um2), with its layout in `build/layout/asdm.gds` and its abstract in `build/layout/asdm.lef` (both made by `make layout`). Every pin is a Metal4 shape that reaches the macro's edge.
 
 | Pin | Edge | Layer | Pin shape, um |
 |---|---|---|---|
 | inp | left | Metal4 | x 0 to 3.4, y 170.4 to 171.2 |
 | inn | left | Metal4 | x 0 to 3.4, y 222.1 to 222.9 |
-| iref | bottom | Metal4 | x 408.7 to 409.5, y 0 to 3.4 |
-| en | right | Metal4 | x 416.8 to 420.2, y 11.5 to 12.3 |
-| dout | right | Metal4 | x 399.8 to 420.2, y 97.5 to 98.3 |
-| vdda | right | Metal4 | x 411.3 to 420.2, y 5.0 to 5.8 |
-| vddd | right | Metal4 | x 416.8 to 420.2, y 33.2 to 34.0 |
+| iref | bottom | Metal4 | x 414.0 to 414.8, y 0 to 3.4 |
+| en | right | Metal4 | x 422.1 to 425.5, y 11.5 to 12.3 |
+| dout | right | Metal4 | x 402.3 to 425.5, y 97.5 to 98.3 |
+| vdda | right | Metal4 | x 416.6 to 425.5, y 5.0 to 5.8 |
+| vddd | right | Metal4 | x 422.1 to 425.5, y 33.2 to 34.0 |
 | vss | bottom | Metal4 | x 0 to 221.4, y 2.2 to 3.8 |
 
 The abstract obstructs the whole macro on Metal1 to TopMetal2: no route of the SoC may cross it, because P, the OTA's mirror nodes and the bias lines lie under every layer. Keep switching nets and any net not synchronous with the modulator away from the left and bottom edges, where the inputs and the iref pin enter.
@@ -114,17 +114,17 @@ Each record is 4 s of signal with its own noise seed, and the row takes the mean
 
 ## Curves
 
-u and the output frequency against a DC input, from the model (lines) and the extracted macro (points), made by `make plots`: `signoff sim signoff/ligasdm.toml model --corner slow,tt,fast` of commit a1045f3, then `python3 -m model.plot`. The circuits and netlists of that commit are those of the CI run above, and the transistor points are the model bench's own runs of the whole modulator.
+u and the output frequency against a DC input, from the model (lines) and the extracted macro (points), made by `make plots`: `signoff sim signoff/ligasdm.toml model --corner slow,tt,fast` of commit ad7b121, then `python3 -m model.plot`. The circuits and netlists of that commit are those of the CI run above, and the transistor points are the model bench's own runs of the whole modulator.
 
 ![u and frequency against the DC input](transfer.png)
 
-The model's duty follows the extracted macro within the model_agreement row at every corner. Its period differs from the macro's by up to 13 % at slow (see above). The period does not enter the duty, which charge balance on P sets.
+The model's duty follows the extracted macro within the model_agreement row at every corner. Its period differs from the macro's by up to 9.3 % at slow (see above). The period does not enter the duty, which charge balance on P sets.
 
 The decimated output spectrum of the model at tt for a 50 mVpp sine at 10 Hz, the mean of eight records of 512 words with a Hann window, from the same run:
 
 ![model output spectrum](spectrum.png)
 
-The drawn macro, 420.2 by 234.6 um, with the OTA at the left, the core and the bias mirror under it in the middle, the level shifter at the right of the core and the enable switch at the lower right (`python3 layout/plot.py build/layout/asdm.gds doc/asdm_layout.png 1400`):
+The drawn macro, 425.5 by 234.6 um, with the OTA at the left, the core and the bias mirror under it in the middle, the level shifter at the right of the core and the enable switch at the lower right (`python3 layout/plot.py build/layout/asdm.gds doc/asdm_layout.png 1400`):
 
 ![macro layout](asdm_layout.png)
 

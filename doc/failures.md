@@ -42,6 +42,8 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Wiring on INV1's inner nets.** The first extracted core ran at about 47 kHz at slow and 71.7 kHz at tt (`core_delay` on the extracted core). A track of k ran beside s1n, the trip device's source, with 2.3 fF between them, so each edge of K pushed the trip device's VGS against the transition; n1 and n2, which move in opposite directions, also shared 1.3 fF. Doubling INV1's currents (fingers matched) left the extracted core at 49.6 kHz at slow. Fix: a free track between k and s1n, and no track with n1 beside n2. The couplings are then 0.35 and 0.2 fF.
 
+**Supply shift at slow from the source switch.** The supply bench held the supply behind the header at the corner's vdd while each run's operating point was found, because `alter` does not move an `.ic`, so at slow its 0.44 V run started 80 mV low and was still settling in its 70 to 150 us window, and it read 3.45 mV. Settled, in runs of 2 ms from each supply's own operating point decoded from 1.6 to 2.0 ms, the extracted macro of commit 91f5e6b gave 5.32 mV at slow against the 5 mV limit. Fix of the bench: each run sets vdd with `alterparam` and `reset`, so it is held at its own supply; the bench then read 5.35, 0.94 and 0.56 mV at slow, tt and fast (`signoff sim signoff/ligasdm.toml supply --corner slow,tt,fast`, commit e227945). Cause in the circuit, from copies of the bench's two zero-input runs at slow, 600 us long, with a 0 V source in each branch into P: over a period the switched source delivered 2.80 fC less than its steady current over y's low phase at 0.36 V, and 0.04 fC less at 0.44 V, while the sink, the OTA and the trip device moved by under 0.2 fC. At 0.36 V the source switch (10 um / 0.5 um, VSG of vdda, in weak inversion at ss and 0 C) lifted node as at 75 to 110 nA, and the source came on about 0.45 us after y fell through vdda/2, against 0.07 us at 0.44 V; it went off 0.2 and 0.03 us after y rose. y itself fell slowly through its 0.3 um pull-down, and the switch's gate-drain capacitance held it about 27 mV up while as rose. On the extracted macro with the sizes edited and not redrawn, a 30 um switch with the bias mirror's dummy switches scaled to the same current density gave 3.1 mV, 1 um pull-downs in INV2 as well 2.0 mV, a 20 um switch with them 2.5 mV, a 40 um switch with them 1.65 mV and a 30 um switch with 2 um pull-downs 1.5 mV; a 30 um switch without the dummies scaled read 0.46 mV only because the static mismatch of the switch drops cancelled the timing error. Fix: the switch and the dummy leg's switch are six 5 um / 0.5 um fingers, the bias mirror's dummy switches three and six of the same fingers, and INV2's nMOS 1 um / 0.5 um; the core and bias mirror were redrawn. On the extracted macro the supply bench then read 2.03, 0.24 and 0.25 mV at slow, tt and fast, and 1.96, 0.12 and 0.10 mV from 400 to 600 us in runs of 600 us; at ss, ff, sf and fs with 0 and 70 C it read 0.01 to 1.95 mV. The larger gates on y and yb raised power at tt from 54.2 to 56.0 nW, and the faster turn-on raised f0 from 67.9 to 71.9 kHz at slow and from 106.4 to 108.1 kHz at fast (`dc`), and the core alone to 122.5 kHz at ff, 0.36 V, 70 C with best-case passives (from 120.6).
+
 ## OTA
 
 **Pair out of saturation.** Loads of 3 um / 150 um left the pair 33 mV at fast and gm at 17.7 nS, because the pair's VSG falls more between corners than a narrow long nMOS load's VGS. Fix: wider loads whose VGS falls further.
@@ -120,7 +122,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Timestep too small in the wake bench at slow.** With the row benches' settings (100 ns step, trtol=7) the `wake_any` run at slow stopped with "timestep too small, trouble with node xmod.iref" at a rise of dout 28 us after the wake that follows the 25 us off, and with a 50 ns step 160 us after the wake that follows the 100 us off. The same run with a few more nodes saved ran through, so the stop follows the step sequence rather than the circuit. On the extracted macro the `wake` bench at slow stopped the same way, with "trouble with node dout" where en's fall cuts a high phase short. Fix: both wake benches run with a 50 ns step and trtol=1; the other row benches keep their settings.
 
-**Supply shift after the power-down header.** With the power-down devices the supply shift at tt went from 0.16 to 1.47 mV (CI of commit 8993677). One analysis at tt on the design of commit a7f096d (core extracted, other blocks schematic), with the supply bench's three runs lengthened to 400 us and decoded in three windows: held as the row benches hold it, with the supply behind the header at vdda while the operating point is found, the duty at 0.36 and 0.44 V moved by -0.0026 and +0.0036 between the 70 to 150 us window and the 250 to 400 us window, and the shift read 1.47 mV in the first window and 0.19 mV in the last; found free, with only P held, the duty moved by under 0.0005 and the shift read 0.21 and 0.18 mV. Cause: the held supply is let go at the start and falls by the header's drop, and the OTA's mirror nodes take longer than the row benches' 70 us to follow, by an amount that differs between the two supply ends. The shift is a settling error of the bench, not a supply sensitivity of the circuit; the 5 mV limit holds either way, and the hold stays, because without it the operating point of some offset samples fell back on the transient start.
+**Supply shift after the power-down header.** With the power-down devices the supply shift at tt went from 0.16 to 1.47 mV (CI of commit 8993677). One analysis at tt on the design of commit a7f096d (core extracted, other blocks schematic), with the supply bench's three runs lengthened to 400 us and decoded in three windows: held as the row benches hold it, with the supply behind the header at vdda while the operating point is found, the duty at 0.36 and 0.44 V moved by -0.0026 and +0.0036 between the 70 to 150 us window and the 250 to 400 us window, and the shift read 1.47 mV in the first window and 0.19 mV in the last; found free, with only P held, the duty moved by under 0.0005 and the shift read 0.21 and 0.18 mV. Cause: the held supply is let go at the start and falls by the header's drop, and the OTA's mirror nodes take longer than the row benches' 70 us to follow, by an amount that differs between the two supply ends. At tt the shift was a settling error of the bench, and the hold stays, because without it the operating point of some offset samples fell back on the transient start. The supply bench also held its 0.44 V run at the corner's supply, which hid a miss at slow (see "Supply shift at slow from the source switch").
 
 ## Macro
 
