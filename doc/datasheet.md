@@ -55,7 +55,7 @@ While en is high and no current flows into the iref pin, dout is not a modulator
 | Input | ±75 mV differential at 0.2 V common mode, through up to 100 kOhm a side | |
 | Decimator clock | 16.384 MHz | |
 
-Drive the inputs from sources of up to 100 kOhm with about 1 pF a side, sink iref from a current source of at least 1 GOhm, and load dout with one flip-flop and up to 10 fF of wire, as the benches do. The decimator's first word is valid once a whole frame has passed after reset; the start-up row bounds how long the modulator takes to run after both supplies rise.
+Drive the inputs from sources of up to 100 kOhm with about 1 pF a side, sink iref from a current source of at least 1 GOhm, and load dout with one flip-flop and up to 10 fF of wire, as the benches do. The iref pin sits at vdda less the VSG of the bias mirror's pMOS diode, 64, 179 and 316 mV at slow, tt and fast (`signoff sim signoff/biasmirror.toml biasmirror_op --corner slow,tt,fast` of commit ad7b121 on the extracted bias mirror, which prints that VSG as vbp_mv: 295.5, 220.6 and 123.8 mV at vdda of 0.36, 0.40 and 0.44 V). Your sink must hold its 5 nA down to the lowest of these. IREF sets f0 and the modulation depth, so a sink that loses current there lowers f0 at slow towards the f0 row's 60 kHz. The decimator's first word is valid once a whole frame has passed after reset; the start-up row bounds how long the modulator takes to run after both supplies rise.
 
 ## Power-down
 
