@@ -86,16 +86,22 @@ def test_dc_drift_seen(tmp_path):
     assert figures["drift"] == pytest.approx(0.04, abs=2e-3)
 
 
-@pytest.mark.parametrize("high_zero, sign", [(0.505, 1), (0.495, -1)])
-def test_supply_shift_known_answer(tmp_path, high_zero, sign):
-    print(f"supply: duty 0.500 at 0.36 V and {high_zero} at 0.44 V, gain from a 25 mV step at 0.44 V")
-    write_runs(tmp_path, ("low_zero", "high_zero", "high_step"), [(0.50, 8), (high_zero, 8), (high_zero + 0.06, 8)])
+def run_supply(folder, plan):
+    # Decode a 0.36 V, a 0.44 V and a stepped 0.44 V run, each window six of eight periods
+    write_runs(folder, ("low_zero", "high_zero", "high_step"), plan)
     values = {"threshold": 0.6, "minimum": 5, "step": 25e-3}
     for index, name in enumerate(("low_zero", "high_zero", "high_step")):
         values[f"{name}_start"], values[f"{name}_stop"] = window(8 * index + 1, 6)
-    write_windows(tmp_path, values)
-    code, figures, errors = run_post(tmp_path, "supply")
+    write_windows(folder, values)
+    code, figures, errors = run_post(folder, "supply")
     assert code == 0, errors
+    return figures
+
+
+@pytest.mark.parametrize("high_zero, sign", [(0.505, 1), (0.495, -1)])
+def test_supply_shift_known_answer(tmp_path, high_zero, sign):
+    print(f"supply: duty 0.500 at 0.36 V and {high_zero} at 0.44 V, gain from a 25 mV step at 0.44 V")
+    figures = run_supply(tmp_path, [(0.50, 8), (high_zero, 8), (high_zero + 0.06, 8)])
     gain = 0.06 / 25e-3
     assert figures["gain_per_v"] == pytest.approx(gain, rel=1e-3)
     assert figures["shift_signed_mv"] == pytest.approx(sign * 0.005 / gain * 1e3, rel=1e-3)
@@ -105,13 +111,7 @@ def test_supply_shift_known_answer(tmp_path, high_zero, sign):
 
 def test_supply_drift_seen(tmp_path):
     print("supply: duty moving from 0.50 to 0.52 inside the 0.36 V window")
-    write_runs(tmp_path, ("low_zero", "high_zero", "high_step"), [(0.50, 4), (0.52, 4), (0.50, 8), (0.56, 8)])
-    values = {"threshold": 0.6, "minimum": 5, "step": 25e-3}
-    for index, name in enumerate(("low_zero", "high_zero", "high_step")):
-        values[f"{name}_start"], values[f"{name}_stop"] = window(8 * index + 1, 6)
-    write_windows(tmp_path, values)
-    code, figures, errors = run_post(tmp_path, "supply")
-    assert code == 0, errors
+    figures = run_supply(tmp_path, [(0.50, 4), (0.52, 4), (0.50, 8), (0.56, 8)])
     assert figures["drift"] == pytest.approx(0.02, abs=2e-3)
 
 
