@@ -10,8 +10,11 @@ vff vff 0 {vddd}
 vzero vzero 0 0
 xmod vzero vdda vddd vff vddd dout harness
 
+* A 50 ns step and trtol=1, as in the wake benches, because at slow the row benches' settings stopped
+* with "timestep too small" at node inp on an edge of y during the kick.
+.options trtol=1
 .control
-tran 100n 340u
+tran 50n 340u
 wrdata dout.txt v(dout)
 let threshold = v(vff)[0]/2
 echo "threshold = $&threshold" > windows.txt
