@@ -180,7 +180,7 @@ The plan was read against the specification before design work began, by working
    * - H4
      - ``doc/transfer.png`` showed the model before INV1's delay was split, and the replica loop's crossing runs were made while the bias mirror changed.
      - Minor
-     - ``make plots`` (commit a1045f3) and ``make crossings CORES=6`` (commit e0b0604, 168 runs in 10 minutes) were run again on the drawn blocks' extractions; the transfer plot now shows the model with INV1's split delay against the extracted macro, and the crossings table in the README replaces the one from before the power-down devices. Three crossing cases stand in ``signoff/pending``, with figures from ``make crossings`` of commit ad7b121: the core alone at 122.5 kHz at ff, 0.36 V, 70 C, the level shifter's skew moving 16.3 ns between supply ends, and the replica bench's rest check at ss, 0.44 V, 70 C.
+     - ``make plots`` (commit a1045f3) and ``make crossings CORES=6`` (commit e0b0604, 168 runs in 10 minutes) were run again on the drawn blocks' extractions; the transfer plot now shows the model with INV1's split delay against the extracted macro, and the crossings table in the README replaces the one from before the power-down devices. Three crossing cases stand in ``signoff/pending``, with figures from ``make crossings`` of commit cbc1f2d: the core alone at 122.5 kHz at ff, 0.36 V, 70 C, the level shifter's skew moving 16.3 ns between supply ends, and the replica bench's rest check at ss and sf, 0.44 V, 70 C, where its operating point does not converge by Newton's method.
      - ``make plots``; ``make crossings`` (outside CI).
    * - M1
      - Magic extracts one instance a finger, which takes the modulator from about 240 to about 470 MOS and doubles the time of every whole-modulator bench.

@@ -128,6 +128,8 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Start-up at slow on the extracted macro.** With every row on the extracted macro, the `startup` bench at slow read 206.3 us against 200 (`signoff sim signoff/ligasdm.toml startup --corner slow`, C3 of one 4.2 um unit). The whole macro ran at 62.4 kHz at slow (`macro`), against 66.0 kHz with only the core drawn, because the OTA's output, the route of P and the drawn level shifter load P, y and yb. A run with the nodes saved showed the bias kick holding vbp near 5 mV until about 70 us, against 59.6 mV running, after which vbp and the OTA's mirror gates settled with a time constant near 30 us; the duty crossed 0.05 of its settled value only in the period starting at 175 us, and the row counts the end of the second whole period after that. Attempt 1: C3 of one 3.8 um unit, 201.3 us (core alone 74.1, 88.5 and 101.2 kHz at slow, tt and fast, `core_delay`). Attempt 2: with that C3, both kick capacitors at 6 um instead of 10 um, so each kick ends sooner, 201.0 us; the kick's length was not what set the settling, and it was not kept. Attempt 3: C3 of one 3.5 um unit, which the SNDR attempts had also tried, 197.6 us; kept. The macro then runs at 106.4 kHz at fast (`dc`), and the core alone reached 119.75 kHz at ff, 0.36 V, 70 C with best-case passives when this C3 was tried before.
 
+**Start-up at slow after the supply fix.** Once the source switch was widened (commit ad7b121), the settled duty at slow rose from 0.481 to 0.497, because the switch's timing error no longer pulled it down, while the start-up transient still approached it from below. In `.ci/run` on a clean clone of commit 861471c the `wake_order` row at slow read 209.0 us against 200: the period that would have ended the count at 195 us came 0.0005 short of the 0.05 band around the settled duty, and the count moved on by one period. `startup` read 196.3 us. A copy of the startup run at slow with the OTA's nodes saved showed the kick holding the pMOS diode gates near 50 mV, against 106 mV running, so the return copy drove the sink gate to 272 mV against 221 mV; io then sank 3 to 7.5 nA from 70 to 100 us, dout stayed low through one 50 us period (duty 0.06), and io was still -0.6 nA at 160 us. Fix: kick devices of 0.3 um / 4 um instead of 1 um / 1 um, which pull the diode gates less far. The 50 us period is gone, and at the deciding period the duty is 0.456 against the band's edge of 0.448. In the same CI run the `sine` bench at slow stopped with "timestep too small" at node inp at 186 us; with the weaker kick it ran through, but the `startup` bench at slow then stopped the same way at 45 us, on an edge of y during the kick. Fix: the startup bench runs with a 50 ns step and trtol=1, as the wake benches do. `startup`, `wake_order`, `wake` and `wake_any` at slow then read 195.9, 194.7, 189.5 and 189.5 us, and the sine 60.8 dB (`signoff sim signoff/ligasdm.toml startup wake_order wake wake_any sine --corner slow,tt,fast`).
+
 **Extracted OTA without an operating point at fast.** Split into one instance a finger as Magic extracts it, the OTA alone found no operating point near zero input at fast: Newton, gmin and source stepping failed, and ngspice's 10 us transient start left the pair gates and mirror gates unsettled, so `ota_gm` read gm at zero input as 4.9 nS and `ipath_noise` as 79 nS against 34 nS. A 20 ms transient start fixed it but took 13 of them in one sweep. Fix: every cell runs on Magic's netlist with each device's fingers merged into one instance with its ng (`layout/fingers.py`, signoff's `extracted` key), which holds every capacitance Magic extracted; the OTA then converged at fast in 8.6 s and read 34.4 nS, against 34.2 nS on the schematic. It also halves the macro's MOS count, and a dc run at tt took 2.3 minutes against 4.5 with the fingers split.
 
 **Fault patch broken by a comment.** Rewording the discharge switch's comment in `ip/enable.spice` changed the context lines of `header_gate_on_en.patch`, and `.ci/run` on a clean clone of commit 43c5790 failed because the patch no longer applied. Fix: the patch was made again from the current netlist, and a unit test now dry-runs every patch under `tests/faults/` against the sources.
