@@ -186,17 +186,17 @@ xsink28 sink_27 sinkgate vss vss sg13_lv_nmos w=6.3u l=8.4u
 * holds x low and xkickp and xkickn pull both diode gates down, so every copy starts strongly on and the
 * nodes settle from the fast side. The copy xkickc ends the kick once vbp is up; then s is low and t is at
 * vdda, so the kick devices sit 0.1 V or more into cut-off and draw nothing.
-* The kick devices are weak. At 1 um / 1 um they held the diode gates near 50 mV at slow, half their running
-* level, the return copy then charged the sink gate 50 mV past its level, and io sank several nA for about
-* 50 us after the kick, which left the start-up at slow within a whole period of its 200 us limit.
 xkickc x vbp vdda vdda sg13_lv_pmos w=0.5u l=10u
 xcx x vss cap_cmim w=10u l=10u
 xkicksp s x vdda vdda sg13_lv_pmos w=0.5u l=1u
 xkicksn s x vss vss sg13_lv_nmos w=0.5u l=1u
 xkicktp t s vdda vdda sg13_lv_pmos w=0.5u l=1u
 xkicktn t s vss vss sg13_lv_nmos w=0.5u l=1u
-xkickp mirrorp s t vss sg13_lv_nmos w=0.3u l=4u
-xkickn mirrorn s t vss sg13_lv_nmos w=0.3u l=4u
+xkickp mirrorp s t vss sg13_lv_nmos w=1u l=1u
+xkickn mirrorn s t vss sg13_lv_nmos w=1u l=1u
+* The sink gate is held low during the kick as well. Left free, it was charged by the kicked return copy to
+* 50 mV past its running level, and io then sank several nA for about 50 us after the kick at slow.
+xkicksg sinkgate s t vss sg13_lv_nmos w=1u l=1u
 * arming, as in the bias mirror
 xkickarm vdda enb x vss sg13_lv_nmos w=0.15u l=0.13u
 .ends ota

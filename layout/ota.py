@@ -409,7 +409,7 @@ pg = Group("pg", [
     Row([pg_dummy] + stack("xpgsink", 1, 12) + [pg_dummy], "down"),
 ])
 
-kick_n = Group("kick_n", [Channel(rail=True), Row(["xkicksn", "xkicktn", "xkickp", "xkickn", "xkickarm"], "down", "up"), Channel()])
+kick_n = Group("kick_n", [Channel(rail=True), Row(["xkicksn", "xkicktn", "xkickp", "xkickn", "xkicksg", "xkickarm"], "down", "up"), Channel()])
 kick_p = Group("kick_p", [Channel(), Row(["xkickc", "xkicksp", "xkicktp"], "up", "down"), Channel(rail=True)])
 
 GROUPS = [pair_low, pair_high, replica, tail, mirror_p, mirror_n, loads, sink, pg, kick_n, kick_p]
