@@ -11,8 +11,8 @@
 * tt (with a single-device pin shunt, since stacked); held, in none. Let go at the start, the supply
 * falls by the header's drop, microvolts to a few millivolts.
 * The start-up kicks of the OTA and the bias mirror are given their running state as a first guess too
-* (x charged, s low, t at the supply). Without it one offset sample at tt found no operating point by any
-* method once the OTA's kick devices were made weak.
+* (x charged, s low, t at the supply). Without it, one offset sample at tt found no operating point by any
+* method in a trial with weaker kick devices in the OTA.
 .ic v(xmod.xdut.p)={0.2*vdd} v(xmod.xdut.vdda_on)={vdd}
 .nodeset v(xmod.xdut.y)=0
 .nodeset v(xmod.xdut.xota_x)={vdd} v(xmod.xdut.xota_s)=0 v(xmod.xdut.xota_t)={vdd}

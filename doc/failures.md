@@ -128,7 +128,11 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 **Start-up at slow on the extracted macro.** With every row on the extracted macro, the `startup` bench at slow read 206.3 us against 200 (`signoff sim signoff/ligasdm.toml startup --corner slow`, C3 of one 4.2 um unit). The whole macro ran at 62.4 kHz at slow (`macro`), against 66.0 kHz with only the core drawn, because the OTA's output, the route of P and the drawn level shifter load P, y and yb. A run with the nodes saved showed the bias kick holding vbp near 5 mV until about 70 us, against 59.6 mV running, after which vbp and the OTA's mirror gates settled with a time constant near 30 us; the duty crossed 0.05 of its settled value only in the period starting at 175 us, and the row counts the end of the second whole period after that. Attempt 1: C3 of one 3.8 um unit, 201.3 us (core alone 74.1, 88.5 and 101.2 kHz at slow, tt and fast, `core_delay`). Attempt 2: with that C3, both kick capacitors at 6 um instead of 10 um, so each kick ends sooner, 201.0 us; the kick's length was not what set the settling, and it was not kept. Attempt 3: C3 of one 3.5 um unit, which the SNDR attempts had also tried, 197.6 us; kept. The macro then runs at 106.4 kHz at fast (`dc`), and the core alone reached 119.75 kHz at ff, 0.36 V, 70 C with best-case passives when this C3 was tried before.
 
-**Start-up at slow after the supply fix.** Once the source switch was widened (commit ad7b121), the settled duty at slow rose from 0.481 to 0.497, because the switch's timing error no longer pulled it down, while the start-up transient still approached it from below. In `.ci/run` on a clean clone of commit 861471c the `wake_order` row at slow read 209.0 us against 200: the period that would have ended the count at 195 us came 0.0005 short of the 0.05 band around the settled duty, and the count moved on by one period. `startup` read 196.3 us. A copy of the startup run at slow with the OTA's nodes saved showed the kick holding the pMOS diode gates near 50 mV, against 106 mV running, so the return copy drove the sink gate to 272 mV against 221 mV; io then sank 3 to 7.5 nA from 70 to 100 us, dout stayed low through one 50 us period (duty 0.06), and io was still -0.6 nA at 160 us. Fix: kick devices of 0.3 um / 4 um instead of 1 um / 1 um, which pull the diode gates less far. The 50 us period is gone, and at the deciding period the duty is 0.456 against the band's edge of 0.448. In the same CI run the `sine` bench at slow stopped with "timestep too small" at node inp at 186 us; with the weaker kick it ran through, but the `startup` bench at slow then stopped the same way at 45 us, on an edge of y during the kick. Fix: the startup bench runs with a 50 ns step and trtol=1, as the wake benches do. `startup`, `wake_order`, `wake` and `wake_any` at slow then read 195.9, 194.7, 189.5 and 189.5 us, and the sine 60.8 dB (`signoff sim signoff/ligasdm.toml startup wake_order wake wake_any sine --corner slow,tt,fast`).
+**Start-up at slow after the supply fix.** Once the source switch was widened (commit ad7b121), the settled duty at slow rose from 0.481 to 0.497, because the switch's timing error no longer pulled it down, while the start-up transient still approached it from below. In `.ci/run` on a clean clone of commit 861471c the `wake_order` row at slow read 209.0 us against 200: the period that would have ended the count at 195 us came 0.0005 short of the 0.05 band around the settled duty, and the count moved on by one period. `startup` read 196.3 us, and the design before the fix had passed both by 0.0014 of duty at the same period. A copy of the startup run at slow with the OTA's nodes saved showed the kick holding the pMOS diode gates near 50 mV, against 106 mV running, so the kicked return copy drove the sink gate to 272 mV against 221 mV; io then sank 3 to 7.5 nA from 70 to 100 us, dout stayed low through one 50 us period (duty 0.06), and io was still -0.6 nA at 160 us. In the same CI run the `sine` bench at slow stopped with "timestep too small" at node inp at 186 us.
+
+Attempt 1: kick devices of 0.3 um / 4 um instead of 1 um / 1 um, so the diode gates are pulled less far (commit cbc1f2d). The 50 us period was gone and `startup`, `wake_order`, `wake` and `wake_any` at slow read 195.9, 194.7, 189.5 and 189.5 us, but the `startup` bench at slow stopped with "timestep too small" at node inp on an edge of y, and it was given the wake benches' 50 ns step and trtol=1. In `.ci/run` of commits 3f2c2d8 and 69c0b2c the operating point failed by every method in one offset sample at tt, in the macro bench at slow and in the `narrow_tail` fault's modulator run at slow, each with "trouble with xmod.xwellp1" in ngspice's transient start; copies of those runs converged with both kick devices at 1 um / 1 um, and with xkickn alone weakened, but not with xkickp weakened at any of 0.3 um / 1 um, 0.5 um / 1 um, 0.5 um / 2 um, 1 um / 2 um or 1 um / 4 um. With xkickn alone weakened, start-up at slow took 206 us. Not kept.
+
+Attempt 2: the kick devices back at 1 um / 1 um, and a third one of the same size that holds the sink gate low while the kick lasts (commit 67bdd23). On copies of the extracted macro's startup and wake_order runs at slow with the device added to the netlist, the duty now rose above its settled value after the kick and came back to it from 0.41, and the rows read 183.8 and 183.3 us; the macro's and the fault's operating points converged by gmin stepping. Kept, with the startup bench's settings of attempt 1.
 
 **Extracted OTA without an operating point at fast.** Split into one instance a finger as Magic extracts it, the OTA alone found no operating point near zero input at fast: Newton, gmin and source stepping failed, and ngspice's 10 us transient start left the pair gates and mirror gates unsettled, so `ota_gm` read gm at zero input as 4.9 nS and `ipath_noise` as 79 nS against 34 nS. A 20 ms transient start fixed it but took 13 of them in one sweep. Fix: every cell runs on Magic's netlist with each device's fingers merged into one instance with its ng (`layout/fingers.py`, signoff's `extracted` key), which holds every capacitance Magic extracted; the OTA then converged at fast in 8.6 s and read 34.4 nS, against 34.2 nS on the schematic. It also halves the macro's MOS count, and a dc run at tt took 2.3 minutes against 4.5 with the fingers split.
 
@@ -157,6 +161,8 @@ The goal beyond the specification is 53 dB in the `sndr` row at every corner. Th
 ## Simulation
 
 **Timestep too small.** Whole-modulator transients stopped with "timestep too small" at level-shifter edges, and at power-up when the bench sank 5 nA from an unpowered pin (iref went to -1.3 V). The failures moved between nodes and between runs, and solver options alone did not remove them. Fix: the bench's IREF ramps with the supplies, vbp and vbn are decoupled at the oscillator, and every simulation uses `abstol=1e-14 chgtol=1e-16 cshunt=1e-16`, because the circuit's currents are nanoamps and its switched charges femtocoulombs. With those settings and the dout feedback of the level shifter removed, most runs end, but 3 of 30 mismatch samples and one run each of startup and dc at fast still stop, which stays open.
+
+**Operating point of one offset sample after the weaker kick.** In `.ci/run` on a clean clone of commit 3f2c2d8 the offset bench's sample 6 at tt found no operating point: gmin stepping, source stepping and ngspice's transient start all failed, the last with "trouble with xmod.xwellp1" at the first time point, so the row had 29 values and signoff ended in an error. The same sample had converged with the 1 um / 1 um kick. More Newton iterations (`itl1=1000`) did not help. Fix: the held start gives both start-up kicks their running state as a first guess (x at the supply, s low, t at the supply); a copy of the sample's run then found both operating points by gmin stepping.
 
 **Settling before the windows.** The OTA's mirror nodes settle with a time constant near 30 us. Decoded from 150 us after power-up, the sine's first periods were still moving and cost about 10 dB, and the supply bench's first windows read a shift of 122 mV. Fix: the sine's cycle starts at 250 us, the dc and offset windows start later, and each supply-bench window starts 70 us after an input step and 140 us after the supply step.
 
