@@ -15,6 +15,10 @@ vff vff 0 {vddd}
 vin vin 0 0
 xmod vin vdda vddd vff vddd dout harness iref0=5n
 
+* trtol=1, because with the row benches' default a modulator with its OTA inputs swapped stopped at slow
+* with "timestep too small" at node inp on an edge of dout.
+.options trtol=1
+
 .control
 tran 100n 200u
 wrdata dout_zero.txt v(dout)

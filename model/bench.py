@@ -55,15 +55,16 @@ def block_jobs(folder):
 def modulator(name, vin, folder):
     """The whole modulator at one DC input, from a true operating point."""
     run = folder / f"modulator_{name}"
-    values = decks.run(run.name, "benches/model_modulator.sp", run, ["threshold"], {"vin_dc": vin})
     try:
+        values = decks.run(run.name, "benches/model_modulator.sp", run, ["threshold"], {"vin_dc": vin})
         check_operating_point(run / "run.log")
         return values, run
-    except MeasureError as error:
+    except (decks.DeckError, MeasureError) as error:
         progress(f"{error}; running again with dout's low state as a further first guess")
 
     # Both first guesses agree with the held start. Which of them converges turned on the netlist's node
-    # order in the planted faults, so a refused start is tried once more with the other.
+    # order in the planted faults, so a refused start is tried once more with the other. A start that
+    # fails by every method, transient start included, ends ngspice with an error, and is retried too.
     run = folder / f"modulator_{name}_again"
     values = decks.run(run.name, "benches/model_modulator.sp", run, ["threshold"], {"vin_dc": vin},
                        [".nodeset v(dout)=0"])

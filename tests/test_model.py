@@ -252,3 +252,29 @@ def test_parameter_files(tmp_path):
     wrong.write_text(json.dumps(data))
     with pytest.raises(ParameterError):
         load(wrong)
+
+
+def test_a_modulator_run_whose_ngspice_fails_is_run_again_with_the_other_first_guess(monkeypatch, tmp_path):
+    calls = []
+
+    def run(name, deck, folder, needs, parameters=None, extra=()):
+        calls.append((name, list(extra)))
+        if len(calls) == 1:
+            raise bench.decks.DeckError(f"{name}: ngspice exited with 1")
+        return {"threshold": 0.6}
+
+    monkeypatch.setattr(bench.decks, "run", run)
+    monkeypatch.setattr(bench, "check_operating_point", lambda log: None)
+    values, folder = bench.modulator("pos", 0.075, tmp_path)
+    assert values == {"threshold": 0.6}
+    assert folder == tmp_path / "modulator_pos_again"
+    assert calls == [("modulator_pos", []), ("modulator_pos_again", [".nodeset v(dout)=0"])]
+
+
+def test_a_modulator_run_that_fails_twice_raises(monkeypatch, tmp_path):
+    def run(name, deck, folder, needs, parameters=None, extra=()):
+        raise bench.decks.DeckError(f"{name}: ngspice exited with 1")
+
+    monkeypatch.setattr(bench.decks, "run", run)
+    with pytest.raises(bench.decks.DeckError, match="modulator_pos_again"):
+        bench.modulator("pos", 0.075, tmp_path)

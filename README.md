@@ -124,7 +124,7 @@ If rst_n rises between clock edges a - 1 and a, the count starts at edge a + 2, 
 
 The model's noise is an estimate: ngspice's devices are silent in transient, so the model adds a seeded noise series to the input, whose spectrum is a flicker and white fit to the `.noise` spectra of `ota_noise` and `ipath_noise` at that corner. It counts dout's edges as the decimator does and takes the SNDR in 0.5 to 30 Hz from the mean spectrum of eight records of 512 words, each with its own noise seed and a Hann window, because the noise power in one record's band is itself a random quantity, and a single record's SNDR moved by up to 2 dB from seed to seed.
 
-The command bench `model` (`python3 -m model bench`, with the blocks listed in its `cell`) runs `core_delay` (and twice more with ±1.5 nA into P), `ota_gm`, `ota_noise`, `ipath_noise` and `levelshifter` at its corner through signoff's header and netlist, and the whole modulator at -75, 0 and +75 mV (`benches/model_modulator.sp`, each from its operating point, window 70 to 150 us), two simulations at a time (`MODEL_JOBS`). A modulator run whose operating point fell back on ngspice's transient start is refused and run once more with dout's low state as a further first guess. It writes `parameters.json`, dout's edges and the words in its run folder, and prints:
+The command bench `model` (`python3 -m model bench`, with the blocks listed in its `cell`) runs `core_delay` (and twice more with ±1.5 nA into P), `ota_gm`, `ota_noise`, `ipath_noise` and `levelshifter` at its corner through signoff's header and netlist, and the whole modulator at -75, 0 and +75 mV (`benches/model_modulator.sp`, each from its operating point, window 70 to 150 us), two simulations at a time (`MODEL_JOBS`). A modulator run whose operating point fell back on ngspice's transient start, or was not found at all, is refused and run once more with dout's low state as a further first guess. It writes `parameters.json`, dout's edges and the words in its run folder, and prints:
 
 | Figure | Meaning |
 |---|---|
@@ -347,7 +347,7 @@ The start-up bench ramps both supplies from 0 in 10 µs. The dc, supply, offset,
 | `reset` | the decimator in Icarus, reset at start, for 5 clocks in mid-frame and for 10 ns between clock edges, with din unknown while held; wrong words fail the run | unknowns, failures |
 | `flow` | `flow/run.sh`: the stock flow, then each corner timed alone with a 5 % derate | route_violations, setup_slack_ns, hold_slack_ns |
 
-The row benches use `method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 cshunt=1e-16` with ngspice's default truncation-error control and a 100 ns step. At tt, from the operating point, each period's duty agreed within 2e-4 with `trtol=1` and a 20 ns step, which took 1.8 times as many Newton iterations (see `doc/failures.md`). `signoff/core.toml` keeps `trtol=1` for the core bench, whose step limit is 20 ns. The `startup`, `wake` and `wake_any` benches run with `trtol=1` and a 50 ns step, because on the extracted macro at slow the row benches' settings stopped with "timestep too small" at edges of dout and y. The sine bench runs at 2 kHz rather than inside the signal band, to keep CI within its time; each cycle still holds about 40 output periods, and the OTA's second harmonic, which grows with frequency, is larger there than in the band.
+The row benches use `method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 cshunt=1e-16` with ngspice's default truncation-error control and a 100 ns step. At tt, from the operating point, each period's duty agreed within 2e-4 with `trtol=1` and a 20 ns step, which took 1.8 times as many Newton iterations (see `doc/failures.md`). `signoff/core.toml` keeps `trtol=1` for the core bench, whose step limit is 20 ns. The `startup`, `wake` and `wake_any` benches run with `trtol=1` and a 50 ns step, because on the extracted macro at slow the row benches' settings stopped with "timestep too small" at edges of dout and y, and the `dc` bench runs with `trtol=1`, because the planted fault with swapped OTA inputs stopped the same way at slow. The sine bench runs at 2 kHz rather than inside the signal band, to keep CI within its time; each cycle still holds about 40 output periods, and the OTA's second harmonic, which grows with frequency, is larger there than in the band.
 
 Minutes of each bench in `.ci/run` on a clean clone of commit e0b0604, summed over its runs, each run one ngspice thread on the extracted macro with its fingers merged, with twelve runs sharing the 8 cores (from each run folder's file times, so a run that waited for a core counts its wait):
 
