@@ -207,7 +207,7 @@ ngspice's devices are silent in transient, so the transistor rows above say noth
 | current path | 19.6 | 18.6 | 19.8 | `ipath_noise` |
 | both | 32.6 | 31.9 | 35.5 | root sum of squares |
 
-Over the 24 crossings of `make crossings` the OTA gives 24.4 to 29.9 uV and the current path 17.7 to 20.3 uV. Against 17.7 mV rms of a 50 mVpp sine, 36 uV alone would leave 54 dB, and the decimator's counting residual comes on top. The model fits a flicker and white spectrum to each bench's density and adds a seeded series of it to the input. In the CI run of commit e0b0604, on the drawn blocks' extractions, its fits give the figures below in 0.5 to 30 Hz, and the SNDR of its words in parts:
+Over the 24 crossings of `make crossings` the OTA gives 24.4 to 29.8 uV and the current path 17.8 to 20.5 uV. Against 17.7 mV rms of a 50 mVpp sine, 36 uV alone would leave 54 dB, and the decimator's counting residual comes on top. The model fits a flicker and white spectrum to each bench's density and adds a seeded series of it to the input. In the CI run of commit e0b0604, on the drawn blocks' extractions, its fits give the figures below in 0.5 to 30 Hz, and the SNDR of its words in parts:
 
 | Model, 50 mVpp at 10 Hz | slow | tt | fast |
 |---|---|---|---|
@@ -253,36 +253,36 @@ The drawn core is 185 by 122 um (22 535 um2, from `signoff run signoff/core.toml
 
 ### Crossings
 
-`make crossings` runs the block benches at 24 crossings of process (ss, ff, sf, fs), supply (0.36 V with vddd at 1.08 V, 0.44 V with vddd at 1.32 V), temperature (0, 70 C) and passives (worst and best case), on the drawn blocks' extractions with each device's fingers merged (`sizing/crossings.toml`). The table comes from `make crossings CORES=6` on the netlists of the CI run above (168 runs).
+`make crossings` runs the block benches at 24 crossings of process (ss, ff, sf, fs), supply (0.36 V with vddd at 1.08 V, 0.44 V with vddd at 1.32 V), temperature (0, 70 C) and passives (worst and best case), on the drawn blocks' extractions with each device's fingers merged (`sizing/crossings.toml`). The table comes from `make crossings CORES=5` on the netlists of commit f7a9945, those of the CI run above (168 runs), and the replica figures below from `make crossings CORES=6 CROSSING_BENCHES=ota_replica` once that bench gave the OTA's kick its running state as a first guess (24 runs).
 
 | Crossing | core f0, kHz | INV1 trip, mV | OTA u at +75 / -75 mV | OTA io at zero input, nA | OTA second harmonic at 2 kHz, dBc | OTA noise estimate, uV | current path noise estimate, uV | level shifter skew, ns | static current high / low, nA | energy per edge, fJ |
 |---|---|---|---|---|---|---|---|---|---|---|
 | ss, 0.36 V, 0 C, best-case passives | 85.3 | 231 | 0.552 / 0.550 | 0.005 | -63.1 | 26.2 | 19.8 | -13.6 | 0.24 / 0.27 | 25.6 |
 | ss, 0.36 V, 0 C, worst-case passives | 78.8 | 231 | 0.552 / 0.550 | 0.005 | -63.1 | 26.2 | 19.8 | -12.2 | 0.24 / 0.27 | 26.7 |
-| ss, 0.36 V, 70 C, best-case passives | 102.5 | 173 | 0.499 / 0.501 | -0.005 | -59.6 | 28.2 | 20.5 | 0.9 | 0.31 / 0.32 | 28.3 |
-| ss, 0.36 V, 70 C, worst-case passives | 93.7 | 173 | 0.499 / 0.501 | -0.005 | -59.6 | 28.2 | 20.5 | 1.2 | 0.31 / 0.32 | 29.4 |
-| ss, 0.44 V, 0 C, best-case passives | 90.5 | 229 | 0.591 / 0.587 | 0.008 | -62.5 | 25.6 | 18.9 | 2.7 | 0.26 / 0.28 | 41.2 |
+| ss, 0.36 V, 70 C, best-case passives | 102.5 | 173 | 0.499 / 0.501 | -0.006 | -59.6 | 28.2 | 20.5 | 0.9 | 0.31 / 0.32 | 28.3 |
+| ss, 0.36 V, 70 C, worst-case passives | 93.7 | 173 | 0.499 / 0.501 | -0.006 | -59.6 | 28.2 | 20.5 | 1.2 | 0.31 / 0.32 | 29.4 |
+| ss, 0.44 V, 0 C, best-case passives | 90.5 | 229 | 0.590 / 0.587 | 0.008 | -62.5 | 25.6 | 18.9 | 2.7 | 0.26 / 0.28 | 41.2 |
 | ss, 0.44 V, 0 C, worst-case passives | 82.2 | 229 | 0.590 / 0.587 | 0.008 | -62.5 | 25.6 | 18.9 | 3.0 | 0.26 / 0.28 | 42.8 |
 | ss, 0.44 V, 70 C, best-case passives | 92.1 | 173 | 0.523 / 0.524 | -0.003 | -59.7 | 27.7 | 19.8 | 3.2 | 0.34 / 0.35 | 44.8 |
 | ss, 0.44 V, 70 C, worst-case passives | 83.6 | 174 | 0.523 / 0.524 | -0.003 | -59.7 | 27.7 | 19.8 | 3.5 | 0.34 / 0.35 | 46.5 |
 | ff, 0.36 V, 0 C, best-case passives | 108.9 | 162 | 0.580 / 0.577 | 0.007 | -62.3 | 24.7 | 18.1 | 1.2 | 0.39 / 0.40 | 31.0 |
 | ff, 0.36 V, 0 C, worst-case passives | 99.0 | 162 | 0.580 / 0.577 | 0.007 | -62.2 | 24.7 | 18.1 | 1.5 | 0.39 / 0.40 | 32.1 |
-| ff, 0.36 V, 70 C, best-case passives | 122.5 | 120 | 0.485 / 0.491 | -0.015 | -72.8 | 29.7 | 20.2 | 2.3 | 0.78 / 0.58 | 34.6 |
-| ff, 0.36 V, 70 C, worst-case passives | 111.7 | 120 | 0.485 / 0.491 | -0.015 | -72.9 | 29.7 | 20.2 | 2.5 | 0.78 / 0.58 | 35.7 |
-| ff, 0.44 V, 0 C, best-case passives | 99.6 | 163 | 0.598 / 0.596 | 0.005 | -62.4 | 24.4 | 17.8 | 1.9 | 0.59 / 0.57 | 48.4 |
-| ff, 0.44 V, 0 C, worst-case passives | 89.5 | 163 | 0.598 / 0.595 | 0.005 | -62.4 | 24.4 | 17.8 | 2.1 | 0.59 / 0.57 | 50.0 |
-| ff, 0.44 V, 70 C, best-case passives | 108.4 | 122 | 0.501 / 0.508 | -0.017 | -72.5 | 29.3 | 19.9 | 2.7 | 1.11 / 0.85 | 52.8 |
-| ff, 0.44 V, 70 C, worst-case passives | 98.4 | 122 | 0.501 / 0.508 | -0.017 | -72.8 | 29.3 | 19.9 | 2.9 | 1.11 / 0.85 | 54.4 |
-| sf, 0.36 V, 0 C | 100.6 | 214 | 0.564 / 0.564 | -0.002 | -63.0 | 25.6 | 18.9 | 6.5 | 0.32 / 0.34 | 30.4 |
-| sf, 0.36 V, 70 C | 104.8 | 158 | 0.499 / 0.505 | -0.015 | -61.4 | 28.1 | 19.6 | 5.7 | 0.40 / 0.45 | 33.5 |
-| sf, 0.44 V, 0 C | 90.3 | 214 | 0.581 / 0.582 | -0.003 | -63.1 | 25.4 | 18.6 | 4.4 | 0.42 / 0.44 | 47.4 |
-| sf, 0.44 V, 70 C | 91.6 | 159 | 0.520 / 0.525 | -0.015 | -61.5 | 27.6 | 19.4 | 4.5 | 0.55 / 0.60 | 51.4 |
+| ff, 0.36 V, 70 C, best-case passives | 122.5 | 120 | 0.473 / 0.498 | -0.063 | -79.2 | 29.8 | 20.3 | 2.3 | 0.78 / 0.58 | 34.6 |
+| ff, 0.36 V, 70 C, worst-case passives | 111.7 | 120 | 0.473 / 0.498 | -0.063 | -78.8 | 29.8 | 20.3 | 2.5 | 0.78 / 0.58 | 35.7 |
+| ff, 0.44 V, 0 C, best-case passives | 99.6 | 163 | 0.598 / 0.596 | 0.005 | -62.3 | 24.4 | 17.8 | 1.9 | 0.59 / 0.57 | 48.4 |
+| ff, 0.44 V, 0 C, worst-case passives | 89.5 | 163 | 0.598 / 0.596 | 0.005 | -62.4 | 24.4 | 17.8 | 2.1 | 0.59 / 0.57 | 50.0 |
+| ff, 0.44 V, 70 C, best-case passives | 108.4 | 122 | 0.488 / 0.515 | -0.067 | -78.7 | 29.3 | 20.0 | 2.7 | 1.11 / 0.85 | 52.8 |
+| ff, 0.44 V, 70 C, worst-case passives | 98.4 | 122 | 0.488 / 0.515 | -0.067 | -79.0 | 29.3 | 19.9 | 2.9 | 1.11 / 0.85 | 54.4 |
+| sf, 0.36 V, 0 C | 100.6 | 214 | 0.564 / 0.564 | -0.002 | -63.1 | 25.6 | 18.9 | 6.5 | 0.32 / 0.34 | 30.4 |
+| sf, 0.36 V, 70 C | 104.8 | 158 | 0.499 / 0.505 | -0.017 | -61.6 | 28.1 | 19.9 | 5.7 | 0.40 / 0.45 | 33.5 |
+| sf, 0.44 V, 0 C | 90.3 | 214 | 0.581 / 0.582 | -0.003 | -63.3 | 25.4 | 18.6 | 4.4 | 0.42 / 0.44 | 47.4 |
+| sf, 0.44 V, 70 C | 91.6 | 159 | 0.519 / 0.525 | -0.016 | -61.7 | 27.6 | 19.4 | 4.5 | 0.55 / 0.60 | 51.4 |
 | fs, 0.36 V, 0 C | 92.7 | 176 | 0.580 / 0.573 | 0.015 | -61.6 | 25.2 | 18.7 | -5.2 | 0.26 / 0.28 | 27.1 |
-| fs, 0.36 V, 70 C | 107.3 | 122 | 0.502 / 0.493 | 0.020 | -64.2 | 28.5 | 20.1 | -1.2 | 0.45 / 0.35 | 30.5 |
-| fs, 0.44 V, 0 C | 88.3 | 177 | 0.603 / 0.597 | 0.015 | -61.5 | 24.9 | 18.3 | 0.5 | 0.32 / 0.31 | 43.5 |
-| fs, 0.44 V, 70 C | 100.3 | 124 | 0.523 / 0.513 | 0.024 | -64.2 | 28.0 | 19.6 | 1.6 | 0.54 / 0.40 | 47.8 |
+| fs, 0.36 V, 70 C | 107.3 | 122 | 0.497 / 0.496 | 0.001 | -64.8 | 28.5 | 20.2 | -1.2 | 0.45 / 0.35 | 30.5 |
+| fs, 0.44 V, 0 C | 88.3 | 177 | 0.603 / 0.597 | 0.015 | -61.5 | 24.9 | 18.2 | 0.5 | 0.32 / 0.31 | 43.5 |
+| fs, 0.44 V, 70 C | 100.3 | 124 | 0.517 / 0.516 | 0.004 | -65.1 | 28.0 | 19.7 | 1.6 | 0.54 / 0.40 | 47.8 |
 
-The extracted core's f0 lies between 78.8 and 122.5 kHz: at ff, 0.36 V, 70 C with best-case passives it passes the 120 kHz of the f0 row, because C3 was made smaller for the start-up row at slow (see `doc/failures.md`, "Start-up at slow on the extracted macro"); the locked corners hold, and the case stands in `signoff/pending`. The level shifter's skew lies between -13.6 and 6.5 ns, within its 20 ns budget, but between the two supply ends it moves by up to 16.3 ns at ss, 0 C with best-case passives, against 10 ns (`signoff/pending`). The OTA's u at 75 mV, as io over 5 nA, lies between 0.485 and 0.603, its io at zero input between -0.017 and 0.024 nA, and the second harmonic of io at 2 kHz between -72.9 and -59.6 dBc. The noise estimates are 24.4 to 29.7 uV for the OTA and 17.8 to 20.5 uV for the current path. The replica loop's step response (`ota_replica`) is one pole at 22 crossings, with steps of 3.1 to 6.8 mV, overshoot at most 0.022 % and 1 % settling in 2.5 to 6.1 ms. At ss, 0.44 V, 70 C with worst-case passives and at sf, 0.44 V, 70 C the bench's own check stopped it, because the pair gates still drifted 0.74 % and 25.7 % before the step; in both runs the operating point had needed source stepping or ngspice's transient start, and copies of both runs with `itl1=1000` found it by Newton's method and drifted under 0.001 %.
+The extracted core's f0 lies between 78.8 and 122.5 kHz: at ff, 0.36 V, 70 C with best-case passives it passes the 120 kHz of the f0 row, because C3 was made smaller for the start-up row at slow (see `doc/failures.md`, "Start-up at slow on the extracted macro"); the locked corners hold, and the case stands in `signoff/pending`. The level shifter's skew lies between -13.6 and 6.5 ns, within its 20 ns budget, but between the two supply ends it moves by up to 16.3 ns at ss, 0 C with best-case passives, against 10 ns (`signoff/pending`). The OTA's u at 75 mV, as io over 5 nA, lies between 0.473 and 0.603, its io at zero input between -0.067 and 0.015 nA, lowest at ff, 70 C (where the weaker kick devices of commit cbc1f2d gave -0.015 nA), and the second harmonic of io at 2 kHz between -79.2 and -59.6 dBc. The noise estimates are 24.4 to 29.8 uV for the OTA and 17.8 to 20.5 uV for the current path. The replica loop's step response (`ota_replica`) is one pole at all 24 crossings, with steps of 3.1 to 6.8 mV, overshoot at most 0.0063 % and 1 % settling in 2.6 to 6.1 ms, and the pair gates moved by at most 0.0084 % of the step in the millisecond before it.
 
 The OTA and current-path benches find each corner's trip point on a held oscillator whose P is ramped at 1 mV/us, and hold P's node there.
 

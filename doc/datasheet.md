@@ -114,7 +114,7 @@ Each record is 4 s of signal with its own noise seed, and the row takes the mean
 
 ## Curves
 
-u and the output frequency against a DC input, from the model (lines) and the extracted macro (points), made by `make plots`: `signoff sim signoff/ligasdm.toml model --corner slow,tt,fast` of commit cbc1f2d, then `python3 -m model.plot`. The circuits and netlists of that commit are those of the CI run above, and the transistor points are the model bench's own runs of the whole modulator.
+u and the output frequency against a DC input, from the model (lines) and the extracted macro (points), made by `make plots`: `signoff sim signoff/ligasdm.toml model --corner slow,tt,fast` of commit f7a9945, then `python3 -m model.plot`. The circuits and netlists of that commit are those of the CI run above, and the transistor points are the model bench's own runs of the whole modulator.
 
 ![u and frequency against the DC input](transfer.png)
 

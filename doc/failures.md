@@ -166,6 +166,8 @@ The goal beyond the specification is 53 dB in the `sndr` row at every corner. Th
 
 **Planted faults lost after the sinkgate kick.** In the CI run of commit 67bdd23 every row held, but two planted faults went uncaught because one of their runs gave no value. With the OTA inputs swapped, the dc bench at slow stopped at 73.9 us with "timestep too small" at node inp on an edge of dout, with the row benches' default truncation-error control; a copy of that run went through with trtol=1, with a 50 ns step, or with both. With the narrow tail, the model's +75 mV run at slow found no operating point by any method ("trouble with xmod.xwellp1"), so ngspice ended with an error and the model's retry with dout's first guess, which only caught a transient start, never ran; a copy with that first guess converged by gmin stepping. Fix: the dc bench runs with trtol=1, and the model retries a modulator run whose ngspice ended with an error as well. The swapped fault's dc bench then read u_pos of -0.542, -0.536 and -0.450 at slow, tt and fast (`signoff sim signoff/ligasdm.toml dc --corner slow,tt,fast` on the patched copy), and the narrow tail's SNDR at slow 48.21 dB against 50 (`model --corner slow`).
 
+**Replica bench not at rest at hot crossings.** In `make crossings` the `ota_replica` bench stopped on its own check, with the pair gates still drifting before the step, at ss, 0.44 V, 70 C with worst-case passives and at sf, 0.44 V, 70 C (0.74 % and 25.7 % of the step, commit cbc1f2d), and after the sinkgate kick (commit f7a9945) also at ss, 0.44 V, 70 C with best-case passives and at ff, 0.44 V, 70 C with worst-case passives. In each, the operating point after the trip had failed by gmin stepping and needed source stepping or ngspice's transient start; the solver is free to guess the kick chain's nodes, and the chain has a second state, the kick, which pulls the mirror gates and the sink gate low. Fix: the bench gives the OTA's kick its running state as a first guess, as the modulator's held start does. All 24 crossings then ran, with the pair gates within 0.0084 % of the step at rest (`make crossings CORES=6 CROSSING_BENCHES=ota_replica`).
+
 **Settling before the windows.** The OTA's mirror nodes settle with a time constant near 30 us. Decoded from 150 us after power-up, the sine's first periods were still moving and cost about 10 dB, and the supply bench's first windows read a shift of 122 mV. Fix: the sine's cycle starts at 250 us, the dc and offset windows start later, and each supply-bench window starts 70 us after an input step and 140 us after the supply step.
 
 **Timestep too small at the OTA input.** After the redesign, the dc bench at fast stopped at 242 us (three modulators) and a single modulator stepped through the levels stopped at 537 us, each with "trouble with node inp" at an output edge. The stop was deterministic: with `maxord=2` it came at the same time step. With `trtol=1`, a tighter truncation-error control than the default of 7, the same deck ran to its end, at the cost of about 45 % more time steps. Fix: every simulation uses `trtol=1`; no tolerance was loosened.
