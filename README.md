@@ -143,59 +143,59 @@ The command bench `model` (`python3 -m model bench`, with the blocks listed in i
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit e0b0604 (26 minutes on this machine's 8 cores), with the kit's models at the three locked corners: tt (0.40 V, 27 C, vddd 1.20 V), slow (ss, 0.36 V, 0 C, worst-case passives, vddd 1.08 V) and fast (ff, 0.44 V, 70 C, best-case passives, vddd 1.32 V). Every transistor row simulates the extracted macro: Magic's netlist of the whole drawn modulator, routes included, with each device's fingers merged into one instance with its ng. The offset row is a mismatch run of that netlist at tt. The SNDR and agreement rows come from the model, with parameters from block benches run on the drawn blocks' extractions at the same corner in the same command, and its noise is an estimate from `.noise`. The logic rows come from the decimator's benches and the stock flow. The power-down and macro rows are the project's own, in `signoff/ligasdm.toml` and `signoff/asdm.toml`.
+The figures below come from `.ci/run` on a clean clone of commit 9b204db (32 minutes on this machine's 8 cores), with the kit's models at the three locked corners: tt (0.40 V, 27 C, vddd 1.20 V), slow (ss, 0.36 V, 0 C, worst-case passives, vddd 1.08 V) and fast (ff, 0.44 V, 70 C, best-case passives, vddd 1.32 V). Every transistor row simulates the extracted macro: Magic's netlist of the whole drawn modulator, routes included, with each device's fingers merged into one instance with its ng. The offset row is a mismatch run of that netlist at tt. The SNDR and agreement rows come from the model, with parameters from block benches run on the drawn blocks' extractions at the same corner in the same command, and its noise is an estimate from `.noise`. The logic rows come from the decimator's benches and the stock flow. The power-down and macro rows are the project's own, in `signoff/ligasdm.toml` and `signoff/asdm.toml`.
 
 | Row | Source | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|---|
-| power, total, nW | extracted macro | at most 60 | 54.2 |  |  | met |
-| power, stretch, nW | extracted macro | at most 30 | 54.2 |  |  | missed (stretch) |
-| f0, kHz | extracted macro | 60 to 120 | 88.7 | 67.9 | 106.4 | met |
-| depth at +75 mV | extracted macro | 0.35 to 0.65 | 0.545 | 0.523 | 0.464 | met |
-| depth at -75 mV | extracted macro | 0.35 to 0.65 | 0.540 | 0.584 | 0.445 | met |
-| supply shift, mV | extracted macro | at most 5 | 1.41 | 3.45 | 1.75 | met |
-| offset sigma, mV, 30 samples | extracted macro | at most 5 | 1.89 |  |  | met |
-| start-up, us | extracted macro | at most 200 | 154.2 | 197.6 | 151.0 | met |
-| sine SNDR at 50 mVpp and 2 kHz, dB | extracted macro | at least 50 | 61.7 | 53.9 | 61.0 | met |
-| SNDR of the words at 50 mVpp and 10 Hz, dB | model, noise estimated | at least 50 | 52.35 | 52.12 | 52.17 | met |
-| SNDR of the words at 150 mVpp and 10 Hz, dB | model, noise estimated | at least 40 | 45.6 | 45.1 | 47.0 | met (stretch) |
-| duty error of the model at -75, 0 and +75 mV | model against the extracted macro | at most 0.02 | 0.0044 | 0.0175 | 0.0026 | met |
+| power, total, nW | extracted macro | at most 60 | 56.0 |  |  | met |
+| power, stretch, nW | extracted macro | at most 30 | 56.0 |  |  | missed (stretch) |
+| f0, kHz | extracted macro | 60 to 120 | 90.6 | 71.9 | 108.2 | met |
+| depth at +75 mV | extracted macro | 0.35 to 0.65 | 0.546 | 0.529 | 0.453 | met |
+| depth at -75 mV | extracted macro | 0.35 to 0.65 | 0.536 | 0.542 | 0.450 | met |
+| supply shift, mV | extracted macro | at most 5 | 0.24 | 2.03 | 0.22 | met |
+| offset sigma, mV, 30 samples | extracted macro | at most 5 | 2.08 |  |  | met |
+| start-up, us | extracted macro | at most 200 | 154.8 | 183.8 | 148.3 | met |
+| sine SNDR at 50 mVpp and 2 kHz, dB | extracted macro | at least 50 | 60.7 | 60.8 | 61.1 | met |
+| SNDR of the words at 50 mVpp and 10 Hz, dB | model, noise estimated | at least 50 | 52.32 | 52.35 | 51.61 | met |
+| SNDR of the words at 150 mVpp and 10 Hz, dB | model, noise estimated | at least 40 | 45.7 | 46.3 | 46.8 | met (stretch) |
+| duty error of the model at -75, 0 and +75 mV | model against the extracted macro | at most 0.02 | 0.0034 | 0.0108 | 0.0023 | met |
 | decimator words that differ from the model's count | logic bench | 0 | 0 of 262 |  |  | met |
 | unknown outputs after reset | Icarus | 0 | 0 |  |  | met |
 | violations after routing | stock flow | 0 | 0 |  |  | met |
 | worst setup slack at slow and fast, 5 % derate, ns | stock flow | at least 0 | 41.8 |  |  | met |
 | worst hold slack at slow and fast, 5 % derate, ns | stock flow | at least 0 | 0.126 |  |  | met |
 | power with en low, nW (`off_power`) | extracted macro | at most 1 | 0.100 | 0.016 | 0.706 | met |
-| wake from a long off, two periods, us (`wake`) | extracted macro | at most 200 | 147.0 | 192.1 | 145.9 | met |
-| wake after any off, longest of five, us (`wake_any_off`) | extracted macro | at most 200 | 147.0 | 192.2 | 145.9 | met |
+| wake from a long off, two periods, us (`wake`) | extracted macro | at most 200 | 136.2 | 178.8 | 142.6 | met |
+| wake after any off, longest of five, us (`wake_any_off`) | extracted macro | at most 200 | 136.2 | 178.9 | 142.6 | met |
 | dout edges while en is low (`off_quiet`) | extracted macro | 0 | 0 | 0 | 0 | met |
 | dout edges within 2 us of en falling in a high phase (`off_fall`) | extracted macro | exactly 1 | 1 | 1 | 1 | met |
 | dout edges while vdda ramps with en low (`off_ramp_quiet`) | extracted macro | 0 | 0 | 0 | 0 | met |
 | power after vdda ramped with en low, nW (`off_ramp_power`) | extracted macro | at most 1 | 0.100 | 0.016 | 0.706 | met |
-| start-up with en and vddd up before vdda, us (`wake_en_first`) | extracted macro | at most 200 | 153.7 | 196.1 | 150.4 | met |
-| macro f0 alone (`signoff/asdm.toml`, `macro_f0`), kHz | extracted macro, Magic's netlist | 60 to 120 | 89.2 | 68.2 | 107.0 | met |
+| start-up with en and vddd up before vdda, us (`wake_en_first`) | extracted macro | at most 200 | 154.6 | 183.4 | 147.9 | met |
+| macro f0 alone (`signoff/asdm.toml`, `macro_f0`), kHz | extracted macro, Magic's netlist | 60 to 120 | 91.1 | 71.5 | 108.7 | met |
 | macro area (`macro_area`), um2 | drawn macro | at most 110 000 | 99 840 |  |  | met |
 | coupling from P to en, enb, vddd, iref, iref_on (`p_async`), fF | extracted macro | at most 0.05 | 0 |  |  | met |
 | coupling from y, yb, dout to the bias and OTA nodes, pairs outside the core (`bias_switching`), fF | extracted macro | at most 0.1 | 0.062 |  |  | met |
 | coupling from y, yb to vbp, vbn in the whole macro (`bias_loop`), fF | extracted macro | at most 0.1 | 0.74 |  |  | missed, in `signoff/pending` |
-| core f0 alone (`signoff/core.toml`), kHz | extracted core | 60 to 120 | 93.2 | 77.2 | 107.4 | met |
-| OTA gm at zero input (`signoff/ota.toml`), nS | extracted OTA | 31 to 43 | 38.4 | 38.7 | 34.4 | met |
+| core f0 alone (`signoff/core.toml`), kHz | extracted core | 60 to 120 | 94.9 | 78.5 | 109.0 | met |
+| OTA gm at zero input (`signoff/ota.toml`), nS | extracted OTA | 31 to 43 | 38.3 | 37.6 | 34.2 | met |
 | sink copy over IREF (`signoff/biasmirror.toml`) | extracted bias mirror | 0.9 to 1.1 | 0.996 | 0.991 | 1.050 | met |
 | header drop at 0.2 uA (`signoff/enable.toml`), mV | extracted enable switch | at most 10 | 0.50 | 6.67 | 0.15 | met |
-| level-shifter skew (`signoff/levelshifter.toml`), ns | extracted level shifter | -20 to 20 | 6.27 | -4.92 | 4.95 | met |
+| level-shifter skew (`signoff/levelshifter.toml`), ns | extracted level shifter | -20 to 20 | 2.11 | -12.15 | 2.71 | met |
 
-`signoff run` of `signoff/ligasdm.toml`, `signoff/core.toml` and the four block configurations end in SIGNOFF PASS in that run, and the six planted faults are caught: `swapped_ota_inputs` by depth_pos (u at +75 mV from -0.445 to -0.584), `narrow_tail` by sndr (46.3 to 48.8 dB over the corners, with the OTA's gm halved), `one_flop_synchroniser` by logic_bench (73 words differ), `header_gate_on_en` by off_power (343 to 35 652 nW), `swapped_c3_plates` by LVS of the core and `ota_pair_wells` by LVS of the OTA. In that run `signoff/asdm.toml` failed on its coupling rows, whose command bench then lacked its `no_corners` key. The macro's rows above come from `signoff run signoff/asdm.toml -j 4` after that fix, on the commit that follows e0b0604 (2.5 minutes), which ended in SIGNOFF OPEN with only `bias_loop` open and listed in `signoff/pending`; `.ci/run` on a clean clone of commit d9404ba gave every figure of this section again, with `signoff/asdm.toml` in SIGNOFF OPEN on the same row and every other configuration in SIGNOFF PASS. The core's couplings of y and yb to vbp and vbn are 0.13, 0.37, 0.002 and 0.005 fF, and the level shifter's own vbn to y, yb and dout 0.084, 0.044 and 0.062 fF (`signoff extract` of each block).
+`signoff run` of `signoff/ligasdm.toml`, `signoff/core.toml` and the four block configurations end in SIGNOFF PASS in that run, and `signoff/asdm.toml` in SIGNOFF OPEN with only `bias_loop` open and listed in `signoff/pending`. The six planted faults are caught: `swapped_ota_inputs` by depth_pos (u at +75 mV from -0.450 to -0.542), `narrow_tail` by sndr (47.2 to 48.5 dB over the corners, with the OTA's gm halved), `one_flop_synchroniser` by logic_bench (54 words differ), `header_gate_on_en` by off_power (343 to 35 681 nW), `swapped_c3_plates` by LVS of the core and `ota_pair_wells` by LVS of the OTA. The core's couplings of y and yb to vbp and vbn are 0.20, 0.52, 0.002 and 0.005 fF, and the level shifter's own vbn to y, yb and dout 0.084, 0.044 and 0.062 fF (each block's Magic netlist from `make layout` in that run).
 
-The vdda and vddd shares of the power at tt are 46.7 nW and 7.5 nW; the drawn level shifter's slower internal edges at slow take the vddd share from 3.3 nW (schematic) to 7.5 nW. At zero input u is 0.002, -0.037 and 0.008 at tt, slow and fast, and the duty moved by at most 0.005 between the halves of any dc window. The supply bench's gain is 3.75, 3.95 and 3.09 per volt of input at tt, slow and fast. The 30 offsets lie between -3.39 and 4.18 mV with a mean of 0.02 mV. The sine's second harmonic is -70.8, -54.8 and -63.3 dBc and its third -62.2, -61.5 and -65.3 dBc at tt, slow and fast. The wake after each off, in us:
+The vdda and vddd shares of the power at tt are 48.5 nW and 7.5 nW; the drawn level shifter's slower internal edges at slow take the vddd share from 3.3 nW (schematic) to 7.5 nW. At zero input u is 0.005, -0.007 and 0.0003 at tt, slow and fast, and the duty moved by at most 0.0015 between the halves of any dc window and by at most 0.002 in any supply window. The supply bench's gain is 3.70, 3.89 and 3.07 per volt of input at tt, slow and fast. The 30 offsets lie between -5.26 and 3.86 mV with a mean of -0.35 mV. The sine's second harmonic is -66.2, -68.3 and -63.6 dBc and its third -62.1, -61.7 and -65.0 dBc at tt, slow and fast. The wake after each off, in us:
 
 | Off | tt | slow | fast |
 |---|---|---|---|
-| long (from the operating point with en low) | 147.0 | 192.2 | 145.9 |
-| 1 us | 146.4 | 174.4 | 136.0 |
-| 5 us | 145.4 | 181.0 | 135.3 |
-| 25 us | 145.0 | 185.3 | 134.6 |
-| 100 us | 145.7 | 187.3 | 135.2 |
+| long (from the operating point with en low) | 136.2 | 178.9 | 142.6 |
+| 1 us | 130.6 | 135.7 | 131.8 |
+| 5 us | 130.3 | 136.9 | 131.1 |
+| 25 us | 130.8 | 137.1 | 131.3 |
+| 100 us | 133.7 | 134.3 | 132.9 |
 
-Against the CI run of commit 8993677, with only the core drawn, the extracted macro and the smaller C3 (one 3.5 um unit, from 4.2) moved f0 from 82.3, 66.0 and 97.7 kHz to 88.7, 67.9 and 106.4 kHz, start-up at slow from 193 to 197.6 us, the sine at slow from 59.5 to 53.9 dB, the model's duty error at slow from 0.010 to 0.017, and power at tt from 49.1 to 54.2 nW.
+Against the CI run of commit e0b0604, the wider source switches and INV2 pull-downs of the supply fix and the start-up kick on the OTA's sink gate moved f0 from 88.7, 67.9 and 106.4 kHz to 90.6, 71.9 and 108.2 kHz, start-up at slow from 197.6 to 183.8 us, the sine at slow from 53.9 to 60.8 dB, the model's duty error at slow from 0.0175 to 0.0108, and power at tt from 54.2 to 56.0 nW; the supply bench at slow, with each run held at its own supply, read 5.35 mV before the fix (commit e227945).
 
 ### Noise
 
@@ -207,21 +207,21 @@ ngspice's devices are silent in transient, so the transistor rows above say noth
 | current path | 19.6 | 18.6 | 19.8 | `ipath_noise` |
 | both | 32.6 | 31.9 | 35.5 | root sum of squares |
 
-Over the 24 crossings of `make crossings` the OTA gives 24.4 to 29.8 uV and the current path 17.8 to 20.5 uV. Against 17.7 mV rms of a 50 mVpp sine, 36 uV alone would leave 54 dB, and the decimator's counting residual comes on top. The model fits a flicker and white spectrum to each bench's density and adds a seeded series of it to the input. In the CI run of commit e0b0604, on the drawn blocks' extractions, its fits give the figures below in 0.5 to 30 Hz, and the SNDR of its words in parts:
+Over the 24 crossings of `make crossings` the OTA gives 24.4 to 29.8 uV and the current path 17.8 to 20.5 uV. Against 17.7 mV rms of a 50 mVpp sine, 36 uV alone would leave 54 dB, and the decimator's counting residual comes on top. The model fits a flicker and white spectrum to each bench's density and adds a seeded series of it to the input. In the CI run of commit 9b204db, on the drawn blocks' extractions, its fits give the figures below in 0.5 to 30 Hz, and the SNDR of its words in parts:
 
 | Model, 50 mVpp at 10 Hz | slow | tt | fast |
 |---|---|---|---|
-| OTA noise, fitted, uV rms (estimate) | 26.2 | 26.1 | 29.5 |
-| current-path noise, fitted, uV rms (estimate) | 19.5 | 18.5 | 19.6 |
-| both, uV rms (estimate) | 32.6 | 32.0 | 35.4 |
-| SNDR with a linear OTA and no noise (counting residual and the core's distortion), dB | 55.7 | 58.3 | 57.8 |
-| SNDR without noise (counting residual and distortion), dB | 55.2 | 56.7 | 57.1 |
-| SNDR that the noise estimate alone leaves, dB | 54.7 | 54.9 | 54.0 |
-| SNDR with the noise estimate, mean spectrum of eight records, dB | 52.1 | 52.4 | 52.2 |
-| SNDR of single records, least to most, dB | 51.4 to 53.2 | 51.8 to 52.9 | 51.6 to 53.1 |
-| frequency error against the extracted macro, largest of -75, 0 and +75 mV | 13.1 % | 4.6 % | 1.9 % |
+| OTA noise, fitted, uV rms (estimate) | 26.4 | 26.1 | 29.6 |
+| current-path noise, fitted, uV rms (estimate) | 19.6 | 18.5 | 19.7 |
+| both, uV rms (estimate) | 32.8 | 32.0 | 35.5 |
+| SNDR with a linear OTA and no noise (counting residual and the core's distortion), dB | 58.7 | 56.7 | 58.1 |
+| SNDR without noise (counting residual and distortion), dB | 57.6 | 57.9 | 57.0 |
+| SNDR that the noise estimate alone leaves, dB | 54.6 | 54.8 | 53.9 |
+| SNDR with the noise estimate, mean spectrum of eight records, dB | 52.4 | 52.3 | 51.6 |
+| SNDR of single records, least to most, dB | 51.6 to 53.0 | 51.6 to 53.3 | 50.8 to 52.2 |
+| frequency error against the extracted macro, largest of -75, 0 and +75 mV | 9.3 % | 4.3 % | 1.8 % |
 
-The counting residual moved by about 1 dB between `make plots` of commits 3bd7c53 and 28bd84e, whose core bench figures differed by under 0.1 % (a 5 and a 20 ns step limit), because it depends on how the carrier's period falls against the frame; `python3 -m model period` on the parameters of fast moved the noiseless figure by up to 5 dB between 1 % steps of the period. The sndr row's margin is 2.1 dB at slow, and every single record stays above 51 dB. At slow the noiseless figure is 55.2 dB and the noise estimate alone leaves 54.7 dB, so both parts must still rise by about 1.5 dB for the goal of 53 dB at every corner, which stays open after three attempts (`doc/failures.md`, "SNDR margin"). At slow the model runs 13 % faster than the extracted macro (see H3 in `doc/design_review.rst`), so its counting residual there is taken at the wrong carrier frequency.
+The counting residual moved by about 1 dB between `make plots` of commits 3bd7c53 and 28bd84e, whose core bench figures differed by under 0.1 % (a 5 and a 20 ns step limit), because it depends on how the carrier's period falls against the frame; `python3 -m model period` on the parameters of fast moved the noiseless figure by up to 5 dB between 1 % steps of the period. The sndr row's margin is 1.6 dB at fast, and every single record stays above 50.7 dB. At fast the noiseless figure is 57.0 dB and the noise estimate alone leaves 53.9 dB, so both parts must still rise by about 1.4 dB for the goal of 53 dB at every corner, which stays open after three attempts (`doc/failures.md`, "SNDR margin"). At slow the model runs 9.3 % faster than the extracted macro (see H3 in `doc/design_review.rst`), so its counting residual there is taken at the wrong carrier frequency.
 
 ### Blocks
 
@@ -349,31 +349,31 @@ The start-up bench ramps both supplies from 0 in 10 µs. The dc, supply, offset,
 
 The row benches use `method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 cshunt=1e-16` with ngspice's default truncation-error control and a 100 ns step. At tt, from the operating point, each period's duty agreed within 2e-4 with `trtol=1` and a 20 ns step, which took 1.8 times as many Newton iterations (see `doc/failures.md`). `signoff/core.toml` keeps `trtol=1` for the core bench, whose step limit is 20 ns. The `startup`, `wake` and `wake_any` benches run with `trtol=1` and a 50 ns step, because on the extracted macro at slow the row benches' settings stopped with "timestep too small" at edges of dout and y, and the `dc` bench runs with `trtol=1`, because the planted fault with swapped OTA inputs stopped the same way at slow. The sine bench runs at 2 kHz rather than inside the signal band, to keep CI within its time; each cycle still holds about 40 output periods, and the OTA's second harmonic, which grows with frequency, is larger there than in the band.
 
-Minutes of each bench in `.ci/run` on a clean clone of commit e0b0604, summed over its runs, each run one ngspice thread on the extracted macro with its fingers merged, with twelve runs sharing the 8 cores (from each run folder's file times, so a run that waited for a core counts its wait):
+Minutes of each bench in `.ci/run` on a clean clone of commit 9b204db, summed over its runs, each run one ngspice thread on the extracted macro with its fingers merged, with twelve runs sharing the 8 cores (from each run folder's file times, so a run that waited for a core counts its wait):
 
 | Bench | Runs | Minutes in all | Minutes a run |
 |---|---|---|---|
-| `offset` | 30 | 65.3 | 1.8 to 2.5 |
-| `model` | 3 corners, 10 simulations each | 29.1 | 9.2 to 10.2 a corner |
-| `wake_any` | 3 | 26.8 | 7.2 to 10.4 |
-| `wake` | 3 | 15.8 | 4.3 to 6.2 |
-| `sine` | 3 | 14.9 | 4.2 to 5.4 |
-| `dc` | 3 | 13.2 | 3.3 to 5.3 |
-| `supply` | 3 | 11.4 | 3.2 to 4.3 |
-| `startup` | 3 | 7.7 | 2.2 to 3.0 |
-| `flow` | 1 | 7.2 | |
-| `wake_order` | 3 | 5.2 | 1.4 to 1.9 |
-| `power` | 1 | 1.4 | |
+| `offset` | 30 | 68.1 | 1.9 to 2.9 |
+| `wake_any` | 3 | 32.0 | 7.2 to 12.8 |
+| `model` | 3 corners, 10 simulations each | 31.6 | 10.1 to 11.0 a corner |
+| `dc` | 3 | 22.5 | 6.3 to 9.2 |
+| `wake` | 3 | 17.5 | 4.9 to 6.6 |
+| `sine` | 3 | 14.2 | 4.1 to 5.2 |
+| `supply` | 3 | 13.2 | 3.7 to 5.1 |
+| `startup` | 3 | 12.0 | 3.2 to 4.4 |
+| `flow` | 1 | 8.5 | |
+| `wake_order` | 3 | 6.7 | 1.8 to 2.5 |
+| `power` | 1 | 1.8 | |
 | `powerdown` | 3 | 0.3 | 0.1 |
 | `decimator`, `reset` | 1 each | 0.4 | |
-| fault `narrow_tail` (model) | 3 corners | 8.6 | |
-| fault `swapped_ota_inputs` (dc) | 3 | 6.7 | |
+| fault `narrow_tail` (model) | 3 corners | 9.2 | |
+| fault `swapped_ota_inputs` (dc) | 3 | 11.3 | |
 | fault `header_gate_on_en` (powerdown) | 3 | 0.3 | |
-| fault `one_flop_synchroniser` (decimator) | 1 | 0.2 | |
+| fault `one_flop_synchroniser` (decimator) | 1 | 0.3 | |
 
-With the fingers split as Magic extracts them, one dc run at tt took 4.5 minutes against 2.3 merged, alone on the machine (`signoff sim signoff/ligasdm.toml dc --corner tt`), and 2.2 minutes on the design of commit a7f096d, where only the core was drawn. The drawn blocks' and the macro's configurations run one after another on one thread beside the modulator's benches; in that run their checks and rows took 4 (core), 10 (asdm, which stops at the Magic netlist's macro bench and the coupling bench), 5 (ota) and under 1 minute each (biasmirror, enable, levelshifter).
+With the fingers split as Magic extracts them, one dc run at tt took 4.5 minutes against 2.3 merged, alone on the machine (`signoff sim signoff/ligasdm.toml dc --corner tt`), and 2.2 minutes on the design of commit a7f096d, where only the core was drawn. The drawn blocks' and the macro's configurations run one after another on one thread beside the modulator's benches; in that run their checks and rows took 5 (core), 9 (asdm, which stops at the Magic netlist's macro bench and the coupling bench), 7 (ota) and under 1 minute each (biasmirror, enable, levelshifter). The `dc` bench runs with `trtol=1` since commit f7a9945; with the default, its runs took 3.3 to 5.3 minutes in the CI run of commit e0b0604.
 
-`.ci/run` on a clean clone of commit e0b0604 took 26 minutes, on commit d9404ba 27.3 minutes with exit status 0 and the same figures, and on commit 81ab554 27.1 minutes with exit status 0 and the same figures, within the 45-minute aim. Commit 43c5790 failed there because its header fault's patch no longer applied, and commit c75a266 in the project's CI and in a run here because two planted faults' layout builds raced in the kit's PCell library (`doc/failures.md`); on commit 98d4abb, which fixes that race, it took 30.3 minutes with exit status 0 and the same figures, beside other work on the machine, and on commit 2135d88, alone on the machine, 28.0 minutes with exit status 0 and the same figures. `make test` ends with each signoff run's verdict, exit status and failed items. Earlier runs with only the core drawn took 24.0 to 24.8 minutes (commits 8993677 to 4d1d7ff).
+`.ci/run` on a clean clone of commit 9b204db took 31.6 minutes with exit status 0, within the 45-minute aim. On commit e0b0604 it took 26 minutes, on commit d9404ba 27.3 minutes with exit status 0 and the same figures, and on commit 81ab554 27.1 minutes with exit status 0 and the same figures, within the 45-minute aim. Commit 43c5790 failed there because its header fault's patch no longer applied, and commit c75a266 in the project's CI and in a run here because two planted faults' layout builds raced in the kit's PCell library (`doc/failures.md`); on commit 98d4abb, which fixes that race, it took 30.3 minutes with exit status 0 and the same figures, beside other work on the machine, and on commit 2135d88, alone on the machine, 28.0 minutes with exit status 0 and the same figures. `make test` ends with each signoff run's verdict, exit status and failed items. Earlier runs with only the core drawn took 24.0 to 24.8 minutes (commits 8993677 to 4d1d7ff).
 
 ## Documents
 

@@ -1,6 +1,6 @@
 # ligasdm datasheet
 
-ligasdm is an asynchronous sigma-delta modulator for biopotential front ends on IHP SG13G2. It takes a differential input of up to ±75 mV at 0.2 V common mode, runs from a 0.36 to 0.44 V analog supply on about 54 nW, and gives a 1.2 V pulse train near 90 kHz whose duty cycle is (1 + u)/2, with u proportional to the input. A counting decimator in the 1.2 V core, delivered as synthesisable SystemVerilog, turns that train into 16-bit words at 128 S/s. The analog part is hard IP: a bulk-driven OTA integrates the input current onto a capacitor array, and an inverter-chain relaxation oscillator switches the bottom plate of one capacitor and a current source, so the loop needs no comparator.
+ligasdm is an asynchronous sigma-delta modulator for biopotential front ends on IHP SG13G2. It takes a differential input of up to ±75 mV at 0.2 V common mode, runs from a 0.36 to 0.44 V analog supply on about 56 nW, and gives a 1.2 V pulse train near 90 kHz whose duty cycle is (1 + u)/2, with u proportional to the input. A counting decimator in the 1.2 V core, delivered as synthesisable SystemVerilog, turns that train into 16-bit words at 128 S/s. The analog part is hard IP: a bulk-driven OTA integrates the input current onto a capacitor array, and an inverter-chain relaxation oscillator switches the bottom plate of one capacitor and a current source, so the loop needs no comparator.
 
 ## Pins
 
@@ -64,53 +64,53 @@ Take en low to turn the modulator off between records. While en is low, the anal
 
 ## Performance
 
-Each row is held at three corners: tt (0.40 V, 27 C, vddd 1.20 V), slow (ss, 0.36 V, 0 C, worst-case passives, vddd 1.08 V) and fast (ff, 0.44 V, 70 C, best-case passives, vddd 1.32 V). The source column says where a figure comes from. "Extracted macro" means the whole modulator on transistors, extracted from the drawn macro with its routes, each device's fingers merged into one instance. "Model" means the behavioural model of `model/`, whose parameters come from block benches on the drawn blocks' extractions at the same corner in the same command. Every figure comes from `.ci/run` on a clean clone of commit e0b0604, where `signoff run` of `signoff/ligasdm.toml`, `signoff/core.toml` and the four block configurations ended in SIGNOFF PASS. The power-down, wake and macro rows are the project's own, beyond the specification.
+Each row is held at three corners: tt (0.40 V, 27 C, vddd 1.20 V), slow (ss, 0.36 V, 0 C, worst-case passives, vddd 1.08 V) and fast (ff, 0.44 V, 70 C, best-case passives, vddd 1.32 V). The source column says where a figure comes from. "Extracted macro" means the whole modulator on transistors, extracted from the drawn macro with its routes, each device's fingers merged into one instance. "Model" means the behavioural model of `model/`, whose parameters come from block benches on the drawn blocks' extractions at the same corner in the same command. Every figure comes from `.ci/run` on a clean clone of commit 9b204db, where `signoff run` of `signoff/ligasdm.toml`, `signoff/core.toml` and the four block configurations ended in SIGNOFF PASS. The power-down, wake and macro rows are the project's own, beyond the specification.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| Total power, nW | at most 60 | 54.2 |  |  | extracted macro |
-| Total power, stretch goal, nW | at most 30 | 54.2 (missed) |  |  | extracted macro |
-| f0 at zero input, kHz | 60 to 120 | 88.7 | 67.9 | 106.4 | extracted macro |
-| u at +75 mV | 0.35 to 0.65 | 0.545 | 0.523 | 0.464 | extracted macro |
-| u at -75 mV, magnitude | 0.35 to 0.65 | 0.540 | 0.584 | 0.445 | extracted macro |
-| Input-referred shift for vdda 0.36 to 0.44 V, mV | at most 5 | 1.41 | 3.45 | 1.75 | extracted macro |
-| Offset sigma, 30 mismatch samples, mV | at most 5 | 1.89 |  |  | extracted macro |
-| Start-up to the second full period, us | at most 200 | 154 | 198 | 151 | extracted macro |
-| Sine SNDR, 50 mVpp at 2 kHz, per-period decode, dB | at least 50 | 61.7 | 53.9 | 61.0 | extracted macro |
-| SNDR of the words, 50 mVpp at 10 Hz, 0.5 to 30 Hz, dB | at least 50 | 52.4 | 52.1 | 52.2 | model, noise estimated |
-| SNDR of the words, 150 mVpp at 10 Hz, stretch goal, dB | at least 40 | 45.6 | 45.1 | 47.0 | model, noise estimated |
-| Model duty against transistors at -75, 0 and +75 mV | at most 0.02 | 0.0044 | 0.0175 | 0.0026 | model and extracted macro |
+| Total power, nW | at most 60 | 56.0 |  |  | extracted macro |
+| Total power, stretch goal, nW | at most 30 | 56.0 (missed) |  |  | extracted macro |
+| f0 at zero input, kHz | 60 to 120 | 90.6 | 71.9 | 108.2 | extracted macro |
+| u at +75 mV | 0.35 to 0.65 | 0.546 | 0.529 | 0.453 | extracted macro |
+| u at -75 mV, magnitude | 0.35 to 0.65 | 0.536 | 0.542 | 0.450 | extracted macro |
+| Input-referred shift for vdda 0.36 to 0.44 V, mV | at most 5 | 0.24 | 2.03 | 0.22 | extracted macro |
+| Offset sigma, 30 mismatch samples, mV | at most 5 | 2.08 |  |  | extracted macro |
+| Start-up to the second full period, us | at most 200 | 155 | 184 | 148 | extracted macro |
+| Sine SNDR, 50 mVpp at 2 kHz, per-period decode, dB | at least 50 | 60.7 | 60.8 | 61.1 | extracted macro |
+| SNDR of the words, 50 mVpp at 10 Hz, 0.5 to 30 Hz, dB | at least 50 | 52.3 | 52.4 | 51.6 | model, noise estimated |
+| SNDR of the words, 150 mVpp at 10 Hz, stretch goal, dB | at least 40 | 45.7 | 46.3 | 46.8 | model, noise estimated |
+| Model duty against transistors at -75, 0 and +75 mV | at most 0.02 | 0.0034 | 0.0108 | 0.0023 | model and extracted macro |
 | Decimator words that differ from the model's count | 0 | 0 of 262 |  |  | Verilator testbench |
 | Unknown decimator outputs after reset | 0 | 0 |  |  | Icarus testbench |
 | Decimator violations after routing | 0 | 0 |  |  | stock OpenROAD flow |
 | Decimator setup slack, worst of slow and fast, 5 % derate, ns | at least 0 | 41.8 |  |  | stock OpenROAD flow |
 | Decimator hold slack, worst of slow and fast, 5 % derate, ns | at least 0 | 0.126 |  |  | stock OpenROAD flow |
-| Core alone, f0, kHz | 60 to 120 | 93.2 | 77.2 | 107.4 | extracted core |
+| Core alone, f0, kHz | 60 to 120 | 94.9 | 78.5 | 109.0 | extracted core |
 | Power with en low, nW | at most 1 | 0.100 | 0.016 | 0.706 | extracted macro |
 | Power after vdda ramps with en low, nW | at most 1 | 0.100 | 0.016 | 0.706 | extracted macro |
-| Wake from a long off to the second full period, us | at most 200 | 147 | 192 | 146 | extracted macro |
-| Wake after offs of 1, 5, 25 and 100 us and a long off, longest, us | at most 200 | 147 | 192 | 146 | extracted macro |
-| Start-up with en and vddd up before vdda, us | at most 200 | 154 | 196 | 150 | extracted macro |
+| Wake from a long off to the second full period, us | at most 200 | 136 | 179 | 143 | extracted macro |
+| Wake after offs of 1, 5, 25 and 100 us and a long off, longest, us | at most 200 | 136 | 179 | 143 | extracted macro |
+| Start-up with en and vddd up before vdda, us | at most 200 | 155 | 183 | 148 | extracted macro |
 | dout edges while en is low, and while vdda ramps with en low | 0 | 0, 0 | 0, 0 | 0, 0 | extracted macro |
 | dout edges within 2 us of en falling in a high phase | exactly 1 | 1 | 1 | 1 | extracted macro |
 
-The power splits into 46.7 nW from vdda and 7.5 nW from vddd at tt. The sine's second harmonic is -70.8, -54.8 and -63.3 dBc and its third -62.2, -61.5 and -65.3 dBc at tt, slow and fast. With en low, nearly all of the remaining current at fast is gate current at the edges of the analog header and of the minimum nMOS whose gates take vddd levels, drawn from vddd. The decimator's rows have no analog corner, and the flow times its routed netlist at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries.
+The power splits into 48.5 nW from vdda and 7.5 nW from vddd at tt. The sine's second harmonic is -66.2, -68.3 and -63.6 dBc and its third -62.1, -61.7 and -65.0 dBc at tt, slow and fast. With en low, nearly all of the remaining current at fast is gate current at the edges of the analog header and of the minimum nMOS whose gates take vddd levels, drawn from vddd. The decimator's rows have no analog corner, and the flow times its routed netlist at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries.
 
 The noise in the model is an estimate: ngspice's devices are silent in transient, so the model adds a seeded noise series whose spectrum is fitted to `.noise` of the OTA and of the current path (switched source, sink and vbn branch) at that corner. The table below splits the model's SNDR into its parts.
 
 | Model figure, at 50 mVpp and 10 Hz unless stated | tt | slow | fast |
 |---|---|---|---|
-| OTA noise, uV rms in 0.5 to 30 Hz (estimate from `ota_noise`) | 26.1 | 26.2 | 29.5 |
-| current-path noise, uV rms (estimate from `ipath_noise`) | 18.5 | 19.5 | 19.6 |
-| both, uV rms (estimate) | 32.0 | 32.6 | 35.4 |
-| SNDR with a linear OTA and no noise, dB (counting residual and the core's distortion) | 58.3 | 55.7 | 57.8 |
-| SNDR without noise, dB (counting residual and distortion) | 56.7 | 55.2 | 57.1 |
-| SNDR that the noise estimate alone leaves, dB | 54.9 | 54.7 | 54.0 |
-| SNDR with the noise estimate, mean spectrum of eight records, dB (row `sndr`) | 52.4 | 52.1 | 52.2 |
-| SNDR of single records, least to most, dB | 51.8 to 52.9 | 51.4 to 53.2 | 51.6 to 53.1 |
-| SNDR at 150 mVpp with the noise estimate, dB (row `sndr_stretch`) | 45.6 | 45.1 | 47.0 |
+| OTA noise, uV rms in 0.5 to 30 Hz (estimate from `ota_noise`) | 26.1 | 26.4 | 29.6 |
+| current-path noise, uV rms (estimate from `ipath_noise`) | 18.5 | 19.6 | 19.7 |
+| both, uV rms (estimate) | 32.0 | 32.8 | 35.5 |
+| SNDR with a linear OTA and no noise, dB (counting residual and the core's distortion) | 56.7 | 58.7 | 58.1 |
+| SNDR without noise, dB (counting residual and distortion) | 57.9 | 57.6 | 57.0 |
+| SNDR that the noise estimate alone leaves, dB | 54.8 | 54.6 | 53.9 |
+| SNDR with the noise estimate, mean spectrum of eight records, dB (row `sndr`) | 52.3 | 52.4 | 51.6 |
+| SNDR of single records, least to most, dB | 51.6 to 53.3 | 51.6 to 53.0 | 50.8 to 52.2 |
+| SNDR at 150 mVpp with the noise estimate, dB (row `sndr_stretch`) | 45.7 | 46.3 | 46.8 |
 
-Each record is 4 s of signal with its own noise seed, and the row takes the mean spectrum of eight, because the noise power in one record's band is itself a random quantity. The counting residual moves erratically with the carrier's period: stretching the period over 8 % in the model moved the noiseless figure by up to 5 dB between 1 % steps (`python3 -m model period`). The margin of the `sndr` row is 2.1 dB at its worst corner (slow), and every single record stays above 51 dB. The goal of 53 dB at every corner, beyond the specification, is not met; three attempts are recorded in `doc/failures.md`. At slow the model's frequency is 13 % above the extracted macro's, because its core bench does not carry the drawn OTA output, routes and level shifter on P, y and yb, so the counting residual there is taken at the wrong carrier frequency.
+Each record is 4 s of signal with its own noise seed, and the row takes the mean spectrum of eight, because the noise power in one record's band is itself a random quantity. The counting residual moves erratically with the carrier's period: stretching the period over 8 % in the model moved the noiseless figure by up to 5 dB between 1 % steps (`python3 -m model period`). The margin of the `sndr` row is 1.6 dB at its worst corner (fast), and every single record stays above 50.7 dB. The goal of 53 dB at every corner, beyond the specification, is not met; three attempts are recorded in `doc/failures.md`. At slow the model's frequency is 9.3 % above the extracted macro's, because its core bench does not carry the drawn OTA output, routes and level shifter on P, y and yb, so the counting residual there is taken at the wrong carrier frequency.
 
 ## Curves
 
