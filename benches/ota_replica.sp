@@ -36,7 +36,8 @@ istep 0 xota.pg pwl(0 0 5m 0 5.005m 50p 17m 50p 17.005m 0)
 xota inp inn out vbp 0 vdda 0 ota
 * The OTA's start-up kick is given its running state as a first guess (x charged, s low, t at the
 * supply), as in the modulator's held start. Without it, at four 0.44 V, 70 C crossings the operating
-* point after the trip needed source stepping and the pair gates still drifted before the step.
+* point after the trip needed source stepping or the transient start, and the pair gates still drifted
+* before the step.
 .nodeset v(xota.x)={vdd} v(xota.s)=0 v(xota.t)={vdd}
 
 .control
