@@ -373,7 +373,7 @@ Minutes of each bench in `.ci/run` on a clean clone of commit 9b204db, summed ov
 
 With the fingers split as Magic extracts them, one dc run at tt took 4.5 minutes against 2.3 merged, alone on the machine (`signoff sim signoff/ligasdm.toml dc --corner tt`), and 2.2 minutes on the design of commit a7f096d, where only the core was drawn. The drawn blocks' and the macro's configurations run one after another on one thread beside the modulator's benches; in that run their checks and rows took 5 (core), 9 (asdm, which stops at the Magic netlist's macro bench and the coupling bench), 7 (ota) and under 1 minute each (biasmirror, enable, levelshifter). The `dc` bench runs with `trtol=1` since commit f7a9945; with the default, its runs took 3.3 to 5.3 minutes in the CI run of commit e0b0604.
 
-`.ci/run` on a clean clone of commit 9b204db took 31.6 minutes with exit status 0, within the 45-minute aim. On commit e0b0604 it took 26 minutes, on commit d9404ba 27.3 minutes with exit status 0 and the same figures, and on commit 81ab554 27.1 minutes with exit status 0 and the same figures, within the 45-minute aim. Commit 43c5790 failed there because its header fault's patch no longer applied, and commit c75a266 in the project's CI and in a run here because two planted faults' layout builds raced in the kit's PCell library (`doc/failures.md`); on commit 98d4abb, which fixes that race, it took 30.3 minutes with exit status 0 and the same figures, beside other work on the machine, and on commit 2135d88, alone on the machine, 28.0 minutes with exit status 0 and the same figures. `make test` ends with each signoff run's verdict, exit status and failed items. Earlier runs with only the core drawn took 24.0 to 24.8 minutes (commits 8993677 to 4d1d7ff).
+`.ci/run` on a clean clone of commit 9b204db took 31.6 minutes with exit status 0, and on commit be6b812, which changes only documents and a comment, 30.4 minutes with exit status 0 and the same figures, within the 45-minute aim. On commit e0b0604 it took 26 minutes, on commit d9404ba 27.3 minutes with exit status 0 and the same figures, and on commit 81ab554 27.1 minutes with exit status 0 and the same figures, within the 45-minute aim. Commit 43c5790 failed there because its header fault's patch no longer applied, and commit c75a266 in the project's CI and in a run here because two planted faults' layout builds raced in the kit's PCell library (`doc/failures.md`); on commit 98d4abb, which fixes that race, it took 30.3 minutes with exit status 0 and the same figures, beside other work on the machine, and on commit 2135d88, alone on the machine, 28.0 minutes with exit status 0 and the same figures. `make test` ends with each signoff run's verdict, exit status and failed items. Earlier runs with only the core drawn took 24.0 to 24.8 minutes (commits 8993677 to 4d1d7ff).
 
 ## Documents
 
