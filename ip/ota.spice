@@ -185,7 +185,9 @@ xsink28 sink_27 sinkgate vss vss sg13_lv_nmos w=6.3u l=8.4u
 * then charged from the return copy alone, which left io above IREF until 300 us at slow. At power-up cx
 * holds x low and xkickp and xkickn pull both diode gates down, so every copy starts strongly on and the
 * nodes settle from the fast side. The copy xkickc ends the kick once vbp is up; then s is low and t is at
-* vdda, so the kick devices sit 0.1 V or more into cut-off and draw nothing.
+* vdda, so the kick devices sit 0.1 V or more into cut-off. At ff and 70 C they still leak: make crossings
+* of commit f7a9945 gave io at zero input of -0.063 to -0.067 nA there, against -0.015 to -0.017 nA with
+* two kick devices of 0.3 um / 4 um and none on the sink gate (commit cbc1f2d).
 xkickc x vbp vdda vdda sg13_lv_pmos w=0.5u l=10u
 xcx x vss cap_cmim w=10u l=10u
 xkicksp s x vdda vdda sg13_lv_pmos w=0.5u l=1u

@@ -284,6 +284,8 @@ The drawn core is 185 by 122 um (22 535 um2, from `signoff run signoff/core.toml
 
 The extracted core's f0 lies between 78.8 and 122.5 kHz: at ff, 0.36 V, 70 C with best-case passives it passes the 120 kHz of the f0 row, because C3 was made smaller for the start-up row at slow (see `doc/failures.md`, "Start-up at slow on the extracted macro"); the locked corners hold, and the case stands in `signoff/pending`. The level shifter's skew lies between -13.6 and 6.5 ns, within its 20 ns budget, but between the two supply ends it moves by up to 16.3 ns at ss, 0 C with best-case passives, against 10 ns (`signoff/pending`). The OTA's u at 75 mV, as io over 5 nA, lies between 0.473 and 0.603, its io at zero input between -0.067 and 0.015 nA, lowest at ff, 70 C (where the weaker kick devices of commit cbc1f2d gave -0.015 nA), and the second harmonic of io at 2 kHz between -79.2 and -59.6 dBc. The noise estimates are 24.4 to 29.8 uV for the OTA and 17.8 to 20.5 uV for the current path. The replica loop's step response (`ota_replica`) is one pole at all 24 crossings, with steps of 3.1 to 6.8 mV, overshoot at most 0.0063 % and 1 % settling in 2.6 to 6.1 ms, and the pair gates moved by at most 0.0084 % of the step in the millisecond before it.
 
+Two findings in the drawn blocks are not acted on, and no row or budget fails under them. The bias mirror's kick inverter xmktn (0.5 um / 1 um, gate near 0 V, 0.44 V across it) leaks about 2.8 nA from vdda at fast while running, 56 % of IREF and about 1.2 nW (`biasmirror_op` on the extracted bias mirror, commit e7a2de5); the power row and its budget are judged at tt, where it is far smaller, and the OTA's kick has the same inverter. Magic's deck gives large poly capacitances on the OTA's gate nets (inp to pg 224 fF, mirrorn to vdda 467 fF, vbp to vdda 132 fF, in the OTA's Magic netlist from `make layout` in the CI run of commit 9b204db); whether part of it is gate area that the device model already counts was not checked.
+
 The OTA and current-path benches find each corner's trip point on a held oscillator whose P is ramped at 1 mV/us, and hold P's node there.
 
 ## Using the project
